@@ -1,0 +1,81 @@
+# ============================================================================
+# Makefile    bonpole build, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC:= $(KIT)/libs.tech/xschem/xschemrc
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export KLAYOUT_PYTHONPATH := $(CURDIR)
+
+SWITCH_CELLS := switch_fet_w20 switch_fet_w60
+
+NETLISTS := $(SWITCH_CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(SWITCH_CELLS:%=build/gds/%.gds)
+
+.PHONY: all test unit lvs-deck signoff clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(NETLISTS) $(LAYOUTS)
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Schematics and netlists
+# ----------------------------------------------------------------------------
+
+build/xschem/switch_fet_%.sch: designs/tr_switch/switch_fet.sch designs/tr_switch/cells/switch_fet_%.toml bonpole/annotate.py bonpole/sizes.py $(VENV)/done
+	$(PY) -m bonpole annotate $< designs/tr_switch/cells/switch_fet_$*.toml $@
+
+# xschem needs its own user folder, and undo in memory when many start at once
+build/netlist/%.spice: build/xschem/%.sch
+	mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.out 2>&1
+	grep -q '^\.subckt $* ' $@
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+build/gds/switch_fet_%.gds: designs/tr_switch/switch_fet_layout.py designs/tr_switch/cells/switch_fet_%.toml bonpole/sizes.py
+	mkdir -p build/gds
+	klayout -zz -r $< -rd sizes=designs/tr_switch/cells/switch_fet_$*.toml -rd gds=$@
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: unit lvs-deck signoff
+
+unit: all $(VENV)/done
+	$(PY) -m pytest -q tests
+
+# signoff 1.6c reads no isolbox in a schematic, so the kit's deck stands in
+lvs-deck: all $(VENV)/done
+	@status=0; for cell in $(SWITCH_CELLS); do \
+	  $(PY) extract/deck_lvs.py --gds build/gds/$$cell.gds --netlist build/netlist/$$cell.spice \
+	    --cell $$cell --folder build/lvs/$$cell || status=1; \
+	done; exit $$status
+
+signoff: all
+	signoff run signoff/tr_switch.toml
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from bonpole.cli import main
+
+sys.exit(main())

@@ -1,0 +1,62 @@
+# ============================================================================
+# annotate.py    sizes into named instances of xschem schematics
+# ============================================================================
+
+import re
+from pathlib import Path
+
+from bonpole import sizes
+
+INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[-\d. ]+) \{(?P<attributes>(?:[^{}\\]|\\.)*)\}", re.M)
+
+
+class AnnotateError(ValueError):
+    pass
+
+
+def metres(value_um):
+    """The kit's resistor symbols work out their value in Tcl, which reads no unit suffix."""
+    return f"{value_um * 1e-6:.6g}"
+
+
+def switch_fet_values(fet):
+    """{instance: {attribute: value}} of switch_fet.sch for one size."""
+    iso_l, iso_w = sizes.isolbox_um(fet)
+    return {
+        "M1": {"w": f"{fet.width_um:g}u", "ng": str(fet.fingers)},
+        "R1": {"w": metres(fet.gate.width_um), "l": metres(fet.gate.length_um)},
+        "R2": {"w": metres(fet.body.width_um), "l": metres(fet.body.length_um)},
+        "D1": {"l": f"{iso_l:g}u", "w": f"{iso_w:g}u"},
+    }
+
+
+def annotate(text, values, source="schematic"):
+    """The schematic text with each named instance's attributes set."""
+    missing = {name: dict(attributes) for name, attributes in values.items()}
+
+    def one(match):
+        attributes = match.group("attributes")
+        name = re.search(r"(?:^|\s)name=(\S+)", attributes)
+        if not name or name.group(1) not in missing:
+            return match.group(0)
+        wanted = missing.pop(name.group(1))
+        for key, value in wanted.items():
+            attributes, count = re.subn(rf"(^|\s){re.escape(key)}=(\S+)", lambda m: f"{m.group(1)}{key}={value}", attributes, count=1)
+            if not count:
+                raise AnnotateError(f"{source}: instance {name.group(1)} has no attribute {key}")
+        return f"C {{{match.group('symbol')}}} {match.group('place')} {{{attributes}}}"
+
+    result = INSTANCE.sub(one, text)
+    if missing:
+        raise AnnotateError(f"{source}: no instance named {', '.join(sorted(missing))}")
+    return result
+
+
+def annotate_switch_fet(schematic, size_file, output):
+    fet = sizes.read_switch_fet(size_file)
+    schematic, output = Path(schematic), Path(output)
+    if output.stem != fet.cell:
+        raise AnnotateError(f"{output}: the file must be named {fet.cell}.sch after its cell")
+    text = annotate(schematic.read_text(), switch_fet_values(fet), str(schematic))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)

@@ -1,0 +1,130 @@
+# ============================================================================
+# ngspice.py    one batch ngspice run and its printed figures
+# ============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT       = "ihp-sg13g2"
+DECK_NAME = "deck.spice"
+LOG_NAME  = "ngspice.log"
+TIMEOUT_S = 600
+
+# ngspice exits 0 after most errors inside .control and after dropping a bad
+# instance line with a warning, so the output is searched as well.
+ERROR_LINE = re.compile(
+    r"\berror\b"
+    r"|could not find a valid modelname"
+    r"|timestep too small"
+    r"|simulation\(s\) aborted"
+    r"|iteration limit reached"
+    r"|can't find model"
+    r"|line, ignored",
+    re.IGNORECASE,
+)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*(.*?)\s*$")
+MEAS_TAIL   = re.compile(r"(\s+[a-z]+=\s*\S+)+$", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def read_deck(deck):
+    if isinstance(deck, str) and "\n" in deck:
+        return deck
+    try:
+        return Path(deck).read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read deck {deck}: {error}") from error
+
+
+def prepare(folder):
+    if folder.exists() and any(folder.iterdir()):
+        raise NgspiceError(f"run folder {folder} is not empty")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set")
+    kit_init = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = kit_init.read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read {kit_init}: {error}") from error
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\nset rndseed=1\n")
+
+    return dict(os.environ, PDK_ROOT=root, PDK=KIT, OMP_NUM_THREADS="1")
+
+
+# ----------------------------------------------------------------------------
+# Output checks
+# ----------------------------------------------------------------------------
+
+def parse_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(MEAS_TAIL.sub("", text))
+        except ValueError:
+            raise NgspiceError(f"figure line does not parse: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"figure {name} is {text}")
+        figures[name] = value
+    return figures
+
+
+def check_output(output, log):
+    for line in output.splitlines():
+        # Skip the echoed title, because a deck title may hold any word.
+        if line.startswith("Circuit:"):
+            continue
+        if ERROR_LINE.search(line):
+            raise NgspiceError(f"ngspice reported {line.strip()!r} (see {log})")
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, wanted=()):
+    folder = Path(folder)
+    text = read_deck(deck)
+    env = prepare(folder)
+    (folder / DECK_NAME).write_text(text)
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise NgspiceError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(
+            [ngspice, "-b", DECK_NAME], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+            capture_output=True, text=True, timeout=TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+
+    output = result.stdout + result.stderr
+    log = folder / LOG_NAME
+    log.write_text(output)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exit status {result.returncode} (see {log})")
+    check_output(output, log)
+
+    figures = parse_figures(output)
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise NgspiceError(f"figures not printed: {', '.join(missing)} (see {log})")
+    return figures

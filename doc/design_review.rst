@@ -1,0 +1,258 @@
+.. ============================================================================
+.. design_review.rst    faults found in the plan and their tests
+.. ============================================================================
+
+=============
+Design review
+=============
+
+This review holds the faults found in the plan of bonpole before any design
+work, across both blocks and against the specification and the locked
+tables. Each row gives the failing case with its figures, the fix carried
+into the plan and the test or run that covers it. Severity is critical where
+the block or tool could not meet the specification as planned, and major
+where a row, check or test could not work as planned.
+
+
+1. First review of the plan
+===========================
+
+The nine faults of the plan's design review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The isolated p-wells settle at −6 to −9 V in the default ngspice
+       operating point, with the well diode in breakdown. A 60 µm transmit
+       path then reads 3.58 dB of insertion loss against 1.40 dB with the
+       bodies held at 0 V (tt, 27 °C), and 7.06 dB against 1.92 dB at ss and
+       125 °C. Eight of nine points are affected, so insertion_loss_tx fails
+       on a circuit that meets it and the fit inherits the error.
+     - critical
+     - Body nets are labelled. Every deck and the fit set each body to 0 V
+       with ``.nodeset``, print the body voltages, and print no figure when
+       one is more than 50 mV from 0 V (the plan, section 4.2).
+     - ``tests/test_body_nodeset.py`` runs a deck of the 60 µm switch device
+       cell at tt and 27 °C once without and once with the nodeset. It holds
+       the free body below −1 V and the nodeset body within 50 mV of 0 V.
+       Run through ``bonpole.ngspice`` at tt and 27 °C, the free body of the
+       60 µm cell settled at −7.96 V and the held body at 0.08 µV. The
+       nodeset and body print come with the device fit and with each bench,
+       not yet built.
+   * - 2
+     - The fit treats a device as Ron or Coff alone, but the isolated well
+       puts about 13 fF from each terminal of a 60 µm device to ground. The
+       tool then misses ngspice by 0.40 dB of insertion loss and 4.2 dB of
+       isolation at tt and 27 °C, and a shunt resonator tuned to the fitted
+       12.6 fF sees 25.8 fF.
+     - major
+     - Each device is a pi section fitted inside its isolbox, with the series
+       part from −Y12 and the terminal parts from Y11 + Y12, on and off.
+       Resonators are tuned to the Y11 of the shunt device (the plan,
+       sections 3.2 to 3.4).
+     - Comparison with ngspice ``.sp`` within 0.5 dB, for one receive stage
+       in the device fit and for the whole switch in the sparam bench of the
+       whole switch. Not yet built.
+   * - 3
+     - The switching row times turn-off to 10 % of the on-state envelope.
+       With a 20 µm transmit shunt the transmit arm still passes 17.5 % when
+       off at ss and 125 °C, and the receive arm is similar. The bench finds
+       no crossing and switching_time fails at every point. The bench also
+       watched the turn-off of the transmit arm at the wrong port.
+     - critical
+     - Two derived rows join the sizing. Each arm, when off, passes at least
+       23 dB less on its own path than when on. The bench measures each arm
+       on its own path on both TXEN edges and reports the worst of four (the
+       plan, sections 3.4 and 6).
+     - A sizing test at the worst corner in the sizing of the whole switch,
+       and the switching bench. Not yet built.
+   * - 4
+     - Sizes reached the layout and extraction, but the schematic only
+       through a hand run of ``bonpole annotate``. A sizing fault then gives
+       a layout that does not match its schematic, signoff refuses the
+       extraction with an error, and rx_shunt_half and tx_series_cut can
+       never be caught. Ordinary resizing breaks CI in the same way.
+     - major
+     - ``make`` annotates copies of the schematics under ``build/`` before
+       netlisting, from the same size files that the layout generator reads
+       (the plan, section 1).
+     - ``make`` now writes the sized copies under ``build/xschem`` with
+       ``bonpole annotate``. The rx_shunt_half and tx_series_cut entries come
+       with the switch faults, and the unit test that the committed
+       schematics equal their annotation comes with the sizing of the whole
+       switch. Both are not yet built.
+   * - 5
+     - signoff takes the project's own extraction only when it matches the
+       schematic and otherwise stops with an error, which is no catch. The
+       layout open that fails LVS therefore can never fail the isolation row
+       through signoff.
+     - major
+     - The isolation half of the via fault is judged by the smallest own
+       check. It runs the sparam deck under ngspice on the faulted extraction
+       at ss and 125 °C and fails below 25 dB. A ``tool:`` pending row records
+       the reason (the plan, section 7.2).
+     - The shunt_via_open_isolation fault as a command, in the switch
+       faults. Not yet built.
+   * - 6
+     - One via removed from a ground strap opens nothing. A strap needs tens
+       of vias per level against a shunt device of 5 to 11 Ω, and one via
+       fewer moves isolation by about 0.03 dB while LVS still matches. A
+       single-via strap would cost 3 to 6 dB of isolation and weaken the
+       design for the sake of the fault.
+     - major
+     - The open is the whole via array at one level of the source strap of
+       the first receive shunt. The transmit shunt is off in transmit mode
+       and cannot show in the isolation row (the plan, section 7.2).
+     - The shunt_via_open_lvs fault, in the switch faults. Not yet built.
+   * - 7
+     - Halving both receive shunts costs 5 to 11 dB of isolation. Of 396
+       random designs that meet every binding row, all 350 that reach 35 dB
+       keep at least 26.4 dB with the fault planted, so rx_shunt_half cannot
+       fail the 25 dB row of a design that meets the stretch row. An
+       unbounded isolation objective made this worse (49 dB).
+     - major
+     - Isolation is raised no further than 36 dB and the rest goes to
+       insertion loss. The halved-shunt isolation is recorded in
+       ``sizing.toml``. The spec-row entry stays as a listed miss with its
+       figure where it is not caught, and the own datasheet isolation check
+       catches the halving as rx_shunt_half_datasheet. The release conflict
+       belongs to the owner of the specification (the plan, sections 3.4
+       and 7.2).
+     - The fault margins in ``sizing.toml`` from the sizing of the whole
+       switch, and both fault entries in the switch faults. Not yet built.
+   * - 8
+     - signoff fails a pending row under which nothing fails, also under a
+       check that has nothing to judge. Copying the locked list whole gave
+       SIGNOFF FAIL at the first landing, on the lef, rebuilt and eleven
+       faults rows.
+     - major
+     - A row of the block's own keys stands only while its check runs and
+       fails under it, and is added with its entry. Unbuilt parts stand as
+       ``unbuilt:`` rows (the plan, section 7.1).
+     - CI of the first step. ``signoff/pending`` holds only rows whose checks
+       run and fail, and ``unbuilt:`` rows, and CI prints it on every run.
+   * - 9
+     - The time budget scaled the wrong way. The per-run times of the plan
+       give 9 × (0.5 + 3 + 5) = 76.5 core-minutes of switch benches. With
+       the extraction and three rebuilding faults this is about 110
+       core-minutes before the bandgap, or 55 minutes on 2 cores.
+     - critical
+     - The budget is counted in core-minutes with a cap of 90. Each run has
+       its share (p1db 1, switching 1.5 and sparam 0.3 core-minutes), and a
+       run pinned to 2 cores confirms the total at every third step (the
+       plan, section 11).
+     - Each closing note reports the core-minutes of ``make test`` and the
+       part that its step added. The pinned 2-core run is not yet built.
+
+
+2. Second review of the plan
+============================
+
+A second review of the plan found the three cases in the table below, and
+their numbering continues from the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The startup bench takes the settled value from the end of the same
+       10 µs VDD ramp. A reference stuck at zero current ends at its stuck
+       value, so settle_us comes out tiny and the row passes. The output row
+       has only a 0.8 V maximum and passes it too.
+     - critical
+     - The settled value comes from a separate operating point started in
+       the conducting state. The bench prints no figure when the final VREF
+       of the ramp differs from it by more than 1 %. A planted fault removes
+       the start-up branch.
+     - The bandgap benches, not yet built. The rule is carried in the
+       pending row of the bandgap benches.
+   * - 11
+     - The RC extraction leaves out the inductance of the RF lines, the
+       inductor leads and the shunt ground paths. At 39 GHz, 20 pH is
+       j4.9 Ω against a 7 Ω shunt, so each receive shunt stage loses about
+       1.7 dB of isolation (about 3.4 dB for the two). Leads of 20 pH move
+       a 100 pH resonator from 39 GHz to about 35.6 GHz. No simulated
+       netlist holds these, so every row still passes.
+     - critical
+     - The inductance of every RF line, lead and ground path is computed
+       from its drawn dimensions and included in the sizing and in the
+       netlists that the benches simulate. It is stated as an assumption, as
+       the inductor model is (the plan, section 4.3).
+     - The own extraction and the sizing of the whole switch, not yet built.
+       The rule is carried in the pending rows of the extraction and the
+       sizing.
+   * - 12
+     - At −40 °C Vbe is about 0.8 V. With both branches at 0.5 V the pnps
+       are off and each branch is R2 alone, so the amplifier sees no
+       difference and its offset decides. The current is already about 40 %
+       of its final value, so a start-up that senses VREF or the mirror
+       current can let go and leave VREF near 40 % of its value on a die
+       with an adverse offset.
+     - critical
+     - The start-up is released only once the pnps conduct, sensed apart
+       from the R2 current. The startup bench also runs at −40 °C with the
+       worst mismatch offset of the amplifier in both signs.
+     - The bandgap core and the bandgap benches, not yet built. The rule is
+       carried in the pending rows of both.
+
+Cases 10 and 12 are critical because start-up is the binding row of the
+reference, and either fault lets it pass a reference that has not started.
+Case 11 is critical because a signed-off isolation can be about 3.4 dB
+optimistic against the 25 dB binding row, which is more than the 1 dB margin
+that the sizing guarantees on a binding row. The resonators also move below
+the 37 to 41 GHz band.
+
+
+3. Found while building
+=======================
+
+The cases below were found while the switch device cells were drawn and
+judged. Both concern the isolated well, so they stand for every switch
+device to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - signoff 1.6c reads no ``isolbox`` in a schematic. Its lvs check stops
+       with "XD1 uses isolbox, which is neither a defined subcircuit nor a
+       device of the kit", so no cell with an isolated well can pass. Left
+       out of the schematic, the isolbox is dropped from the layout too and
+       the cell passes unjudged, which would also lose the well capacitance
+       from every simulation.
+     - major
+     - The isolbox stays in the schematic. The lvs row stays open with a
+       ``tool:`` reason, and ``extract/deck_lvs.py`` runs the kit's KLayout
+       LVS deck in its place on every isolated cell.
+     - ``make lvs-deck`` in ``make test``, and ``tests/test_deck_lvs.py``
+       (a changed width and a missing gate label must fail).
+   * - 14
+     - The kit's KLayout LVS deck never joins nBuLay to the NWell ring. The
+       isolbox PCell covers its ring with Recog.diode, which keeps the ring's
+       n+ from being a tap, and nBuLay connects only to the isolbox's own
+       terminal. The VDD port is then reported missing on a correctly tied
+       cell, and an untied ring would look the same.
+     - major
+     - ``extract/deck_lvs.py`` accepts the supply as the one port the deck
+       may miss, and checks on the drawn layers that every isolbox ring has
+       contacts from its n+ to the Metal1 that carries the VDD label.
+     - ``tests/test_deck_lvs.py`` (a cell with no VDD label must fail).

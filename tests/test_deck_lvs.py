@@ -1,0 +1,92 @@
+# ============================================================================
+# test_deck_lvs.py    kit deck stand-in for LVS
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "extract"))
+
+import deck_lvs  # noqa: E402
+
+CELL = "switch_fet_w20"
+GDS = ROOT / "build/gds" / f"{CELL}.gds"
+NETLIST = ROOT / "build/netlist" / f"{CELL}.spice"
+
+
+def built():
+    for path in (GDS, NETLIST):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make first")
+
+
+def without_label(text, folder):
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell(CELL)
+    for layer in layout.layer_indexes():
+        for shape in list(top.shapes(layer).each()):
+            if shape.is_text() and shape.text_string == text:
+                top.shapes(layer).erase(shape)
+    path = folder / f"{CELL}.gds"
+    layout.write(str(path))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Netlist in the deck's form
+# ----------------------------------------------------------------------------
+
+def test_kit_calls_become_elements():
+    text = ".subckt c A B VSS\nXM1 A g B VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\nXR1 g A VSS rhigh w=5e-07 l=3e-06\n.ends\n"
+    converted = deck_lvs.deck_netlist(text, "c.spice")
+    assert "MM1 A g B VSS sg13_lv_nmos w=2u" in converted
+    assert "RR1 g A VSS rhigh w=5e-07" in converted
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(deck_lvs.CheckError, match="does not map"):
+        deck_lvs.deck_netlist(".subckt c A B\nX1 A B mystery\n.ends\n", "c.spice")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(deck_lvs.CheckError):
+        deck_lvs.deck_netlist("this is not a netlist\n", "c.spice")
+
+
+def test_missing_layout_fails(tmp_path):
+    built()
+    with pytest.raises(deck_lvs.CheckError, match="missing"):
+        deck_lvs.check(tmp_path / "none.gds", NETLIST, CELL, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Whole check on the drawn cell
+# ----------------------------------------------------------------------------
+
+def test_drawn_cell_matches(tmp_path):
+    built()
+    assert deck_lvs.check(GDS, NETLIST, CELL, tmp_path) == []
+
+
+def test_wrong_width_fails(tmp_path):
+    built()
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(NETLIST.read_text().replace("w=20u", "w=19u"))
+    assert deck_lvs.check(GDS, netlist, CELL, tmp_path / "run")
+
+
+def test_missing_gate_label_fails(tmp_path):
+    built()
+    lines = deck_lvs.check(without_label("G", tmp_path), NETLIST, CELL, tmp_path / "run")
+    assert any("G" in line for line in lines)
+
+
+def test_untied_isolation_ring_fails(tmp_path):
+    built()
+    lines = deck_lvs.well_ties(without_label("VDD", tmp_path), CELL)
+    assert lines == ["no VDD label on Metal1 in the top cell"]

@@ -1,0 +1,60 @@
+# bonpole
+
+bonpole sizes millimetre-wave switches on IHP SG13G2 from closed-form two-port
+equations and from device values fitted to ngspice operating points, and it
+records why each size was chosen. Two blocks on one die prove it: `tr_switch`,
+an asymmetric SPDT transmit/receive switch for a 39 GHz TDD link, and
+`bandgap`, a sub-1 V current-mode reference on the same 1.2 V supply.
+
+Every switch device is an `sg13_lv_nmos` of 0.13 um length inside an
+`isolbox`. Its gate is fed through an `rhigh` resistor, and its isolated p-well
+is returned to VSS through a second `rhigh`. The deep n-well ring is tied to
+VDD and a closed p+ substrate ring tied to VSS surrounds the device. Two such
+cells are drawn so far, `switch_fet_w20` and `switch_fet_w60`, with 20 um and
+60 um of total width in fingers of 2 um. The rest of the switch and the
+reference are not built yet, and `signoff/pending` lists every open part.
+
+## 1. Use
+
+Two commands set up and run everything on a fresh machine.
+
+| command     | does |
+|-------------|------|
+| `make`      | makes the Python environment, annotates the schematics from their size files, netlists them with xschem and draws the layouts, all under `build/` |
+| `make test` | runs the unit tests, the kit's LVS deck on the isolated cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
+
+Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
+into a copy of `designs/tr_switch/switch_fet.sch`, and the layout generator
+`designs/tr_switch/switch_fet_layout.py` reads the same file, so a changed size
+reaches the schematic and the layout in one build.
+
+## 2. Sign-off
+
+The project's sign-off is the machine's `signoff` command. Its last line is
+the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. The specification
+tables in `signoff/*.limits.toml` are locked copies and are never edited.
+
+signoff 1.6c cannot read an `isolbox` in a schematic, so its `lvs` check fails
+on every isolated cell. That row stays open with a `tool:` reason, and
+`extract/deck_lvs.py` stands in. It runs the kit's KLayout LVS deck and
+checks on the drawn layers that each isolbox ring is tied to VDD, which that
+deck cannot see.
+
+## 3. Tools
+
+The project needs the tools below. All but the Python packages come with the
+machine.
+
+| tool | version used | for |
+|------|--------------|-----|
+| `signoff` | 1.6c | sign-off: DRC, LVS, extraction, specification rows and faults |
+| IHP SG13G2 PDK | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | models, PCells, DRC and LVS decks, xschem symbols |
+| xschem | 3.4.7 | schematics and netlists |
+| KLayout | 0.30 | layout generators and the kit's decks |
+| ngspice | 45 | device decks and benches |
+| Python | 3.11 | the `bonpole` package, with NumPy, the `klayout` module and pytest pinned in `pyproject.toml` |
+
+The plan names xschem 3.4, and the machine has 3.4.7. The `klayout` module is
+taken from PyPI at 0.30.12 so that the virtual environment can run the kit's
+LVS deck, while the `klayout` program on the machine is 0.30.8.
