@@ -42,8 +42,9 @@ The nine faults of the plan's design review are listed in the table below.
      - ``tests/test_body_nodeset.py`` runs a deck of the 60 µm switch device
        cell at tt and 27 °C once without and once with the nodeset. It holds
        the free body below −1 V and the nodeset body within 50 mV of 0 V.
-       Run through ``bonpole.ngspice`` at tt and 27 °C, the free body of the
-       60 µm cell settled at −7.96 V and the held body at 0.08 µV. The
+       The two decks of that test (``tests/cases/body_nodeset``), run through
+       ``bonpole.ngspice`` while the test was written, gave −7.96 V for the
+       free body of the 60 µm cell and 0.08 µV for the held one. The
        nodeset and body print come with the device fit and with each bench,
        not yet built.
    * - 2
@@ -138,6 +139,7 @@ The nine faults of the plan's design review are listed in the table below.
        ``unbuilt:`` rows (the plan, section 7.1).
      - CI of the first step. ``signoff/pending`` holds only rows whose checks
        run and fail, and ``unbuilt:`` rows, and CI prints it on every run.
+       The ``.ci/run`` of that step on a clean clone ended in SIGNOFF OPEN.
    * - 9
      - The time budget scaled the wrong way. The per-run times of the plan
        give 9 × (0.5 + 3 + 5) = 76.5 core-minutes of switch benches. With

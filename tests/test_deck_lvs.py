@@ -90,3 +90,27 @@ def test_untied_isolation_ring_fails(tmp_path):
     built()
     lines = deck_lvs.well_ties(without_label("VDD", tmp_path), CELL)
     assert lines == ["no VDD label on Metal1 in the top cell"]
+
+
+def test_supply_label_on_substrate_ring_fails(tmp_path):
+    built()
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell(CELL)
+    for layer in layout.layer_indexes():
+        for shape in list(top.shapes(layer).each()):
+            if shape.is_text() and shape.text_string == "VSS":
+                shape.text_string = "VDD"
+            elif shape.is_text() and shape.text_string == "VDD":
+                top.shapes(layer).erase(shape)
+    path = tmp_path / f"{CELL}.gds"
+    layout.write(str(path))
+    lines = deck_lvs.well_ties(path, CELL)
+    assert len(lines) == 1 and "no contact from its NWell ring to VDD" in lines[0]
+
+
+def test_command_fails_on_missing_netlist(tmp_path, capsys):
+    built()
+    status = deck_lvs.main(["--gds", str(GDS), "--netlist", str(tmp_path / "none.spice"), "--cell", CELL, "--folder", str(tmp_path)])
+    assert status == 1
+    assert "FAIL" in capsys.readouterr().out
