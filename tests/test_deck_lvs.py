@@ -24,14 +24,19 @@ def built():
             pytest.fail(f"{path} is missing; run make first")
 
 
-def without_label(text, folder):
+def relabelled(changes, folder):
+    """A copy of the drawn cell with labels renamed, or removed where the new name is None."""
     layout = db.Layout()
     layout.read(str(GDS))
     top = layout.cell(CELL)
     for layer in layout.layer_indexes():
         for shape in list(top.shapes(layer).each()):
-            if shape.is_text() and shape.text_string == text:
+            if not shape.is_text() or shape.text_string not in changes:
+                continue
+            if changes[shape.text_string] is None:
                 top.shapes(layer).erase(shape)
+            else:
+                shape.text_string = changes[shape.text_string]
     path = folder / f"{CELL}.gds"
     layout.write(str(path))
     return path
@@ -82,30 +87,19 @@ def test_wrong_width_fails(tmp_path):
 
 def test_missing_gate_label_fails(tmp_path):
     built()
-    lines = deck_lvs.check(without_label("G", tmp_path), NETLIST, CELL, tmp_path / "run")
+    lines = deck_lvs.check(relabelled({"G": None}, tmp_path), NETLIST, CELL, tmp_path / "run")
     assert any("G" in line for line in lines)
 
 
 def test_untied_isolation_ring_fails(tmp_path):
     built()
-    lines = deck_lvs.well_ties(without_label("VDD", tmp_path), CELL)
+    lines = deck_lvs.well_ties(relabelled({"VDD": None}, tmp_path), CELL)
     assert lines == ["no VDD label on Metal1 in the top cell"]
 
 
 def test_supply_label_on_substrate_ring_fails(tmp_path):
     built()
-    layout = db.Layout()
-    layout.read(str(GDS))
-    top = layout.cell(CELL)
-    for layer in layout.layer_indexes():
-        for shape in list(top.shapes(layer).each()):
-            if shape.is_text() and shape.text_string == "VSS":
-                shape.text_string = "VDD"
-            elif shape.is_text() and shape.text_string == "VDD":
-                top.shapes(layer).erase(shape)
-    path = tmp_path / f"{CELL}.gds"
-    layout.write(str(path))
-    lines = deck_lvs.well_ties(path, CELL)
+    lines = deck_lvs.well_ties(relabelled({"VDD": None, "VSS": "VDD"}, tmp_path), CELL)
     assert len(lines) == 1 and "no contact from its NWell ring to VDD" in lines[0]
 
 
