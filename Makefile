@@ -14,15 +14,18 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 SWITCH_CELLS := switch_fet_w20 switch_fet_w60
+FIT_CELLS    := fit_w16 fit_w48 fit_w96
 
-NETLISTS := $(SWITCH_CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SWITCH_CELLS:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(SWITCH_CELLS:%=build/gds/%.gds)
+FIT      := designs/tr_switch/fit.toml
+FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
 .PHONY: all test unit lvs-deck signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(NETLISTS) $(LAYOUTS)
+all: $(NETLISTS) $(LAYOUTS) $(FIT)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -40,12 +43,24 @@ $(VENV)/done: pyproject.toml
 build/xschem/switch_fet_%.sch: designs/tr_switch/switch_fet.sch designs/tr_switch/cells/switch_fet_%.toml bonpole/annotate.py bonpole/sizes.py $(VENV)/done
 	$(PY) -m bonpole annotate $< designs/tr_switch/cells/switch_fet_$*.toml $@
 
+build/xschem/fit_%.sch: designs/tr_switch/switch_fet.sch designs/tr_switch/fit/fit_%.toml bonpole/annotate.py bonpole/sizes.py $(VENV)/done
+	$(PY) -m bonpole annotate $< designs/tr_switch/fit/fit_$*.toml $@
+
 # xschem needs its own user folder, and undo in memory when many start at once
 build/netlist/%.spice: build/xschem/%.sch
 	mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.out 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# ----------------------------------------------------------------------------
+# Device fit
+# ----------------------------------------------------------------------------
+
+$(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
+        bonpole/fit.py bonpole/ngspice.py bonpole/twoport.py bonpole/tomlfile.py
+	$(PY) -m bonpole fit $(FIT_SIZES) --limits signoff/tr_switch.limits.toml \
+	  --netlists build/netlist --runs build/fit --output $@
 
 # ----------------------------------------------------------------------------
 # Layouts

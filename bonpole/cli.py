@@ -3,25 +3,50 @@
 # ============================================================================
 
 import argparse
+import resource
 import sys
+from pathlib import Path
 
+from bonpole import fit
 from bonpole.annotate import AnnotateError, annotate_switch_fet
+from bonpole.ngspice import NgspiceError
 from bonpole.sizes import SizeError
+from bonpole.tomlfile import TomlError
+
+
+def run_fit(args):
+    netlists = [Path(args.netlists) / f"{Path(size_file).stem}.spice" for size_file in args.sizes]
+    cells, points = fit.fit_all(args.limits, args.sizes, netlists, args.runs, args.jobs)
+    fit.write(args.output, cells, points, args.limits)
+    used = sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+    print(f"bonpole: fitted {len(points)} points at {', '.join(f'{cell.width_um:g}' for cell in cells)} um "
+          f"into {args.output}, {used:.1f} core-seconds")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bonpole")
     commands = parser.add_subparsers(dest="command", required=True)
+
     annotate = commands.add_parser("annotate", help="write sizes into a copy of a schematic")
     annotate.add_argument("schematic")
     annotate.add_argument("sizes")
     annotate.add_argument("output")
+
+    fitting = commands.add_parser("fit", help="fit the switch device at every corner and temperature")
+    fitting.add_argument("sizes", nargs="+", help="size files of the fitted widths, named after their cells")
+    fitting.add_argument("--limits", required=True, help="locked limits file that gives corners and temperatures")
+    fitting.add_argument("--netlists", required=True, help="folder of the cells' netlists")
+    fitting.add_argument("--runs", required=True, help="folder for the ngspice runs, emptied first")
+    fitting.add_argument("--output", required=True)
+    fitting.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the usable cores)")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "annotate":
             annotate_switch_fet(args.schematic, args.sizes, args.output)
-    except (AnnotateError, SizeError, OSError) as error:
+        elif args.command == "fit":
+            run_fit(args)
+    except (AnnotateError, SizeError, NgspiceError, fit.FitError, TomlError, OSError) as error:
         print(f"bonpole: {error}", file=sys.stderr)
         return 1
     return 0

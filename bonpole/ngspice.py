@@ -7,6 +7,8 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT       = "ihp-sg13g2"
@@ -32,6 +34,69 @@ MEAS_TAIL   = re.compile(r"(\s+[a-z]+=\s*\S+)+$", re.IGNORECASE)
 
 class NgspiceError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Corners of a limits file
+# ----------------------------------------------------------------------------
+
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES  = ("typ", "bcs", "wcs")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def read_limits(path):
+    """(corners, temperatures) of a locked limits file; temperatures from the rows' at tables."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise NgspiceError(f"{path}: cannot read the limits ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NgspiceError(f"{path}: not a TOML limits file ({error})") from None
+
+    corners = []
+    for entry in table.get("corner", []):
+        name, process, vdd = entry.get("name"), entry.get("process"), entry.get("vdd")
+        res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+        if not isinstance(name, str) or process not in PROCESSES or res not in PASSIVES or cap not in PASSIVES:
+            raise NgspiceError(f"{path}: corner {name!r} needs a name, a process of {PROCESSES} and passives of {PASSIVES}")
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < 5:
+            raise NgspiceError(f"{path}: corner {name} has no usable vdd ({vdd!r})")
+        corners.append(Corner(name, process, float(vdd), res, cap))
+    if not corners:
+        raise NgspiceError(f"{path}: no [[corner]] tables")
+
+    temperatures = set()
+    for row in table.get("spec", []):
+        for temp in row.get("at", {}).get("temp", []):
+            if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+                raise NgspiceError(f"{path}: row {row.get('name')!r} has a temperature {temp!r}")
+            temperatures.add(temp)
+    if not temperatures:
+        raise NgspiceError(f"{path}: no row gives temperatures in its at table")
+    return corners, sorted(temperatures)
+
+
+def header(corner, temp):
+    """Model and temperature lines of one corner, in the sections that signoff loads."""
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    return "\n".join([
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".lib cornerDIO.lib dio_{diode}",
+        f".temp {temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]) + "\n"
 
 
 # ----------------------------------------------------------------------------

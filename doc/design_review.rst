@@ -45,8 +45,11 @@ The nine faults of the plan's design review are listed in the table below.
        The two decks of that test (``tests/cases/body_nodeset``), run through
        ``bonpole.ngspice`` while the test was written, gave −7.96 V for the
        free body of the 60 µm cell and 0.08 µV for the held one. The
-       nodeset and body print come with the device fit and with each bench,
-       not yet built.
+       device fit sets every body of its deck with ``.nodeset`` and stops
+       when one is more than 50 mV from 0 V (``tests/test_fit.py`` holds
+       49.9 mV as passing and ±50.1 mV as failing). The ngspice
+       cross-check decks of ``tests/test_crosscheck.py`` hold every body
+       within 50 mV too. The benches are not yet built.
    * - 2
      - The fit treats a device as Ron or Coff alone, but the isolated well
        puts about 13 fF from each terminal of a 60 µm device to ground. The
@@ -58,9 +61,16 @@ The nine faults of the plan's design review are listed in the table below.
        part from −Y12 and the terminal parts from Y11 + Y12, on and off.
        Resonators are tuned to the Y11 of the shunt device (the plan,
        sections 3.2 to 3.4).
-     - Comparison with ngspice ``.sp`` within 0.5 dB, for one receive stage
-       in the device fit and for the whole switch in the sparam bench of the
-       whole switch. Not yet built.
+     - ``bonpole fit`` fits the pi section at 16, 48 and 96 µm in every
+       corner and temperature. ``tests/test_crosscheck.py`` compares it
+       with ngspice ``.sp`` runs of the drawn 20 and 60 µm cells at tt and
+       27 °C, on and off, and of one receive stage (60 µm series device,
+       20 µm grounded shunt device) in both states. The limits are 5 % on
+       Ron, Coff and each terminal capacitance and 0.5 dB on \|S21\| from
+       37 to 41 GHz. In the run of the device fit change the largest
+       errors were 0.51 % (drain terminal capacitance of the 60 µm cell,
+       off) and 0.020 dB (the isolating stage). The whole switch is
+       compared when it is sized.
    * - 3
      - The switching row times turn-off to 10 % of the on-state envelope.
        With a 20 µm transmit shunt the transmit arm still passes 17.5 % when

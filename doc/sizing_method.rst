@@ -1,0 +1,182 @@
+.. ============================================================================
+.. sizing_method.rst    equations and device fit behind bonpole
+.. ============================================================================
+
+=============
+Sizing method
+=============
+
+bonpole predicts the switch from lumped two-ports. Every switch device is a
+pi section whose parts come from a fit of ngspice operating points, and the
+arms of the switch are cascades of these sections. The prediction is held
+against scikit-rf and against ngspice ``.sp`` runs of the drawn cells. The
+sizing of the whole switch is not built yet.
+
+
+1. Two-port equations
+=====================
+
+A series impedance Z has the ABCD matrix [[1, Z], [0, 1]] and a shunt
+admittance Y has [[1, 0], [Y, 1]]. Between equal terminations Z0 the
+transmission is S21 = 2 / (A + B/Z0 + C·Z0 + D), and every loss figure is
+−20 log10 \|S\|. The closed forms for single elements follow from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Element
+     - Insertion loss
+   * - series Z = R + jX
+     - 10 log10 [(1 + R/2Z0)² + (X/2Z0)²]
+   * - shunt Y = G + jB
+     - 10 log10 [(1 + G/2Y0)² + (B/2Y0)²]
+   * - off shunt capacitance C
+     - 10 log10 [1 + (π f C Z0)²]
+
+Design of a KA band SPDT switch, section 2.2, prints the last form as
+10 log10 [1 + π f C Z0²] and writes the reactive term as (jX/2Z0)². The
+first drops the square and the second would turn a reactance into gain, so
+the tool uses the forms in the table. At 39 GHz and 20 fF the printed form
+gives 8.53 dB against 0.065 dB, and ``tests/test_twoport.py`` holds the tool
+to the second value.
+
+The switch is a three-port with ANT, TX and RX. ``twoport.cascade_s`` builds
+its S matrix from two-port cascades, in which the idle arm, terminated in
+Z0, is a shunt admittance at ANT. ``twoport.nodal_s`` solves the nodal
+admittance matrix of every node and reduces it to the three ports. The
+figures of the specification are taken from this matrix in the transmit
+and the receive mode. Two more figures are kept for the sizing. They give
+how much less each arm passes on its own path when it is off than when it
+is on (``off_tx_db`` and ``off_rx_db``).
+
+
+2. Device fit
+=============
+
+Each switch device is an ``sg13_lv_nmos`` of 0.13 µm in its isolbox, with
+the gate and the isolated p-well returned through their ``rhigh``
+resistors. It is modelled as a pi section, with the series part taken from
+−Y12 and each terminal part from Y11 + Y12. The terminal parts hold the
+junction and well capacitance, which is about as large as the off-state
+channel capacitance, so a device modelled as Ron or Coff alone misses
+ngspice by several dB of isolation.
+
+``bonpole fit`` runs one ngspice deck for every corner of the locked limits
+at each temperature of their rows, nine in all, with the gate at the
+corner's supply (on) or at 0 V (off). The deck holds the schematic cells
+``fit_w16``, ``fit_w48`` and ``fit_w96`` (fingers of 2 µm, 10 kΩ
+resistors), each driven once at the drain and once at the source, and
+takes every Y parameter from one AC point at 39 GHz. Every body is set to
+0 V with ``.nodeset``, and the fit stops when a body lies more than 50 mV
+from 0 V. A least-squares line through the three widths gives each part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Part
+     - Line against
+     - Slope
+   * - on resistance
+     - 1/W
+     - RonW in Ω·µm
+   * - on reactance
+     - 1/W
+     - Ω·µm
+   * - off capacitance
+     - W
+     - CoffW in fF/µm
+   * - off conductance
+     - W
+     - µS/µm
+   * - terminal capacitance, on and off, drain and source
+     - W
+     - fF/µm
+   * - terminal conductance, on and off, drain and source
+     - W
+     - µS/µm
+
+``designs/tr_switch/fit.toml`` holds the slope, the fixed part and the
+largest distance of a point from each line, for every point. The fit is
+valid for fingers of 2 µm only, because the isolbox grows with the finger
+count. The table below gives the extremes over the nine points of the fit
+written by ``make`` for the device fit change. The terminal capacitance is
+the drain side when off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Least
+     - at
+     - Greatest
+     - at
+   * - RonW (Ω·µm)
+     - 526.2
+     - ff, −40 °C
+     - 993.3
+     - ss, 125 °C
+   * - CoffW (fF/µm)
+     - 0.2251
+     - ss, 27 °C
+     - 0.2323
+     - ff, −40 °C
+   * - terminal capacitance (fF/µm)
+     - 0.1637
+     - ff, −40 °C
+     - 0.1976
+     - ss, 125 °C
+
+The fixed part of the on resistance stays within 0.03 Ω of zero. The fixed
+part of the terminal capacitance is about 0.65 fF at the drain and 1.2 fF at
+the source, which is the part of the isolbox that does not grow with width.
+The nine runs take about 4 core-seconds.
+
+
+3. Cross-checks
+===============
+
+The comparisons below run in ``make test``. The largest differences are
+those of the tests in the run of the device fit change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 12 18
+
+   * - Comparison
+     - Point
+     - Limit
+     - Largest seen
+   * - 10 Ω series resistor against 20 log10 1.1 = 0.8279 dB
+     - 39 GHz
+     - 0.001 dB
+     - below 1e-9 dB
+   * - cascade against nodal solution, every S entry
+     - 37 to 41 GHz, both modes
+     - 0.01 dB
+     - 5e-13 dB
+   * - bonpole against scikit-rf cascades of the same elements
+     - 37 to 41 GHz, both modes
+     - 0.01 dB
+     - 5e-13 dB
+   * - fitted Ron, Coff and terminal capacitance against ngspice ``.sp`` of
+       the drawn 20 and 60 µm cells
+     - tt, 27 °C, 39 GHz
+     - 5 %
+     - 0.51 %
+   * - fitted device against ngspice ``.sp``, \|S21\| on and off
+     - tt, 27 °C, 37 to 41 GHz
+     - 0.5 dB
+     - 0.018 dB
+   * - one receive stage (60 µm series, 20 µm grounded shunt) against
+       ngspice ``.sp``, \|S21\| in both states
+     - tt, 27 °C, 37 to 41 GHz
+     - 0.5 dB
+     - 0.020 dB
+
+The drawn cells are not among the fitted widths, so the device comparison
+also tests the lines between them. The three planted faults of the tool
+(``swapped_sense``, ``coff_doubled`` and ``shunt_off_square``) make these
+tests fail in ``signoff run``.

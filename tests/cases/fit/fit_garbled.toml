@@ -1,0 +1,3 @@
+# a fit file cut off in a table header
+[[point]
+corner = "tt"

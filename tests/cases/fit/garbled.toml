@@ -1,0 +1,3 @@
+# a limits file cut off in a table header
+[[corner]
+name = "tt"

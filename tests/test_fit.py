@@ -1,0 +1,205 @@
+# ============================================================================
+# test_fit.py    device fit lines, limits, fit files and the command
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bonpole import fit, ngspice, sizes, tomlfile
+from bonpole.cli import main
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests/cases/fit"
+LIMITS = ROOT / "signoff/tr_switch.limits.toml"
+OMEGA  = 2 * math.pi * fit.FREQUENCY_HZ
+CELLS  = [sizes.SwitchFet(f"fit_w{width}", float(width), width // 2, sizes.Resistor(1e4, 0.5, 3.275), sizes.Resistor(1e4, 0.5, 3.275))
+          for width in (16, 48, 96)]
+
+
+def pi_figures(cells, body=0.0):
+    """Printed figures of a made-up pi section: 660 ohm um on, 0.227 fF/um off, 0.17 fF/um + 0.6 fF per terminal."""
+    figures = {}
+    for fet in cells:
+        width = fet.width_um
+        for state in fit.STATES:
+            series = width / 660.0 if state == "on" else 1j * OMEGA * 0.227e-15 * width
+            drain = 1j * OMEGA * (0.17 * width + 0.6) * 1e-15
+            source = 1j * OMEGA * (0.18 * width + 1.2) * 1e-15 + 40e-6
+            y = {("d", "d"): drain + series, ("d", "s"): -series, ("s", "d"): -series, ("s", "s"): source + series}
+            for drive in fit.DRIVES:
+                name = fit.instance(fet.cell, state, drive)
+                figures[f"body_{name}"] = body
+                for port in fit.DRIVES:
+                    figures[f"{name}_i{port}_re"] = y[drive, port].real
+                    figures[f"{name}_i{port}_im"] = y[drive, port].imag
+    return figures
+
+
+def typical():
+    return ngspice.Corner("tt", "tt", 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Lines
+# ----------------------------------------------------------------------------
+
+def test_line_through_exact_points():
+    line = fit.line([16, 48, 96], [0.227 * w - 0.1 for w in (16, 48, 96)])
+    assert line.slope == pytest.approx(0.227) and line.fixed == pytest.approx(-0.1) and line.residual < 1e-12
+
+
+def test_line_residual_is_largest_distance():
+    # points (0, 0), (1, 3), (2, 0): the line is y = 1, so the middle point is 2 away
+    assert fit.line([0, 1, 2], [0, 3, 0]).residual == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("x, y", [([16, 48], [1, 2]), ([16, 16, 48], [1, 1, 2]), ([16, 48, 96], [1, float("nan"), 2])])
+def test_line_refuses_too_few_or_bad_points(x, y):
+    with pytest.raises(fit.FitError):
+        fit.line(x, y)
+
+
+# ----------------------------------------------------------------------------
+# Y parameters to a pi section
+# ----------------------------------------------------------------------------
+
+def test_made_up_pi_section_is_recovered():
+    point = fit.fit_lines(typical(), 27, CELLS, pi_figures(CELLS))
+    assert point.ron.slope == pytest.approx(660.0) and abs(point.ron.fixed) < 1e-9
+    assert point.coff.slope == pytest.approx(0.227) and abs(point.coff.fixed) < 1e-9
+    assert point.cterm_on_d.slope == pytest.approx(0.17) and point.cterm_on_d.fixed == pytest.approx(0.6)
+    assert point.cterm_off_s.slope == pytest.approx(0.18) and point.cterm_off_s.fixed == pytest.approx(1.2)
+    assert point.gterm_on_s.fixed == pytest.approx(40.0) and abs(point.gterm_on_s.slope) < 1e-9
+
+
+def test_device_at_one_width():
+    # 660 ohm um at 60 um is 11 ohm; 0.227 fF/um at 60 um is 13.62 fF
+    point = fit.fit_lines(typical(), 27, CELLS, pi_figures(CELLS))
+    on, off = point.device(60.0, True, fit.FREQUENCY_HZ), point.device(60.0, False, fit.FREQUENCY_HZ)
+    assert on.z == pytest.approx(11.0)
+    assert (1 / off.z).imag / OMEGA == pytest.approx(13.62e-15)
+    assert on.ya.imag / OMEGA == pytest.approx((0.17 * 60 + 0.6) * 1e-15)
+    assert off.yb.real == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("body, passes", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_body_limit(body, passes):
+    figures = pi_figures(CELLS)
+    figures["body_fit_w48_off_s"] = body
+    if passes:
+        fit.fit_lines(typical(), 27, CELLS, figures)
+    else:
+        with pytest.raises(fit.FitError, match="body_fit_w48_off_s .* more than 50 mV"):
+            fit.fit_lines(typical(), 27, CELLS, figures)
+
+
+@pytest.mark.parametrize("name", ["body_fit_w16_on_d", "fit_w96_off_s_id_im"])
+def test_missing_figure_fails(name):
+    figures = pi_figures(CELLS)
+    del figures[name]
+    with pytest.raises(fit.FitError, match=f"{name.removesuffix('_im')} was not printed"):
+        fit.fit_lines(typical(), 27, CELLS, figures)
+
+
+def test_deck_holds_every_body():
+    text = fit.deck(typical(), 27, CELLS, ["a.spice"])
+    assert text.count("=0") == 12 and ".nodeset v(xfit_w16_on_d.body)=0" in text
+    assert "VGfit_w96_on_s g_fit_w96_on_s 0 1.2" in text and "VGfit_w96_off_s g_fit_w96_off_s 0 0" in text
+
+
+def test_cells_must_share_resistors():
+    other = sizes.SwitchFet("fit_w32", 32.0, 16, sizes.Resistor(2e4, 0.5, 6.6), sizes.Resistor(1e4, 0.5, 3.275))
+    with pytest.raises(fit.FitError, match="share"):
+        fit.check_cells(CELLS[:2] + [other])
+
+
+def test_two_cells_are_too_few():
+    with pytest.raises(fit.FitError, match="three widths"):
+        fit.check_cells(CELLS[:2])
+
+
+# ----------------------------------------------------------------------------
+# Limits and corner headers
+# ----------------------------------------------------------------------------
+
+def test_limits_give_corners_and_temperatures():
+    corners, temperatures = ngspice.read_limits(LIMITS)
+    assert [corner.name for corner in corners] == ["tt", "ss", "ff"]
+    assert temperatures == [-40, 27, 125]
+    assert corners[1] == ngspice.Corner("ss", "ss", 1.08, "wcs", "wcs")
+
+
+def test_slow_header():
+    text = ngspice.header(ngspice.Corner("ss", "ss", 1.08, "wcs", "wcs"), 125)
+    for line in ("mos_ss", "res_wcs", "cap_wcs", "dio_ss", ".temp 125", ".param vdd=1.08"):
+        assert line in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_temperatures.toml", "no row gives temperatures"),
+    ("bad_process.toml",     "process"),
+    ("no_vdd.toml",          "no usable vdd"),
+    ("garbled.toml",         "not a TOML"),
+    ("absent.toml",          "cannot read"),
+])
+def test_bad_limits_fail(case, message):
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        ngspice.read_limits(CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# fit.toml
+# ----------------------------------------------------------------------------
+
+def test_fit_file_round_trip(tmp_path):
+    point = fit.fit_lines(typical(), 27, CELLS, pi_figures(CELLS))
+    fit.write(tmp_path / "fit.toml", CELLS, [point], "limits.toml")
+    assert (tmp_path / "fit.toml").read_text().startswith("# fit.toml    generated by bonpole fit")
+    again = fit.read(tmp_path / "fit.toml")["tt", 27]
+    assert again.ron.slope == pytest.approx(point.ron.slope, rel=1e-6)
+    assert again.cterm_off_d.fixed == pytest.approx(point.cterm_off_d.fixed, rel=1e-6)
+
+
+def test_committed_fit_holds_every_point():
+    corners, temperatures = ngspice.read_limits(LIMITS)
+    points = fit.read(ROOT / "designs/tr_switch/fit.toml")
+    assert set(points) == {(corner.name, temp) for corner in corners for temp in temperatures}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("fit_garbled.toml",      "not a TOML"),
+    ("fit_missing_line.toml", "lacks or garbles"),
+    ("fit_nan.toml",          "lacks or garbles"),
+    ("fit_empty.toml",        "no fitted point"),
+    ("absent.toml",           "cannot read"),
+])
+def test_bad_fit_file_fails(case, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.read(CASES / case)
+
+
+def test_writer_refuses_nan(tmp_path):
+    with pytest.raises(tomlfile.TomlError):
+        tomlfile.write(tmp_path / "x.toml", {"a": float("nan")}, "# x")
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_command_fails_on_missing_netlist(tmp_path, capsys):
+    sizes_files = [str(ROOT / f"designs/tr_switch/fit/fit_w{width}.toml") for width in (16, 48, 96)]
+    status = main(["fit", *sizes_files, "--limits", str(LIMITS), "--netlists", str(tmp_path / "none"),
+                   "--runs", str(tmp_path / "runs"), "--output", str(tmp_path / "fit.toml")])
+    assert status == 1
+    assert "fit_w16.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "fit.toml").exists()
+
+
+def test_fitted_values_are_physical():
+    for point in fit.read(ROOT / "designs/tr_switch/fit.toml").values():
+        assert 300 < point.ron.slope < 1500 and 0.1 < point.coff.slope < 0.4
+        assert np.all(point.cterm_off_d.slope > 0)

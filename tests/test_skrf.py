@@ -1,0 +1,140 @@
+# ============================================================================
+# test_skrf.py    lumped networks against scikit-rf
+# ============================================================================
+
+import numpy as np
+import pytest
+import skrf
+from skrf.network import connect
+from skrf.media import DefinedGammaZ0
+
+from bonpole import twoport
+from bonpole.twoport import Pi, Series, Shunt, ShuntPath, Switch
+
+FREQUENCY = skrf.Frequency(37, 41, 9, unit="GHz")
+OMEGA     = 2 * np.pi * FREQUENCY.f
+MEDIA     = DefinedGammaZ0(FREQUENCY, z0=twoport.Z0)
+LIMIT_DB  = 0.01
+
+# 60 um reference device
+REF_WIDTH_UM  = 60.0
+REF_RON_OHM   = 11.0
+REF_COFF_F    = 13.5e-15
+REF_CSHUNT_F  = 11e-15
+
+GROUND_L_H    = 20e-12
+RX_LINK_L_H   = 120e-12
+PAD_C_F       = 25e-15
+
+
+def largest_difference_db(bonpole_s, network):
+    return np.abs(twoport.loss_db(bonpole_s) + network.s_db).max()
+
+
+# ----------------------------------------------------------------------------
+# Same networks, both ways
+# ----------------------------------------------------------------------------
+
+def device(width_um, on):
+    scale = width_um / REF_WIDTH_UM
+    terminal = 1j * OMEGA * REF_CSHUNT_F * scale
+    z = REF_RON_OHM / scale if on else 1 / (1j * OMEGA * REF_COFF_F * scale)
+    return Pi(z, terminal, terminal)
+
+
+def skrf_device(width_um, on):
+    scale = width_um / REF_WIDTH_UM
+    terminal = MEDIA.shunt_capacitor(REF_CSHUNT_F * scale)
+    core = MEDIA.resistor(REF_RON_OHM / scale) if on else MEDIA.capacitor(REF_COFF_F * scale)
+    return terminal ** core ** terminal
+
+
+def grounded(width_um, on):
+    return ShuntPath((device(width_um, on), Series(1j * OMEGA * GROUND_L_H)))
+
+
+def skrf_grounded(width_um, on):
+    return MEDIA.shunt(skrf_device(width_um, on) ** MEDIA.inductor(GROUND_L_H) ** MEDIA.short())
+
+
+def switch(transmit):
+    tx = (device(80, transmit), grounded(40, not transmit))
+    rx = (device(60, not transmit), grounded(30, transmit), Series(1j * OMEGA * RX_LINK_L_H), grounded(20, transmit))
+    return Switch(tx=tx, rx=rx, ant=(Shunt(1j * OMEGA * PAD_C_F),))
+
+
+def skrf_switch(transmit):
+    tx = skrf_device(80, transmit) ** skrf_grounded(40, not transmit)
+    rx = (skrf_device(60, not transmit) ** skrf_grounded(30, transmit) ** MEDIA.inductor(RX_LINK_L_H)
+          ** skrf_grounded(20, transmit))
+
+    # A two-port joined to a larger network takes over the joined port index,
+    # so the arms land on tee ports 1 and 2 as TX and RX.
+    antenna = connect(MEDIA.shunt_capacitor(PAD_C_F), 1, MEDIA.tee(), 0)
+    network = connect(antenna, 1, tx, 0)
+    return connect(network, 2, rx, 0)
+
+
+def skrf_figures(transmit, receive):
+    transmit_db = -transmit.s_db
+    receive_db = -receive.s_db
+    return {
+        "il_tx_db":     transmit_db[:, 1, 0],
+        "il_rx_db":     receive_db[:, 2, 0],
+        "iso_tx_rx_db": transmit_db[:, 2, 1],
+        "rl_tx_db":     np.minimum(transmit_db[:, 0, 0], transmit_db[:, 1, 1]),
+        "rl_rx_db":     np.minimum(receive_db[:, 0, 0], receive_db[:, 2, 2]),
+        "off_tx_db":    receive_db[:, 1, 0] - transmit_db[:, 1, 0],
+        "off_rx_db":    transmit_db[:, 2, 0] - receive_db[:, 2, 0],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Two-ports
+# ----------------------------------------------------------------------------
+
+def test_series_element():
+    bonpole_s = twoport.s_from_abcd(Series(1j * OMEGA * RX_LINK_L_H).abcd())
+    network = MEDIA.inductor(RX_LINK_L_H)
+    assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole series element differs from scikit-rf"
+
+
+def test_shunt_element():
+    bonpole_s = twoport.s_from_abcd(Shunt(1j * OMEGA * PAD_C_F).abcd())
+    network = MEDIA.shunt_capacitor(PAD_C_F)
+    assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole shunt element differs from scikit-rf"
+
+
+@pytest.mark.parametrize("on", [True, False], ids=["on", "off"])
+def test_pi_device(on):
+    bonpole_s = twoport.s_from_abcd(device(60, on).abcd())
+    network = skrf_device(60, on)
+    assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole Pi device differs from scikit-rf"
+
+
+def test_cascade():
+    chain = (Series(1j * OMEGA * RX_LINK_L_H), device(80, False), Shunt(1j * OMEGA * PAD_C_F), grounded(30, True))
+    bonpole_s = twoport.s_from_abcd(twoport.cascade(chain))
+    network = (MEDIA.inductor(RX_LINK_L_H) ** skrf_device(80, False) ** MEDIA.shunt_capacitor(PAD_C_F)
+               ** skrf_grounded(30, True))
+    assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole chain cascade differs from scikit-rf"
+
+
+# ----------------------------------------------------------------------------
+# Three-port switch
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("transmit", [True, False], ids=["transmit", "receive"])
+def test_switch(transmit):
+    bonpole_s = twoport.cascade_s(switch(transmit))
+    network = skrf_switch(transmit)
+    assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole cascade differs from scikit-rf"
+
+
+def test_switch_figures():
+    bonpole_figures = twoport.figures(switch(True), switch(False))
+    reference = skrf_figures(skrf_switch(True), skrf_switch(False))
+
+    assert set(bonpole_figures) == set(reference), "bonpole figure names differ from the scikit-rf set"
+    for name, values in reference.items():
+        assert np.abs(bonpole_figures[name] - values).max() < LIMIT_DB, f"bonpole {name} differs from scikit-rf"

@@ -14,14 +14,21 @@ cells are drawn so far, `switch_fet_w20` and `switch_fet_w60`, with 20 um and
 60 um of total width in fingers of 2 um. The rest of the switch and the
 reference are not built yet, and `signoff/pending` lists every open part.
 
+The tool's two-port algebra (`bonpole/twoport.py`) cascades lumped elements
+and solves the three-port switch both as cascades and as a nodal matrix.
+`bonpole fit` models each switch device as a pi section fitted to ngspice at
+every corner and temperature of the locked limits, and writes
+`designs/tr_switch/fit.toml`. `doc/sizing_method.rst` gives the equations,
+the fit and their comparisons with scikit-rf and ngspice.
+
 ## 1. Use
 
 Two commands set up and run everything on a fresh machine.
 
 | command     | does |
 |-------------|------|
-| `make`      | makes the Python environment, annotates the schematics from their size files, netlists them with xschem and draws the layouts, all under `build/` |
-| `make test` | runs the unit tests, the kit's LVS deck on the isolated cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
+| `make`      | makes the Python environment, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, and runs `bonpole fit` when its inputs change |
+| `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the isolated cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
 into a copy of `designs/tr_switch/switch_fet.sch`, and the layout generator
@@ -53,7 +60,7 @@ machine.
 | xschem | 3.4.7 | schematics and netlists |
 | KLayout | 0.30 | layout generators and the kit's decks |
 | ngspice | 45 | device decks and benches |
-| Python | 3.11 | the `bonpole` package, with NumPy, the `klayout` module and pytest pinned in `pyproject.toml` |
+| Python | 3.11 | the `bonpole` package, with NumPy, the `klayout` module, pytest and scikit-rf (tests only) pinned in `pyproject.toml` |
 
 The plan names xschem 3.4, and the machine has 3.4.7. The `klayout` module is
 taken from PyPI at 0.30.12 so that the virtual environment can run the kit's
