@@ -56,6 +56,16 @@ def test_line_residual_is_largest_distance():
     assert fit.line([0, 1, 2], [0, 3, 0]).residual == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]], ids=["rising", "falling"])
+def test_line_does_not_depend_on_point_order(order):
+    # points (16, 1), (48, 4), (96, 5): Sxy / Sxx = 154.667 / 3242.67 = 0.047697, fixed
+    # 3.3333 - 0.047697 * 53.333 = 0.789474, largest distance 4 - 3.078947 = 0.921053 at 48 um
+    x, y = [16, 48, 96], [1.0, 4.0, 5.0]
+    line = fit.line([x[k] for k in order], [y[k] for k in order])
+    assert line.slope == pytest.approx(0.047697, abs=1e-6) and line.fixed == pytest.approx(0.789474, abs=1e-6)
+    assert line.residual == pytest.approx(0.921053, abs=1e-6)
+
+
 @pytest.mark.parametrize("x, y", [([16, 48], [1, 2]), ([16, 16, 48], [1, 1, 2]), ([16, 48, 96], [1, float("nan"), 2])])
 def test_line_refuses_too_few_or_bad_points(x, y):
     with pytest.raises(fit.FitError):

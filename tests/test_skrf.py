@@ -9,22 +9,13 @@ from skrf.network import connect
 from skrf.media import DefinedGammaZ0
 
 from bonpole import twoport
-from bonpole.twoport import Pi, Series, Shunt, ShuntPath, Switch
+from bonpole.twoport import Series, Shunt
+from lumped_switch import GROUND_L_H, PAD_C_F, REF_COFF_F, REF_CSHUNT_F, REF_RON_OHM, REF_WIDTH_UM, RX_LINK_L_H, device, grounded, switch
 
 FREQUENCY = skrf.Frequency(37, 41, 9, unit="GHz")
 OMEGA     = 2 * np.pi * FREQUENCY.f
 MEDIA     = DefinedGammaZ0(FREQUENCY, z0=twoport.Z0)
 LIMIT_DB  = 0.01
-
-# 60 um reference device
-REF_WIDTH_UM  = 60.0
-REF_RON_OHM   = 11.0
-REF_COFF_F    = 13.5e-15
-REF_CSHUNT_F  = 11e-15
-
-GROUND_L_H    = 20e-12
-RX_LINK_L_H   = 120e-12
-PAD_C_F       = 25e-15
 
 
 def largest_difference_db(bonpole_s, network):
@@ -35,13 +26,6 @@ def largest_difference_db(bonpole_s, network):
 # Same networks, both ways
 # ----------------------------------------------------------------------------
 
-def device(width_um, on):
-    scale = width_um / REF_WIDTH_UM
-    terminal = 1j * OMEGA * REF_CSHUNT_F * scale
-    z = REF_RON_OHM / scale if on else 1 / (1j * OMEGA * REF_COFF_F * scale)
-    return Pi(z, terminal, terminal)
-
-
 def skrf_device(width_um, on):
     scale = width_um / REF_WIDTH_UM
     terminal = MEDIA.shunt_capacitor(REF_CSHUNT_F * scale)
@@ -49,18 +33,8 @@ def skrf_device(width_um, on):
     return terminal ** core ** terminal
 
 
-def grounded(width_um, on):
-    return ShuntPath((device(width_um, on), Series(1j * OMEGA * GROUND_L_H)))
-
-
 def skrf_grounded(width_um, on):
     return MEDIA.shunt(skrf_device(width_um, on) ** MEDIA.inductor(GROUND_L_H) ** MEDIA.short())
-
-
-def switch(transmit):
-    tx = (device(80, transmit), grounded(40, not transmit))
-    rx = (device(60, not transmit), grounded(30, transmit), Series(1j * OMEGA * RX_LINK_L_H), grounded(20, transmit))
-    return Switch(tx=tx, rx=rx, ant=(Shunt(1j * OMEGA * PAD_C_F),))
 
 
 def skrf_switch(transmit):
