@@ -58,7 +58,7 @@ build/netlist/%.spice: build/xschem/%.sch
 # ----------------------------------------------------------------------------
 
 $(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
-        bonpole/fit.py bonpole/ngspice.py bonpole/twoport.py bonpole/tomlfile.py
+        bonpole/fit.py bonpole/ngspice.py bonpole/sizes.py bonpole/twoport.py bonpole/tomlfile.py
 	$(PY) -m bonpole fit $(FIT_SIZES) --limits signoff/tr_switch.limits.toml \
 	  --netlists build/netlist --runs build/fit --output $@
 
