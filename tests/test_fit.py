@@ -213,3 +213,11 @@ def test_fitted_values_are_physical():
     for point in fit.read(ROOT / "designs/tr_switch/fit.toml").values():
         assert 300 < point.ron.slope < 1500 and 0.1 < point.coff.slope < 0.4
         assert np.all(point.cterm_off_d.slope > 0)
+
+
+def test_fitted_cells_share_the_drawn_resistors():
+    fitted = fit.read_cells(sorted((ROOT / "designs/tr_switch/fit").glob("fit_w*.toml")))
+    for path in sorted((ROOT / "designs/tr_switch/cells").glob("*.toml")):
+        drawn = sizes.read_switch_fet(path)
+        assert (drawn.finger_um, drawn.gate.ohms, drawn.body.ohms) == (fitted[0].finger_um, fitted[0].gate.ohms, fitted[0].body.ohms), \
+            f"{path.name} differs from the fitted cells in finger width or resistors, so the fit does not describe it"
