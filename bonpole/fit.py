@@ -96,44 +96,41 @@ def instance(cell, state, drive):
     return f"{cell}_{state}_{drive}"
 
 
+def placements(cells):
+    """(instance name, state, drive) of every placed device, in deck order."""
+    for fet in cells:
+        for state in STATES:
+            for drive in DRIVES:
+                yield instance(fet.cell, state, drive), state, drive
+
+
 def deck(corner, temp, cells, netlists):
     lines = [f"device fit at {corner.name} and {temp:g} C", ngspice.header(corner, temp).rstrip("\n")]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines.append(f"VDD vdd 0 {corner.vdd:g}")
-    nodesets = []
     for fet in cells:
-        for state in STATES:
-            for drive in DRIVES:
-                name = instance(fet.cell, state, drive)
-                gate = f"{corner.vdd:g}" if state == "on" else "0"
-                lines += [
-                    f"X{name} d_{name} s_{name} g_{name} vdd 0 {fet.cell}",
-                    f"VD{name} d_{name} 0 dc 0 ac {1 if drive == 'd' else 0}",
-                    f"VS{name} s_{name} 0 dc 0 ac {1 if drive == 's' else 0}",
-                    f"VG{name} g_{name} 0 {gate}",
-                ]
-                nodesets.append(f"v(x{name}.body)=0")
-    lines.append(".nodeset " + " ".join(nodesets))
+        for name, state, drive in placements([fet]):
+            gate = f"{corner.vdd:g}" if state == "on" else "0"
+            lines += [
+                f"X{name} d_{name} s_{name} g_{name} vdd 0 {fet.cell}",
+                f"VD{name} d_{name} 0 dc 0 ac {1 if drive == 'd' else 0}",
+                f"VS{name} s_{name} 0 dc 0 ac {1 if drive == 's' else 0}",
+                f"VG{name} g_{name} 0 {gate}",
+            ]
+    lines.append(".nodeset " + " ".join(f"v(x{name}.body)=0" for name, _, _ in placements(cells)))
 
     lines += [".control", "op"]
-    for fet in cells:
-        for state in STATES:
-            for drive in DRIVES:
-                name = instance(fet.cell, state, drive)
-                lines.append(f'echo "body_{name} = $&v(x{name}.body)"')
+    lines += [f'echo "body_{name} = $&v(x{name}.body)"' for name, _, _ in placements(cells)]
     lines.append(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
-    for fet in cells:
-        for state in STATES:
-            for drive in DRIVES:
-                name = instance(fet.cell, state, drive)
-                for port in DRIVES:
-                    current = f"-i(v{port}{name})"
-                    lines += [
-                        f"let part = real({current})",
-                        f'echo "{name}_i{port}_re = $&part"',
-                        f"let part = imag({current})",
-                        f'echo "{name}_i{port}_im = $&part"',
-                    ]
+    for name, _, _ in placements(cells):
+        for port in DRIVES:
+            current = f"-i(v{port}{name})"
+            lines += [
+                f"let part = real({current})",
+                f'echo "{name}_i{port}_re = $&part"',
+                f"let part = imag({current})",
+                f'echo "{name}_i{port}_im = $&part"',
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -143,14 +140,12 @@ def deck(corner, temp, cells, netlists):
 # ----------------------------------------------------------------------------
 
 def check_bodies(figures, cells):
-    for fet in cells:
-        for state in STATES:
-            for drive in DRIVES:
-                name = f"body_{instance(fet.cell, state, drive)}"
-                if name not in figures:
-                    raise FitError(f"{name} was not printed")
-                if abs(figures[name]) > BODY_LIMIT_V:
-                    raise FitError(f"{name} is {figures[name]:.4g} V, more than {BODY_LIMIT_V * 1e3:g} mV from 0 V")
+    for placed, _, _ in placements(cells):
+        name = f"body_{placed}"
+        if name not in figures:
+            raise FitError(f"{name} was not printed")
+        if abs(figures[name]) > BODY_LIMIT_V:
+            raise FitError(f"{name} is {figures[name]:.4g} V, more than {BODY_LIMIT_V * 1e3:g} mV from 0 V")
 
 
 def admittances(figures, fet, state):

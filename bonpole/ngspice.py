@@ -7,9 +7,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from bonpole import tomlfile
 
 KIT       = "ihp-sg13g2"
 DECK_NAME = "deck.spice"
@@ -56,12 +57,7 @@ class Corner:
 def read_limits(path):
     """(corners, temperatures) of a locked limits file; temperatures from the rows' at tables."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise NgspiceError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NgspiceError(f"{path}: not a TOML limits file ({error})") from None
+    table = tomlfile.read(path, NgspiceError)
 
     corners = []
     for entry in table.get("corner", []):
