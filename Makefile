@@ -8,6 +8,10 @@ PY      := $(VENV)/bin/python
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC:= $(KIT)/libs.tech/xschem/xschemrc
 
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) python3.12)
+KPEX      := build/kpex
+KPEX_PY   := $(KPEX)/bin/python
+
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
@@ -18,14 +22,16 @@ FIT_CELLS    := fit_w16 fit_w48 fit_w96
 
 NETLISTS := $(SWITCH_CELLS:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(SWITCH_CELLS:%=build/gds/%.gds)
+EXTRACTS := $(SWITCH_CELLS:%=build/extract/%.spice)
 FIT      := designs/tr_switch/fit.toml
+WIRING   := designs/tr_switch/extraction.toml
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
 .PHONY: all test unit lvs-deck signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(NETLISTS) $(LAYOUTS) $(FIT)
+all: $(NETLISTS) $(LAYOUTS) $(FIT) $(EXTRACTS) $(WIRING)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -63,6 +69,16 @@ $(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limi
 	  --netlists build/netlist --runs build/fit --output $@
 
 # ----------------------------------------------------------------------------
+# Wiring of the extracted device cells
+# ----------------------------------------------------------------------------
+
+$(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
+           benches/wiring/resistance.spice benches/wiring/sparam.spice \
+           bonpole/wiring.py bonpole/ngspice.py bonpole/fit.py bonpole/tomlfile.py $(VENV)/done
+	$(PY) -m bonpole wiring $(SWITCH_CELLS) --limits signoff/tr_switch.limits.toml \
+	  --schematics build/netlist --extracted build/extract --runs build/wiring --output $@
+
+# ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
 
@@ -70,6 +86,22 @@ build/gds/switch_fet_%.gds: designs/tr_switch/switch_fet_layout.py designs/tr_sw
 	mkdir -p build/gds
 	klayout -zz -r $< -rd sizes=designs/tr_switch/cells/switch_fet_$*.toml -rd gds=$@
 	test -s $@
+
+# ----------------------------------------------------------------------------
+# Parasitic extraction
+# ----------------------------------------------------------------------------
+
+# kpex needs Python 3.12, so it gets a venv of its own
+$(KPEX)/done: extract/kpex.toml
+	$(PYTHON312) -m venv $(KPEX)
+	$(KPEX_PY) -m pip install --quiet --disable-pip-version-check \
+	  "klayout-pex==$$($(KPEX_PY) -c 'import tomllib; print(tomllib.load(open("extract/kpex.toml", "rb"))["version"])')"
+	touch $@
+
+$(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extract/pex.py extract/deck_lvs.py \
+             extract/kpex.toml $(KPEX)/done
+	$(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
+	  --folder build/extract/$* --output $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

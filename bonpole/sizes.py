@@ -107,9 +107,9 @@ def read_switch_fet(path):
 # ----------------------------------------------------------------------------
 # Floorplan of the isolated well
 # ----------------------------------------------------------------------------
-# The generator places the tap, the transistor and its gate strap inside the
-# isolbox with these distances, and the schematic's isolbox takes the same
-# l and w, so both are derived here.
+# The generator places the tap, the transistor, its gate strap and the source
+# and drain buses inside the isolbox with these distances, and the schematic's
+# isolbox takes the same l and w, so both are derived here.
 
 FET_END_UM     = 0.34    # nmos PCell, channel edge to the diffusion's end
 FET_SD_UM      = 0.38    # between two gates
@@ -119,6 +119,9 @@ TAP_WIDTH_UM   = 0.78
 TAP_GAP_UM     = 1.00
 PSD_ENC_UM     = 0.10
 STRAP_LOW_UM   = 0.70
+BUS_WIDTH_UM   = 3.00    # source and drain buses, Metal1 to Metal4
+BUS_GAP_UM     = 0.30    # diffusion's top edge to the drain bus
+BUS_MARGIN_UM  = 0.30    # bus to the isolbox's inner edge
 
 
 def diffusion_um(fet):
@@ -128,5 +131,5 @@ def diffusion_um(fet):
 def isolbox_um(fet):
     """(l, w) of the isolbox PCell: l across the fingers, w along them."""
     inner_x = PSD_ENC_UM + TAP_WIDTH_UM + TAP_GAP_UM + diffusion_um(fet) + 2 * ISO_MARGIN_UM
-    inner_y = STRAP_LOW_UM + fet.finger_um + 2 * ISO_MARGIN_UM
+    inner_y = STRAP_LOW_UM + fet.finger_um + BUS_GAP_UM + 2 * (BUS_WIDTH_UM + BUS_MARGIN_UM)
     return round(inner_x + 2 * WELL_WIDTH_UM, 3), round(inner_y + 2 * WELL_WIDTH_UM, 3)

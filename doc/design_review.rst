@@ -268,3 +268,70 @@ device to come.
        may miss, and checks on the drawn layers that every isolbox ring has
        contacts from its n+ to the Metal1 that carries the VDD label.
      - ``tests/test_deck_lvs.py`` (a cell with no VDD label must fail).
+
+
+4. Found in the own extraction
+==============================
+
+The cases below were found while the switch device cells were extracted by
+KLayout-PEX. Rows 15 to 18 are kept for the review of the whole switch's
+sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - kpex puts a port on the first device terminal of its net unless the
+       label lies in a pin shape. The 60 µm cell with thin Metal2 buses and
+       no pin boxes read 34.07 Ω port to port against 11.11 Ω for its
+       schematic (tt, 27 °C, 1 mA, body at 0 V), because the port current
+       passed one finger's contacts and its single Via1 on each side.
+     - critical
+     - The generator draws a pin box under every port label, D and S across
+       the whole end of their bus. The extraction refuses a netlist in which
+       a port of a wired net is a device terminal.
+     - ``tests/test_pex.py`` (a port off its pin fails for D, S and VSS; the
+       drawn 20 µm cell extracts). ``make`` extracts both cells.
+   * - 20
+     - kpex writes each finger as a one-finger device, and the kit's model
+       divides the outer fringe capacitance by ng. A 60 µm device between
+       50 Ω ports (gate and bulk grounded, tt, 27 °C, 39 GHz) isolates
+       40.4 dB instead of 46.0 dB and loses 3.80 dB on instead of 3.15 dB.
+       In the switch cell the isolation fell from 10.6 dB to 8.1 dB with no
+       wiring capacitance at all, so every extracted row would be judged
+       on a device that is not drawn.
+     - critical
+     - Each finger is written as a share of its drawn device (total width,
+       ng, m = 1/ng) on its own nodes, with ``pre_layout=0`` (the
+       extraction document, section 3).
+     - ``tests/test_pex.py``: three shares simulate within 1 µdB of the
+       drawn device on and off, and one-finger devices do not.
+   * - 21
+     - Thin Metal2 buses of 0.5 µm and one Via1 a finger added 4.07 Ω to
+       the 11.11 Ω Ron of the 60 µm cell (tt, 27 °C). The extracted cell
+       lost 1.360 dB on between 50 Ω ports against 1.022 dB for its
+       schematic.
+     - critical
+     - Stacked Metal1 to Metal4 buses 3 µm wide with via arrays over their
+       whole length, Metal1 strips straight into the buses, a poly-only
+       gate strap. 0.955 Ω (8.6 %) remains, of which about 0.4 Ω is the
+       strips' contacts.
+     - ``designs/tr_switch/extraction.toml`` from ``make``, and
+       ``tests/test_bus_resistance.py`` (hand calculation within 20 %).
+   * - 22
+     - kpex's deck never joins the isolbox's NWell ring to VDD (as in row
+       14). The ring is a node held by about 2 fF of capacitors alone, and
+       ngspice found the operating point of the extracted 60 µm cell only
+       by a transient step, which moved its resistance by 0.16 Ω.
+     - minor
+     - The wiring decks put 1 TΩ from every node to ground, and a run whose
+       operating point came from a transient step gives no figure. The
+       ring's capacitance still goes to a floating node, not to VDD.
+     - ``tests/test_wiring.py`` (a net held by capacitors alone, and the
+       transient step refused).

@@ -101,8 +101,9 @@ from 0 V. A least-squares line through the three widths gives each part.
 largest distance of a point from each line, for every point. The fit is
 valid for fingers of 2 µm only, because the isolbox grows with the finger
 count. The table below gives the extremes over the nine points of the fit
-written by ``make`` for the device fit change. The terminal capacitance is
-the drain side when off.
+written by ``make`` in the change that redrew the device buses, whose
+isolbox is taller than before. The terminal capacitance is the drain side
+when off.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +117,23 @@ the drain side when off.
    * - RonW (Ω·µm)
      - 526.2
      - ff, −40 °C
-     - 993.3
+     - 993.7
      - ss, 125 °C
    * - CoffW (fF/µm)
-     - 0.2251
-     - ss, 27 °C
-     - 0.2323
+     - 0.2058
+     - ss, 125 °C
+     - 0.2174
      - ff, −40 °C
    * - terminal capacitance (fF/µm)
-     - 0.1637
+     - 0.1934
      - ff, −40 °C
-     - 0.1976
+     - 0.2370
      - ss, 125 °C
 
 The fixed part of the on resistance stays within 0.03 Ω of zero. The fixed
-part of the terminal capacitance is about 0.65 fF at the drain and 1.2 fF at
-the source, which is the part of the isolbox that does not grow with width.
+part of the terminal capacitance is about 0.5 fF at the drain and 1.1 fF at
+the source (tt, 27 °C), which is the part of the isolbox that does not grow
+with width.
 The nine runs take about 4 core-seconds.
 
 
@@ -139,7 +141,10 @@ The nine runs take about 4 core-seconds.
 ===============
 
 The comparisons below run in ``make test``. The largest differences are
-those of the tests in the run of the device fit change.
+those of the tests in the run of the device fit change. The device buses
+were redrawn after that run, which made the isolbox taller. The tests pass
+on the redrawn cells, and their largest differences were not recorded
+again.
 
 .. list-table::
    :header-rows: 1

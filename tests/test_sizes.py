@@ -79,7 +79,7 @@ def test_annotation_sets_named_instances():
     fet = sizes.read_switch_fet(ROOT / "designs/tr_switch/cells/switch_fet_w60.toml")
     text = annotate((ROOT / "designs/tr_switch/switch_fet.sch").read_text(), switch_fet_values(fet))
     assert "w=60u\nng=30" in text
-    assert "l=21.58u\nw=6.8u" in text
+    assert "l=21.58u\nw=11.7u" in text
 
 
 def test_annotation_of_missing_instance_fails():

@@ -18,11 +18,19 @@ ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
 METAL1  = (8, 0)
+M1_PIN  = (8, 2)
 M1_TEXT = (8, 25)
 METAL2  = (10, 0)
-M2_TEXT = (10, 25)
 PSD     = (14, 0)
 VIA1    = (19, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+M4_PIN  = (50, 2)
+M4_TEXT = (50, 25)
+
+BUS_METALS = (METAL1, METAL2, METAL3, METAL4)
 
 # ----------------------------------------------------------------------------
 # Rules and distances, um
@@ -31,13 +39,16 @@ VIA1    = (19, 0)
 CONT_SIZE  = 0.16
 CONT_SPACE = 0.20
 VIA_SIZE   = 0.19
-VIA_SPACE  = 0.29
+VIA_SPACE  = 0.29    # rows of arrays over three by three; columns take VIA_GAP
+VIA_GAP    = 0.22
 VIA_ENC    = 0.05
-BUS_WIDTH  = 0.50
 WIRE_WIDTH = 0.40
+PIN_DEPTH  = 0.50    # D and S pins, along the bus
+SMALL_PIN  = 0.20    # pins on the narrow Metal1 of rings and resistor heads
 RING_GAP   = 1.50    # isolbox outer edge to the substrate ring
 RES_GAP    = 2.00    # isolbox outer edge to the resistor heads
-PORT_REACH = 2.00    # source and drain buses run this far past the diffusion
+PORT_REACH = 2.00    # Metal3 and Metal4 of each bus run this far past the diffusion
+GATE_PAD   = (0.25, 0.85)    # poly pad of the gate strap, from the diffusion's right edge
 
 
 def snap(value, step=0.005):
@@ -99,6 +110,37 @@ class Drawing:
         self.box(METAL2, x - half, y - half, x + half, y + half)
         self.box(VIA1, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
+    def via_array(self, layer, x1, y1, x2, y2):
+        """Vias of one cut layer filling a metal overlap, enclosed by VIA_ENC."""
+        size, enc = VIA_SIZE, VIA_ENC
+        x_pitch, y_pitch = size + VIA_GAP, size + VIA_SPACE
+        columns = max(1, int((x2 - x1 - 2 * enc - size) / x_pitch + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - 2 * enc - size) / y_pitch + 1e-9) + 1)
+        left = snap((x1 + x2 - (columns - 1) * x_pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * y_pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = snap(left + column * x_pitch), snap(bottom + row * y_pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, bus, reach):
+        """A bus on Metal1 to Metal4 with via arrays, Metal3 and Metal4 running on to the port."""
+        whole = (min(bus[0], reach[0]), bus[1], max(bus[2], reach[2]), bus[3])
+        for metal in BUS_METALS:
+            self.box(metal, *(whole if metal in (METAL3, METAL4) else bus))
+        self.via_array(VIA1, *bus)
+        self.via_array(VIA2, *bus)
+        self.via_array(VIA3, *whole)
+
+    def port(self, pin, text, name, x1, y1, x2, y2):
+        """A label in the middle of a pin box, where the extraction puts the port."""
+        self.box(pin, x1, y1, x2, y2)
+        self.label(text, name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def small_port(self, pin, text, name, x, y):
+        half = SMALL_PIN / 2
+        self.port(pin, text, name, x - half, y - half, x + half, y + half)
+
     def frame(self, layer, outer, inner):
         dbu = self.layout.dbu
         shape = db.Region(db.DBox(*outer).to_itype(dbu)) - db.Region(db.DBox(*inner).to_itype(dbu))
@@ -142,20 +184,28 @@ def draw(size):
     if abs(activ.width() - rules.diffusion_um(size)) > 1e-6 or abs(activ.height() - finger) > 1e-6:
         raise SystemExit(f"switch_fet_layout: the nmos PCell's diffusion {activ} differs from the floorplan")
 
-    # Gate strap below the channel
+    # Gate strap below the channel, poly only so that the source strips cross it
     strap_bottom, strap_top = -rules.STRAP_LOW_UM, gates[0].bottom
-    drawing.box(GATPOLY, gates[0].left, strap_bottom, gates[-1].right, strap_top)
-    drawing.box(METAL1, gates[0].left, strap_bottom + 0.08, gates[-1].right, strap_top - 0.08)
-    drawing.contacts(gates[0].left + 0.07, strap_bottom + 0.08, gates[-1].right - 0.07, strap_top - 0.08)
+    pad_left, pad_right = activ.right + GATE_PAD[0], activ.right + GATE_PAD[1]
+    drawing.box(GATPOLY, gates[0].left, strap_bottom, pad_right, strap_top)
+    drawing.box(METAL1, pad_left, strap_bottom + 0.02, pad_right, strap_top - 0.02)
+    drawing.contacts(pad_left + 0.07, strap_bottom + 0.07, pad_right - 0.07, strap_top - 0.07)
 
-    # Source and drain buses on Metal2, sources on even strips
-    source_bus = (activ.left - PORT_REACH, 0.05, activ.right, 0.05 + BUS_WIDTH)
-    drain_bus = (activ.left, finger - 0.05 - BUS_WIDTH, activ.right + PORT_REACH, finger - 0.05)
+    # Source bus below the strap, drain bus above the diffusion, Metal1 to Metal4
+    bus = rules.BUS_WIDTH_UM
+    source_bus = (activ.left, strap_bottom - bus, activ.right, strap_bottom)
+    drain_bus = (activ.left, finger + rules.BUS_GAP_UM, activ.right, finger + rules.BUS_GAP_UM + bus)
+    source_reach = (activ.left - PORT_REACH, source_bus[1], activ.left, source_bus[3])
+    drain_reach = (activ.right, drain_bus[1], activ.right + PORT_REACH, drain_bus[3])
+    drawing.stack(source_bus, source_reach)
+    drawing.stack(drain_bus, drain_reach)
+
+    # Each Metal1 strip runs straight into its bus, sources down across the strap
     for number, strip in enumerate(strips):
-        bus = source_bus if number % 2 == 0 else drain_bus
-        drawing.via(strip.center().x, (bus[1] + bus[3]) / 2)
-    drawing.box(METAL2, *source_bus)
-    drawing.box(METAL2, *drain_bus)
+        if number % 2 == 0:
+            drawing.box(METAL1, strip.left, source_bus[3], strip.right, strip.bottom)
+        else:
+            drawing.box(METAL1, strip.left, strip.top, strip.right, drain_bus[1])
 
     # Body tap in the isolated well
     tap_right = activ.left - rules.TAP_GAP_UM
@@ -169,14 +219,14 @@ def draw(size):
 
     # Isolation box
     inner_left = tap_left - enc - rules.ISO_MARGIN_UM
-    inner_bottom = strap_bottom - rules.ISO_MARGIN_UM
+    inner_bottom = source_bus[1] - rules.BUS_MARGIN_UM
     drawing.pcell("isolbox", inner_left, inner_bottom, l=f"{iso_l:g}u", w=f"{iso_w:g}u", cont_ring="O")
     well = rules.WELL_WIDTH_UM
     outer = (inner_left - well, inner_bottom - well, inner_left - well + iso_l, inner_bottom - well + iso_w)
 
     # Gate and body resistors, each straight below its via
     body_x = snap((tap_left + tap_right) / 2, 0.01)
-    gate_x = snap(gates[0].left + 0.3, 0.01)
+    gate_x = snap((pad_left + pad_right) / 2, 0.01)
     heads = {}
     for name, x, value in (("body", body_x, size.body), ("gate", gate_x, size.gate)):
         y = snap(outer[1] - RES_GAP - value.length_um - 0.5, 0.01)
@@ -189,7 +239,6 @@ def draw(size):
     drawing.via(gate_x, strap_y)
     drawing.via(gate_x, upper.center().y)
     drawing.wire(METAL2, [(gate_x, strap_y), (gate_x, upper.center().y)])
-    drawing.label(M1_TEXT, "G", lower.center().x, lower.center().y)
 
     # Body: tap to the resistor's upper head; the lower head goes to the ring
     body_lower, body_upper = heads["body"]
@@ -205,11 +254,12 @@ def draw(size):
     drawing.ring(*ring)
     drawing.box(METAL1, body_lower.left, ring[1] - 0.2, body_lower.right, body_lower.top)
 
-    # Ports
-    drawing.label(M2_TEXT, "D", drain_bus[2] - 0.25, (drain_bus[1] + drain_bus[3]) / 2)
-    drawing.label(M2_TEXT, "S", source_bus[0] + 0.25, (source_bus[1] + source_bus[3]) / 2)
-    drawing.label(M1_TEXT, "VDD", outer[0] + well / 2, (outer[1] + outer[3]) / 2)
-    drawing.label(M1_TEXT, "VSS", ring[0] - rules.TAP_WIDTH_UM / 2, (ring[1] + ring[3]) / 2)
+    # Ports, each a label in a pin box; D and S take the whole end of their bus
+    drawing.port(M4_PIN, M4_TEXT, "S", source_reach[0], source_reach[1], source_reach[0] + PIN_DEPTH, source_reach[3])
+    drawing.port(M4_PIN, M4_TEXT, "D", drain_reach[2] - PIN_DEPTH, drain_reach[1], drain_reach[2], drain_reach[3])
+    drawing.small_port(M1_PIN, M1_TEXT, "G", lower.center().x, lower.center().y)
+    drawing.small_port(M1_PIN, M1_TEXT, "VDD", outer[0] + well / 2, (outer[1] + outer[3]) / 2)
+    drawing.small_port(M1_PIN, M1_TEXT, "VSS", ring[0] - rules.TAP_WIDTH_UM / 2, (ring[1] + ring[3]) / 2)
     return drawing
 
 

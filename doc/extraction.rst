@@ -1,0 +1,217 @@
+.. ============================================================================
+.. extraction.rst    own RC extraction of the switch device cells
+.. ============================================================================
+
+==========
+Extraction
+==========
+
+The switch device cells hold an ``isolbox``, which Magic cannot extract, so
+signoff takes the project's own netlist of each cell through ``extracted``
+in its ``[[cell]]``. That netlist is written by KLayout-PEX (``kpex``
+0.6.12, PyPI ``klayout-pex``) with its 2.5D engine in RC mode, run by
+``extract/pex.py``. kpex was chosen over the fallback of Magic with the
+wells restored because it reads the isolbox through its copy of the kit's
+KLayout LVS deck, its netlist passes signoff's ``pex`` check unchanged in
+form, and it takes 14 to 27 core-seconds a cell. kpex needs Python 3.12, so
+``make`` builds it a virtual environment of its own in ``build/kpex``.
+
+
+1. Flow
+=======
+
+``make`` runs ``extract/pex.py`` on every switch device cell. The steps are
+these.
+
+1. The xschem netlist is put in the kit deck's form, and each MOS is split
+   into its fingers, because kpex runs the deck without combining devices.
+2. kpex runs the LVS deck and the 2.5D engine, one thread, on the
+   technology file and deck named in ``extract/kpex.toml``. A named file
+   that does not exist stops the run with an error that names it.
+3. The run fails unless kpex's LVS reports a match, its netlist holds the
+   cell with every port of the schematic, and every port of a net with wire
+   resistance sits at its label (section 2).
+4. Each finger is rewritten as a share of its drawn device (section 3), and
+   the netlist is written to ``build/extract/CELL.spice`` with the
+   schematic's port order. Labelled nets that are no port, such as
+   ``body``, stay inside under their own names.
+
+The technology file is kpex's own for the kit. The values that set the
+wiring resistance are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Conductor
+     - Resistance
+   * - Metal1
+     - 110 mΩ/sq
+   * - Metal2 to Metal5
+     - 88 mΩ/sq
+   * - TopMetal1
+     - 18 mΩ/sq
+   * - Cont on n+ or p+
+     - 17 Ω a cut
+   * - Via1 to Via4
+     - 9 Ω a cut
+   * - TopVia1
+     - 2.2 Ω a cut
+
+
+2. Ports
+========
+
+kpex puts a port at a label only where the label lies inside a shape of the
+metal's pin layer (datatype 2). A label on the text layer alone gives the
+net's name to its first device terminal. On the 60 µm cell with thin Metal2
+buses that was the first finger's source diffusion, and the port current
+passed that finger's contacts and single Via1, about 10.8 Ω on each side.
+
+The cell generator therefore draws a pin box under every port label. D and
+S take the whole end of their bus on Metal4, and G, VDD and VSS a 0.2 µm
+square on the Metal1 they are labelled on. ``extract/pex.py`` refuses a
+netlist in which a port of a wired net is a device terminal rather than a
+resistor end. Terminals in a well or the substrate (MOS bulk, resistor
+substrate and every isolbox terminal) are not wired by kpex and stay on the
+bare net name, so they are allowed there.
+
+
+3. Devices
+==========
+
+kpex writes each finger as a device of its own with ng = 1 and its own
+diffusion areas. The kit's model scales the outer fringe capacitance by
+1/ng, so 30 one-finger devices carry 30 times the fringe of the drawn
+30-finger device. Between 50 Ω ports with the gate and bulk at ground, at
+tt and 27 °C and 39 GHz, a 60 µm device gave 46.0 dB of isolation off and
+3.15 dB of loss on as drawn, and 40.4 dB and 3.80 dB as 30 one-finger
+devices.
+
+Each finger is therefore written as the drawn device (total width, ng equal
+to the finger count, the kit's own diffusion areas) with m = 1/ng on its own
+nodes of the wire network. The fingers of a device are found by their
+shared drain, source, gate and bulk nets and their length. ``pre_layout=0``
+is set on them, which removes the model's estimate of the wiring that the
+extraction now holds, as signoff does on the devices that Magic extracts.
+A test holds three such shares within 1 µdB of the drawn device in an
+ngspice ``.sp`` run, on and off, and the one-finger form more than 0.01 dB
+away.
+
+
+4. Wiring of the device cells
+=============================
+
+The source and drain buses are stacks of Metal1 to Metal4, 3 µm wide, one
+below the gate strap and one above the diffusion, each joined by arrays of
+Via1, Via2 and Via3 over its whole length (228, 228 and 258 cuts in the
+60 µm cell). Every Metal1 strip of the transistor runs straight into its
+bus. The gate strap is poly only, contacted at its right end, so that the
+source strips cross it. Metal3 and Metal4 run 2 µm past the diffusion to
+the D and S ports. The isolbox grew to 11.7 µm along the fingers to hold
+the Metal1 plates.
+
+``bonpole wiring`` measures each cell with its schematic and with its
+extracted netlist at tt and 27 °C and at ss and 125 °C. The resistance is
+taken port to port with 1 mA from D to S, the device on and the body held
+at 0 V. The wiring resistance is the extracted value less the schematic's.
+Insertion loss (device on) and isolation (device off) are −20 log10 \|S21\|
+at 39 GHz between 50 Ω ports. Both layouts are given in the table below.
+The figures of the present layout are those of
+``designs/tr_switch/extraction.toml`` as ``make`` wrote it in the change
+that redrew the buses. The earlier layout was measured in the same change,
+with the generator of the commit before it, pin boxes added under its
+labels, and the same extraction and measurement commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 11 11 11 11 11 11
+
+   * - Cell and layout
+     - Point
+     - Ron, schematic (Ω)
+     - Wiring (Ω)
+     - Share of Ron
+     - Wiring C (fF)
+     - IL on, schematic / extracted (dB)
+     - Isolation off, schematic / extracted (dB)
+   * - 60 µm, thin Metal2 buses
+     - tt, 27 °C
+     - 11.106
+     - 4.071
+     - 36.7 %
+     - 21.00
+     - 1.022 / 1.360
+     - 10.59 / 9.96
+   * - 60 µm, stacked buses
+     - tt, 27 °C
+     - 11.106
+     - 0.955
+     - 8.6 %
+     - 31.44
+     - 1.051 / 1.223
+     - 11.24 / 10.26
+   * - 60 µm, stacked buses
+     - ss, 125 °C
+     - 16.904
+     - 0.963
+     - 5.7 %
+     - 31.44
+     - 1.514 / 1.694
+     - 11.53 / 10.42
+   * - 20 µm, thin Metal2 buses
+     - tt, 27 °C
+     - 33.992
+     - 5.986
+     - 17.6 %
+     - 10.86
+     - 2.520 / 2.900
+     - 19.40 / 18.57
+   * - 20 µm, stacked buses
+     - tt, 27 °C
+     - 33.992
+     - 2.192
+     - 6.4 %
+     - 16.84
+     - 2.524 / 2.687
+     - 19.94 / 18.53
+   * - 20 µm, stacked buses
+     - ss, 125 °C
+     - 53.145
+     - 2.261
+     - 4.3 %
+     - 16.84
+     - 3.563 / 3.715
+     - 20.22 / 18.63
+
+The schematic figures differ between the layouts because the schematic's
+isolbox takes the size of the drawn one. Of the 0.955 Ω of the 60 µm cell,
+the contacts of the strips give about 0.4 Ω, which no bus can remove. The
+hand calculation of ``tests/test_bus_resistance.py`` counts the contacts,
+cuts and plates in the GDS and takes the values of section 1. It gives
+0.836 Ω (per side about 0.18 Ω of contacts, 0.05 Ω of strips, 0.11 Ω of
+vias and 0.07 Ω of plates) and must lie within 20 % of the extracted
+figure. The extraction is higher, as the hand calculation spreads the current
+evenly over the via arrays and plates, while the extracted network crowds it
+towards the port.
+
+Of the wiring capacitance of the 60 µm cell, 4.7 fF couples drain to
+source directly. It lies in the interleaved Metal1 strips and contacts of
+the transistor and is the same in both layouts. The wide plates add
+capacitance to the body and to VSS instead.
+
+
+5. What the extraction leaves out
+=================================
+
+The netlists hold resistance and capacitance only. The inductance of the
+buses, the RF lines, the inductor leads and the ground paths is not
+extracted, and signoff would refuse an own netlist that held it. It is to
+be worked out from the drawn geometry beside the extraction once the whole
+switch is drawn.
+
+kpex's deck never joins the isolbox's NWell ring to its net, for the reason
+given in row 14 of the design review. The ring is a node held only by
+capacitors (about 2 fF), so a deck needs a path to ground for it. The
+wiring decks set ``rshunt`` to 1 TΩ, and ``bonpole wiring`` refuses a run
+whose operating point came from a transient step.

@@ -1,0 +1,455 @@
+# ============================================================================
+# pex.py    KLayout-PEX RC extraction of a drawn cell
+# ============================================================================
+# Runs under the Python of build/kpex. The cells hold an isolbox, which Magic
+# cannot extract, so signoff simulates this netlist as the cell's own.
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import signal
+import subprocess
+import sys
+import sysconfig
+import tomllib
+from dataclasses import dataclass, field
+from importlib import metadata
+from pathlib import Path
+
+import deck_lvs
+
+KIT          = "ihp-sg13g2"
+PACKAGE      = "klayout-pex"
+CONFIG       = Path(__file__).resolve().parent / "kpex.toml"
+CONFIG_KEYS  = ("version", "technology", "lvs_deck")
+KPEX_MINUTES = 10
+FOLDER_MARK  = "pex-folder"
+LOG_COLUMNS  = 240
+
+LVS_MATCH    = "Congratulations! Netlists match."
+LVS_MISMATCH = "Netlists don't match"
+
+# Terminals that lie in a well or the substrate, by position in the kit's
+# subcircuit (d g s b; 1 2 bn; isosub NWell bn)
+WELL_TERMINALS = {
+    "sg13_lv_nmos": {3},
+    "sg13_lv_pmos": {3},
+    "rhigh":        {2},
+    "rppd":         {2},
+    "rsil":         {2},
+    "isolbox":      {0, 1, 2},
+}
+
+SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+
+
+class PexError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Config:
+    version: str
+    technology: Path
+    lvs_deck: Path
+
+
+def read_config(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise PexError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PexError(f"{path} does not parse: {error}") from None
+    unknown = sorted(set(table) - set(CONFIG_KEYS))
+    if unknown:
+        raise PexError(f"{path} has unknown keys: {', '.join(unknown)}")
+    missing = [key for key in CONFIG_KEYS if not isinstance(table.get(key), str) or not table[key].strip()]
+    if missing:
+        raise PexError(f"{path} needs {', '.join(missing)} as text")
+
+    site = Path(sysconfig.get_paths()["purelib"])
+    config = Config(table["version"], site / table["technology"], site / table["lvs_deck"])
+    for name, file in (("technology file", config.technology), ("LVS deck", config.lvs_deck)):
+        if not file.is_file():
+            raise PexError(f"{name} {file} does not exist")
+    try:
+        installed = metadata.version(PACKAGE)
+    except metadata.PackageNotFoundError:
+        raise PexError(f"{PACKAGE} is not installed for {sys.executable}; run make build/kpex/done") from None
+    if installed != config.version:
+        raise PexError(f"{PACKAGE} {installed} is installed, but {path} names {config.version}; run make build/kpex/done")
+    return config
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = ""
+    value: float = 0.0
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    value = float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+    return value if math.isfinite(value) else None
+
+
+def logical_lines(text, source):
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise PexError(f"{source}:{number}: a continuation line opens the file")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_netlist(text, source):
+    """The subcircuits of a kpex netlist, by lower-case name."""
+    circuits, circuit = {}, None
+    for number, line in logical_lines(text, source):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if circuit or len(words) < 2:
+                raise PexError(f"{source}:{number}: a .subckt line out of place")
+            circuit = Circuit(words[1], [word for word in words[2:] if "=" not in word])
+            circuits[circuit.name.lower()] = circuit
+        elif keyword == ".ends":
+            if not circuit:
+                raise PexError(f"{source}:{number}: .ends with no .subckt")
+            circuit = None
+        elif keyword == ".end":
+            break
+        elif circuit is None:
+            raise PexError(f"{source}:{number}: '{words[0]}' outside a .subckt")
+        elif keyword[0] == "x":
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) < 2:
+                raise PexError(f"{source}:{number}: {words[0]} has no nodes and model")
+            circuit.elements.append(Element(words[0], nets[:-1], nets[-1].lower()))
+        elif keyword[0] in "rc":
+            value = spice_number(words[3]) if len(words) == 4 else None
+            if value is None:
+                raise PexError(f"{source}:{number}: '{line.strip()[:80]}' is no two-node {keyword[0].upper()} with a value")
+            circuit.elements.append(Element(words[0], words[1:3], value=value))
+        else:
+            raise PexError(f"{source}:{number}: '{words[0]}' is no element that this check reads")
+    if circuit:
+        raise PexError(f"{source}: .subckt {circuit.name} has no .ends")
+    return circuits
+
+
+def schematic_ports(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PexError(f"cannot read {path}: {error.strerror}") from None
+    for _, line in logical_lines(text, path):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise PexError(f"{path} holds no .subckt {cell}")
+
+
+def finger_netlist(text, source):
+    """The deck's form of a schematic, with one MOS for each finger.
+
+    kpex runs its deck without combine_devices, so the drawn fingers stay
+    apart and a schematic MOS with ng fingers matches only when it is split.
+    """
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "Mm":
+            lines.append(line)
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        values = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                values[key.lower()] = value
+        width = spice_number(values.pop("w", ""))
+        fingers, copies = (spice_number(values.pop(key, "1")) for key in ("ng", "m"))
+        if width is None or not fingers or not copies or fingers % 1 or copies % 1 or fingers < 1 or copies < 1:
+            raise PexError(f"{source}:{number}: {words[0]} needs a width and whole ng and m")
+        rest = [f"{key}={value}" for key, value in values.items()]
+        for finger in range(int(fingers * copies)):
+            lines.append(" ".join([f"{words[0]}_{finger + 1}", *nets, f"w={width / fingers:.6g}", *rest, "ng=1", "m=1"]))
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Port attachment
+# ----------------------------------------------------------------------------
+
+def unattached_ports(circuit, ports):
+    """Ports whose net has wire resistance but whose node kpex did not put at a pin.
+
+    kpex gives a net's bare name to the node at its pin, where the label lies
+    in a pin shape, and otherwise to the first device terminal of the net.
+    Wells and the substrate get no resistor network, so terminals in them (MOS
+    bulk, resistor bn, every isolbox terminal) stay on the bare name either
+    way. A port of a wired net is therefore at its label when its node is a
+    resistor end and no device terminal other than such a well terminal.
+    """
+    ends = {node.lower() for element in circuit.elements if element.name[0] in "Rr" for node in element.nodes}
+    unmapped = sorted({element.model for element in circuit.elements if element.model and element.model not in WELL_TERMINALS})
+    if unmapped:
+        raise PexError(f"{circuit.name} uses {', '.join(unmapped)}, which the port check does not map")
+    lines = []
+    for port in ports:
+        node = port.lower()
+        if not any(end == node or end.startswith(f"{node}.") for end in ends):
+            continue
+        on_terminal = any(name.lower() == node and position not in WELL_TERMINALS[element.model]
+                          for element in circuit.elements if element.model
+                          for position, name in enumerate(element.nodes))
+        if node not in ends or on_terminal:
+            lines.append(f"port {port} of {circuit.name} is not attached at its label")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# kpex run
+# ----------------------------------------------------------------------------
+
+def kpex_in_process(technology, deck, arguments):
+    """kpex's command line, with the named technology file and LVS deck in force."""
+    from klayout_pex.kpex_cli import KpexCLI
+    from klayout_pex.pdk_config import PDK, PDKConfig
+    from klayout_pex.util.stdio import use_utf8_stdio
+
+    # kpex takes both files from a cached property of the kit's enum member
+    # and has no option for them, so the cache is filled before it is read
+    member = PDK(KIT)
+    member.__dict__["config"] = PDKConfig(name=member, pex_lvs_script_path=deck, tech_pb_json_path=technology)
+    use_utf8_stdio()
+    KpexCLI().main(["kpex", *arguments])
+    return 0
+
+
+def run_kpex(config, gds, schematic, cell, folder):
+    """kpex's netlist path and the core-seconds of its run."""
+    output, log = folder / f"{cell}.kpex.spice", folder / "kpex.log"
+    arguments = ["extract", "--pdk", KIT, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false",
+                 "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
+                 "--out-dir", str(folder / "kpex"), "--out-netlist", str(output)]
+    command = [sys.executable, str(Path(__file__).resolve()), "--kpex", str(config.technology), str(config.lvs_deck), *arguments]
+    # Wide log lines keep the paths in kpex's messages whole
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT") or "/opt/pdk", PDK=KIT, OMP_NUM_THREADS="1",
+                       COLUMNS=str(LOG_COLUMNS))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=environment, start_new_session=True)
+        try:
+            status = process.wait(timeout=KPEX_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise PexError(f"kpex did not finish in {KPEX_MINUTES} minutes; see {log}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    if status != 0:
+        raise PexError(f"kpex exited with status {status}; see {log}")
+    if not output.is_file() or not output.stat().st_size:
+        raise PexError(f"kpex wrote no netlist; see {log}")
+    return output, seconds
+
+
+def lvs_verdict(folder, cell):
+    logs = sorted((folder / "kpex").glob(f"*/{cell}_lvs.log"))
+    if len(logs) != 1:
+        raise PexError(f"kpex left {len(logs)} LVS logs of {cell} in {folder / 'kpex'}, not one")
+    text = logs[0].read_text(errors="replace")
+    found = [verdict for verdict, line in (("match", LVS_MATCH), ("mismatch", LVS_MISMATCH)) if line in text]
+    if len(found) != 1:
+        raise PexError(f"kpex's LVS log {logs[0]} gives no verdict")
+    return found[0], logs[0]
+
+
+def mismatch_lines(log, cell):
+    database = log.parent / f"{cell}.lvsdb.gz"
+    try:
+        lines = deck_lvs.differences(database, cell)
+    except (RuntimeError, OSError):
+        lines = []
+    detail = f": {'; '.join(lines[:3])}" if lines else ""
+    return [f"kpex's LVS finds that {cell} does not match its schematic{detail}; see {log}"]
+
+
+# ----------------------------------------------------------------------------
+# Written netlist
+# ----------------------------------------------------------------------------
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DROPPED    = ("w", "ng", "m", "as", "ad", "ps", "pd", "pre_layout")
+
+
+def base_net(node):
+    return node.split(".")[0]
+
+
+def slices(lines, source):
+    """Each finger of a drawn MOS as its share of the whole device.
+
+    kpex writes every finger as a device of its own with ng=1 and its own
+    diffusion areas. The kit's model scales the outer fringe capacitance by
+    1/ng, so 30 one-finger devices carry 30 times the fringe of the drawn
+    30-finger device. Each finger is therefore written as the drawn device
+    (total w, ng = fingers, the kit's own diffusion areas) with m = 1/fingers,
+    which keeps its own nodes in the wire network. pre_layout=0 removes the
+    model's estimate of the wiring that the extraction now holds, as signoff
+    does on the devices that Magic extracts.
+    """
+    devices = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0] in "Xx" and nets and nets[-1].lower() in MOS_MODELS:
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            width = spice_number(values.get("w", ""))
+            if width is None or len(nets) != 5 or values.get("ng", "1") not in ("1", "1.0") or values.get("m", "1") != "1":
+                raise PexError(f"{source}: '{line[:80]}' is no one-finger MOS that this step reads")
+            drain, gate, source_net, bulk = nets[:4]
+            key = (nets[-1].lower(), tuple(sorted((base_net(drain), base_net(source_net)))), base_net(gate),
+                   base_net(bulk), values.get("l"))
+            devices.append((index, words[0], nets, values, width, key))
+
+    groups = {}
+    for device in devices:
+        groups.setdefault(device[5], []).append(device)
+    for key, fingers in groups.items():
+        widths = {round(device[4] * 1e12) for device in fingers}
+        if len(widths) != 1:
+            raise PexError(f"{source}: the fingers of the {key[0]} on {key[2]} differ in width")
+        count = len(fingers)
+        total = fingers[0][4] * count
+        for index, name, nets, values, _, _ in fingers:
+            rest = [f"{name}={value}" for name, value in values.items() if name not in DROPPED]
+            lines[index] = " ".join([name, *nets, f"w={total:.6g}", *rest, f"ng={count}", "pre_layout=0", f"m={1 / count:.12g}"])
+    return lines
+
+
+def written(text, cell, ports, version, source="kpex netlist"):
+    """kpex's netlist with the schematic's ports in its order and each finger as a share of its device."""
+    lines = [line for _, line in logical_lines(text, source)]
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            lines[index] = " ".join([".subckt", words[1], *ports])
+    header = [f"* {cell}, extracted by kpex {version} through extract/pex.py"]
+    return "\n".join(header + slices(lines, source)) + "\n"
+
+
+def empty_folder(folder):
+    if folder.exists():
+        if any(folder.iterdir()) and not (folder / FOLDER_MARK).is_file():
+            raise PexError(f"run folder {folder} holds files of something other than pex")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / FOLDER_MARK).write_text("run folder of extract/pex.py, emptied by each run\n")
+
+
+def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
+    gds, netlist, folder, output = Path(gds).resolve(), Path(netlist).resolve(), Path(folder).resolve(), Path(output)
+    output.unlink(missing_ok=True)
+    config = read_config(config_path)
+    for path in (gds, netlist):
+        if not path.is_file():
+            raise PexError(f"{path} does not exist")
+    ports = schematic_ports(netlist, cell)
+
+    # Schematic in the deck's form
+    empty_folder(folder)
+    schematic = folder / f"{cell}.cdl"
+    try:
+        schematic.write_text(finger_netlist(deck_lvs.deck_netlist(netlist.read_text(), str(netlist)), str(netlist)))
+    except deck_lvs.CheckError as error:
+        raise PexError(str(error)) from None
+
+    # Extraction
+    raw, seconds = run_kpex(config, gds, schematic, cell, folder)
+    verdict, log = lvs_verdict(folder, cell)
+    if verdict != "match":
+        return mismatch_lines(log, cell), None
+
+    # Ports
+    text = raw.read_text()
+    circuit = read_netlist(text, str(raw)).get(cell.lower())
+    if circuit is None:
+        return [f"kpex's netlist {raw} holds no .SUBCKT {cell}"], None
+    own = {port.lower(): port for port in circuit.ports}
+    missing = [port for port in ports if port.lower() not in own]
+    if missing:
+        return [f"kpex's netlist {raw} lacks the ports {' '.join(missing)} of {cell}"], None
+    lines = unattached_ports(circuit, ports)
+    if lines:
+        return lines, None
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw)))
+    capacitors = [element.value for element in circuit.elements if element.name[0] in "Cc"]
+    resistors = [element for element in circuit.elements if element.name[0] in "Rr"]
+    return [], (f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and {len(resistors)} R, "
+                f"kpex LVS {verdict}, {seconds:.1f} core-s")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--kpex"]:
+        return kpex_in_process(argv[1], argv[2], argv[3:])
+
+    parser = argparse.ArgumentParser(prog="pex")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--netlist", required=True, help="xschem netlist of the cell")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--folder", required=True, help="run folder, emptied first")
+    parser.add_argument("--output", required=True, help="netlist written")
+    parser.add_argument("--config", default=str(CONFIG))
+    args = parser.parse_args(argv)
+    try:
+        lines, summary = extract(args.gds, args.netlist, args.cell, args.folder, args.output, args.config)
+    except PexError as error:
+        lines, summary = [str(error)], None
+    for line in lines:
+        print(f"pex: {line}")
+    if summary:
+        print(summary)
+    return 1 if lines else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

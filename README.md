@@ -21,13 +21,19 @@ every corner and temperature of the locked limits, and writes
 `designs/tr_switch/fit.toml`. `doc/sizing_method.rst` gives the equations,
 the fit and their comparisons with scikit-rf and ngspice.
 
+The device cells are extracted by the project itself with KLayout-PEX, because
+Magic cannot extract an isolbox, and signoff simulates those netlists.
+`bonpole wiring` compares each extracted cell with its schematic and writes
+`designs/tr_switch/extraction.toml`. `doc/extraction.rst` describes the
+extraction, its ports and the wiring of each cell.
+
 ## 1. Use
 
 Two commands set up and run everything on a fresh machine.
 
 | command     | does |
 |-------------|------|
-| `make`      | makes the Python environment, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, and runs `bonpole fit` when its inputs change |
+| `make`      | makes the Python environments, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit` and `bonpole wiring` when their inputs change |
 | `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the isolated cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
@@ -61,6 +67,8 @@ machine.
 | KLayout | 0.30 | layout generators and the kit's decks |
 | ngspice | 45 | device decks and benches |
 | Python | 3.11 | the `bonpole` package, with NumPy, the `klayout` module, pytest and scikit-rf (tests only) pinned in `pyproject.toml` |
+| Python | 3.12, from `/root/.pyenv/versions/3.12*` (`make PYTHON312=...` names another) | KLayout-PEX, which needs it |
+| KLayout-PEX (`kpex`) | 0.6.12, from PyPI into `build/kpex` | the own RC extraction, named in `extract/kpex.toml` |
 
 The plan names xschem 3.4, and the machine has 3.4.7. The `klayout` module is
 taken from PyPI at 0.30.12 so that the virtual environment can run the kit's
