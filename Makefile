@@ -74,7 +74,7 @@ $(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limi
 
 $(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
            benches/wiring/resistance.spice benches/wiring/sparam.spice \
-           bonpole/wiring.py bonpole/ngspice.py bonpole/fit.py bonpole/tomlfile.py $(VENV)/done
+           bonpole/wiring.py bonpole/spice.py bonpole/ngspice.py bonpole/fit.py bonpole/tomlfile.py $(VENV)/done
 	$(PY) -m bonpole wiring $(SWITCH_CELLS) --limits signoff/tr_switch.limits.toml \
 	  --schematics build/netlist --extracted build/extract --runs build/wiring --output $@
 
@@ -99,7 +99,7 @@ $(KPEX)/done: extract/kpex.toml
 	touch $@
 
 $(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extract/pex.py extract/deck_lvs.py \
-             extract/kpex.toml $(KPEX)/done
+             bonpole/spice.py extract/kpex.toml $(KPEX)/done
 	$(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
 	  --folder build/extract/$* --output $@
 

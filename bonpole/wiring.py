@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bonpole import fit, ngspice, tomlfile, twoport
+from bonpole import fit, ngspice, spice, tomlfile, twoport
 
 BENCHES   = Path(__file__).resolve().parents[1] / "benches" / "wiring"
 PORTS     = ("D", "S", "G", "VDD", "VSS")
@@ -29,12 +29,6 @@ class WiringError(ValueError):
 # Netlists
 # ----------------------------------------------------------------------------
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
-INLINE_COMMENT = re.compile(r";.*|\s\$\s.*")
-
-
 @dataclass(frozen=True)
 class Netlist:
     path: Path
@@ -42,28 +36,8 @@ class Netlist:
     capacitance_ff: float
 
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
 def statements(text, path):
-    """(line number, words) of each statement, continuations joined and comments dropped."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = INLINE_COMMENT.sub("", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise WiringError(f"{path}:{number}: continuation line without a statement")
-            joined[-1][1].extend(line[1:].split())
-        else:
-            joined.append((number, line.split()))
-    return joined
+    return [(number, line.split()) for number, line in spice.logical_lines(text, path, WiringError)]
 
 
 def subcircuit(lines, cell, path):
@@ -116,11 +90,10 @@ def read_netlist(path, cell):
             continue
         if len(words) < 4:
             raise WiringError(f"{path}:{number}: capacitor {words[0]} has no value")
-        value = re.sub(r"^c=", "", words[3], flags=re.IGNORECASE)
-        try:
-            total += spice_number(value)
-        except ValueError:
-            raise WiringError(f"{path}:{number}: capacitor {words[0]} value {words[3]!r} does not parse") from None
+        value = spice.number(re.sub(r"^c=", "", words[3], flags=re.IGNORECASE))
+        if value is None:
+            raise WiringError(f"{path}:{number}: capacitor {words[0]} value {words[3]!r} does not parse")
+        total += value
     return Netlist(path, cell, total * 1e15)
 
 

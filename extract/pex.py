@@ -5,9 +5,7 @@
 # cannot extract, so signoff simulates this netlist as the cell's own.
 
 import argparse
-import math
 import os
-import re
 import resource
 import shutil
 import signal
@@ -20,6 +18,10 @@ from importlib import metadata
 from pathlib import Path
 
 import deck_lvs
+
+# bonpole's SPICE reader takes the standard library only, so the kpex venv can import it
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bonpole import spice  # noqa: E402
 
 KIT          = "ihp-sg13g2"
 PACKAGE      = "klayout-pex"
@@ -43,8 +45,6 @@ WELL_TERMINALS = {
     "isolbox":      {0, 1, 2},
 }
 
-SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
 
 
 class PexError(Exception):
@@ -110,30 +110,10 @@ class Circuit:
     elements: list = field(default_factory=list)
 
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        return None
-    value = float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
-    return value if math.isfinite(value) else None
-
-
-def logical_lines(text, source):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise PexError(f"{source}:{number}: a continuation line opens the file")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read_netlist(text, source):
     """The subcircuits of a kpex netlist, by lower-case name."""
     circuits, circuit = {}, None
-    for number, line in logical_lines(text, source):
+    for number, line in spice.logical_lines(text, source, PexError):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -157,7 +137,7 @@ def read_netlist(text, source):
                 raise PexError(f"{source}:{number}: {words[0]} has no nodes and model")
             circuit.elements.append(Element(words[0], nets[:-1], nets[-1].lower()))
         elif keyword[0] in "rc":
-            value = spice_number(words[3]) if len(words) == 4 else None
+            value = spice.number(words[3]) if len(words) == 4 else None
             if value is None:
                 raise PexError(f"{source}:{number}: '{line.strip()[:80]}' is no two-node {keyword[0].upper()} with a value")
             circuit.elements.append(Element(words[0], words[1:3], value=value))
@@ -173,7 +153,7 @@ def schematic_ports(path, cell):
         text = Path(path).read_text()
     except OSError as error:
         raise PexError(f"cannot read {path}: {error.strerror}") from None
-    for _, line in logical_lines(text, path):
+    for _, line in spice.logical_lines(text, path, PexError):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             return [word for word in words[2:] if "=" not in word]
@@ -198,8 +178,8 @@ def finger_netlist(text, source):
             if "=" in word:
                 key, _, value = word.partition("=")
                 values[key.lower()] = value
-        width = spice_number(values.pop("w", ""))
-        fingers, copies = (spice_number(values.pop(key, "1")) for key in ("ng", "m"))
+        width = spice.number(values.pop("w", ""))
+        fingers, copies = (spice.number(values.pop(key, "1")) for key in ("ng", "m"))
         if width is None or not fingers or not copies or fingers % 1 or copies % 1 or fingers < 1 or copies < 1:
             raise PexError(f"{source}:{number}: {words[0]} needs a width and whole ng and m")
         rest = [f"{key}={value}" for key, value in values.items()]
@@ -340,7 +320,7 @@ def slices(lines, source):
         nets = [word for word in words[1:] if "=" not in word]
         if words and words[0][0] in "Xx" and nets and nets[-1].lower() in MOS_MODELS:
             values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            width = spice_number(values.get("w", ""))
+            width = spice.number(values.get("w", ""))
             if width is None or len(nets) != 5 or values.get("ng", "1") not in ("1", "1.0") or values.get("m", "1") != "1":
                 raise PexError(f"{source}: '{line[:80]}' is no one-finger MOS that this step reads")
             drain, gate, source_net, bulk = nets[:4]
@@ -365,7 +345,7 @@ def slices(lines, source):
 
 def written(text, cell, ports, version, source="kpex netlist"):
     """kpex's netlist with the schematic's ports in its order and each finger as a share of its device."""
-    lines = [line for _, line in logical_lines(text, source)]
+    lines = [line for _, line in spice.logical_lines(text, source, PexError)]
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():

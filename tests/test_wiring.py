@@ -111,13 +111,6 @@ def test_no_capacitors():
     assert wiring.read_netlist(CASES / "schematic/wire.spice", "wire").capacitance_ff == 0.0
 
 
-@pytest.mark.parametrize("text, value", [
-    ("1.5f", 1.5e-15), ("2.25P", 2.25e-12), ("3e-15", 3e-15), ("1meg", 1e6), ("0.5fF", 0.5e-15), (".5n", 0.5e-9),
-])
-def test_spice_number(text, value):
-    assert wiring.spice_number(text) == pytest.approx(value, rel=1e-12)
-
-
 @pytest.mark.parametrize("case, message", [
     ("missing.spice",       "missing.spice: cannot read"),
     ("truncated.spice",     "truncated.spice: .subckt truncated has no .ends"),

@@ -88,16 +88,16 @@ class Drawing:
         index = self.layout.layer(*layer)
         return sorted((shape.dbox.moved(offset) for shape in cell.shapes(index).each()), key=lambda box: (box.left, box.bottom))
 
-    def cuts(self, layer, size, space, x1, y1, x2, y2):
-        """As many cuts as fit, centred in the box."""
-        pitch = size + space
+    def cuts(self, layer, size, space, x1, y1, x2, y2, row_space=None):
+        """As many cuts as fit, centred in the box; rows may take a space of their own."""
+        pitch, row_pitch = size + space, size + (space if row_space is None else row_space)
         columns = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - size) / row_pitch + 1e-9) + 1)
         left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
-        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * row_pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
-                x, y = snap(left + column * pitch), snap(bottom + row * pitch)
+                x, y = snap(left + column * pitch), snap(bottom + row * row_pitch)
                 self.box(layer, x, y, x + size, y + size)
 
     def contacts(self, x1, y1, x2, y2):
@@ -112,16 +112,8 @@ class Drawing:
 
     def via_array(self, layer, x1, y1, x2, y2):
         """Vias of one cut layer filling a metal overlap, enclosed by VIA_ENC."""
-        size, enc = VIA_SIZE, VIA_ENC
-        x_pitch, y_pitch = size + VIA_GAP, size + VIA_SPACE
-        columns = max(1, int((x2 - x1 - 2 * enc - size) / x_pitch + 1e-9) + 1)
-        rows = max(1, int((y2 - y1 - 2 * enc - size) / y_pitch + 1e-9) + 1)
-        left = snap((x1 + x2 - (columns - 1) * x_pitch - size) / 2)
-        bottom = snap((y1 + y2 - (rows - 1) * y_pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = snap(left + column * x_pitch), snap(bottom + row * y_pitch)
-                self.box(layer, x, y, x + size, y + size)
+        enc = VIA_ENC
+        self.cuts(layer, VIA_SIZE, VIA_GAP, x1 + enc, y1 + enc, x2 - enc, y2 - enc, row_space=VIA_SPACE)
 
     def stack(self, bus, reach):
         """A bus on Metal1 to Metal4 with via arrays, Metal3 and Metal4 running on to the port."""
