@@ -290,22 +290,25 @@ sizing.
      - kpex puts a port on the first device terminal of its net unless the
        label lies in a pin shape. The 60 µm cell with thin Metal2 buses and
        no pin boxes read 34.07 Ω port to port against 11.11 Ω for its
-       schematic (tt, 27 °C, 1 mA, body at 0 V), because the port current
-       passed one finger's contacts and its single Via1 on each side.
+       schematic (tt, 27 °C, 1 mA, body at 0 V, in a probe run of the
+       extraction change), because the port current passed one finger's
+       contacts and its single Via1 on each side.
      - critical
      - The generator draws a pin box under every port label, D and S across
        the whole end of their bus. The extraction refuses a netlist in which
        a port of a wired net is a device terminal.
-     - ``tests/test_pex.py`` (a port off its pin fails for D, S and VSS; the
-       drawn 20 µm cell extracts). ``make`` extracts both cells.
+     - ``tests/test_pex.py`` (a port on a device terminal fails for D, S
+       and VSS; the drawn 20 µm cell extracts). ``make`` extracts both
+       cells.
    * - 20
      - kpex writes each finger as a one-finger device, and the kit's model
        divides the outer fringe capacitance by ng. A 60 µm device between
        50 Ω ports (gate and bulk grounded, tt, 27 °C, 39 GHz) isolates
        40.4 dB instead of 46.0 dB and loses 3.80 dB on instead of 3.15 dB.
-       In the switch cell the isolation fell from 10.6 dB to 8.1 dB with no
-       wiring capacitance at all, so every extracted row would be judged
-       on a device that is not drawn.
+       In the switch cell, with the wiring capacitors removed, the isolation
+       fell from 10.6 dB to 8.1 dB. Both are probe runs of the extraction
+       change. Every extracted row would be judged on a device that is not
+       drawn.
      - critical
      - Each finger is written as a share of its drawn device (total width,
        ng, m = 1/ng) on its own nodes, with ``pre_layout=0`` (the
@@ -328,7 +331,8 @@ sizing.
      - kpex's deck never joins the isolbox's NWell ring to VDD (as in row
        14). The ring is a node held by about 2 fF of capacitors alone, and
        ngspice found the operating point of the extracted 60 µm cell only
-       by a transient step, which moved its resistance by 0.16 Ω.
+       by a transient step, which moved its resistance by 0.16 Ω (a probe
+       run of the extraction change, on the thin-bus cell).
      - minor
      - The wiring decks put 1 TΩ from every node to ground, and a run whose
        operating point came from a transient step gives no figure. The

@@ -83,10 +83,10 @@ bare net name, so they are allowed there.
 kpex writes each finger as a device of its own with ng = 1 and its own
 diffusion areas. The kit's model scales the outer fringe capacitance by
 1/ng, so 30 one-finger devices carry 30 times the fringe of the drawn
-30-finger device. Between 50 Ω ports with the gate and bulk at ground, at
-tt and 27 °C and 39 GHz, a 60 µm device gave 46.0 dB of isolation off and
-3.15 dB of loss on as drawn, and 40.4 dB and 3.80 dB as 30 one-finger
-devices.
+30-finger device. In a probe run of the change that built this extraction,
+between 50 Ω ports with the gate and bulk at ground, at tt and 27 °C and
+39 GHz, a 60 µm device gave 46.0 dB of isolation off and 3.15 dB of loss on
+as drawn, and 40.4 dB and 3.80 dB as 30 one-finger devices.
 
 Each finger is therefore written as the drawn device (total width, ng equal
 to the finger count, the kit's own diffusion areas) with m = 1/ng on its own
@@ -188,17 +188,18 @@ The schematic figures differ between the layouts because the schematic's
 isolbox takes the size of the drawn one. Of the 0.955 Ω of the 60 µm cell,
 the contacts of the strips give about 0.4 Ω, which no bus can remove. The
 hand calculation of ``tests/test_bus_resistance.py`` counts the contacts,
-cuts and plates in the GDS and takes the values of section 1. It gives
-0.836 Ω (per side about 0.18 Ω of contacts, 0.05 Ω of strips, 0.11 Ω of
+cuts and plates in the GDS and takes the values of section 1. In the run of
+the change that redrew the buses it gave 0.836 Ω (per side about 0.18 Ω of contacts, 0.05 Ω of strips, 0.11 Ω of
 vias and 0.07 Ω of plates) and must lie within 20 % of the extracted
 figure. The extraction is higher, as the hand calculation spreads the current
 evenly over the via arrays and plates, while the extracted network crowds it
 towards the port.
 
 Of the wiring capacitance of the 60 µm cell, 4.7 fF couples drain to
-source directly. It lies in the interleaved Metal1 strips and contacts of
-the transistor and is the same in both layouts. The wide plates add
-capacitance to the body and to VSS instead.
+source directly (summed from the netlist of the same run). It lies in the
+interleaved Metal1 strips and contacts of the transistor and is the same in
+both layouts. The wide plates add capacitance to the body and to VSS
+instead.
 
 
 5. What the extraction leaves out
@@ -212,6 +213,7 @@ switch is drawn.
 
 kpex's deck never joins the isolbox's NWell ring to its net, for the reason
 given in row 14 of the design review. The ring is a node held only by
-capacitors (about 2 fF), so a deck needs a path to ground for it. The
+capacitors (about 2 fF in the netlists of the same run), so a deck needs a
+path to ground for it. The
 wiring decks set ``rshunt`` to 1 TΩ, and ``bonpole wiring`` refuses a run
 whose operating point came from a transient step.

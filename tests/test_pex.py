@@ -169,6 +169,7 @@ def test_ports_at_pins_pass():
 
 @pytest.mark.parametrize("name, port", [
     ("source_terminal.spice", "S"),
+    ("drain_terminal.spice",  "D"),
     ("resistor_end.spice",    "VSS"),
     ("no_resistor_end.spice", "S"),
 ])
