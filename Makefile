@@ -18,20 +18,25 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 SWITCH_CELLS := switch_fet_w20 switch_fet_w60
+RESONATORS   := resonator_w60
 FIT_CELLS    := fit_w16 fit_w48 fit_w96
+DRAWN        := $(SWITCH_CELLS) $(RESONATORS)
 
-NETLISTS := $(SWITCH_CELLS:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(SWITCH_CELLS:%=build/gds/%.gds)
-EXTRACTS := $(SWITCH_CELLS:%=build/extract/%.spice)
+NETLISTS := $(DRAWN:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
+EXTRACTS := $(DRAWN:%=build/extract/%.spice)
 FIT      := designs/tr_switch/fit.toml
 WIRING   := designs/tr_switch/extraction.toml
+TUNING   := designs/tr_switch/tuning.toml
+RESONANCE:= designs/tr_switch/resonance.toml
+MODEL    := models/inductor2.lib
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
-.PHONY: all test unit lvs-deck signoff clean
+.PHONY: all test unit lvs-deck rings signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(NETLISTS) $(LAYOUTS) $(FIT) $(EXTRACTS) $(WIRING)
+all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(WIRING) $(RESONANCE)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -49,13 +54,17 @@ $(VENV)/done: pyproject.toml
 build/xschem/switch_fet_%.sch: designs/tr_switch/switch_fet.sch designs/tr_switch/cells/switch_fet_%.toml bonpole/annotate.py bonpole/sizes.py $(VENV)/done
 	$(PY) -m bonpole annotate $< designs/tr_switch/cells/switch_fet_$*.toml $@
 
+build/xschem/resonator_%.sch: designs/tr_switch/resonator.sch $(TUNING) bonpole/annotate.py bonpole/tuning.py $(VENV)/done
+	$(PY) -m bonpole annotate-resonator $< $(TUNING) $@
+
 build/xschem/fit_%.sch: designs/tr_switch/switch_fet.sch designs/tr_switch/fit/fit_%.toml bonpole/annotate.py bonpole/sizes.py $(VENV)/done
 	$(PY) -m bonpole annotate $< designs/tr_switch/fit/fit_$*.toml $@
 
 # xschem needs its own user folder, and undo in memory when many start at once
-build/netlist/%.spice: build/xschem/%.sch
+build/netlist/%.spice: build/xschem/%.sch designs/tr_switch/inductor2.sym
 	mkdir -p build/netlist build/xschem-home/.xschem
-	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/designs/tr_switch \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.out 2>&1
 	grep -q '^\.subckt $* ' $@
 
@@ -69,6 +78,16 @@ $(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limi
 	  --netlists build/netlist --runs build/fit --output $@
 
 # ----------------------------------------------------------------------------
+# Inductor model and resonator tuning
+# ----------------------------------------------------------------------------
+
+$(MODEL): bonpole/inductor.py $(VENV)/done
+	$(PY) -m bonpole inductor --output $@
+
+$(TUNING): $(RESONATORS:%=designs/tr_switch/resonators/%.toml) $(FIT) bonpole/tuning.py bonpole/inductor.py bonpole/fit.py
+	$(PY) -m bonpole tune $(RESONATORS:%=designs/tr_switch/resonators/%.toml) --fit $(FIT) --output $@
+
+# ----------------------------------------------------------------------------
 # Wiring of the extracted device cells
 # ----------------------------------------------------------------------------
 
@@ -79,13 +98,27 @@ $(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch
 	  --schematics build/netlist --extracted build/extract --runs build/wiring --output $@
 
 # ----------------------------------------------------------------------------
+# Resonance of the extracted resonators
+# ----------------------------------------------------------------------------
+
+$(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
+              benches/resonator/resonance.spice bonpole/resonance.py bonpole/inductor.py bonpole/ngspice.py $(VENV)/done
+	$(PY) -m bonpole resonance --tuning $(TUNING) --limits signoff/tr_switch.limits.toml \
+	  --schematics build/netlist --extracted build/extract --leads build/gds --runs build/resonance --output $@
+
+# ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
 
-build/gds/switch_fet_%.gds: designs/tr_switch/switch_fet_layout.py designs/tr_switch/cells/switch_fet_%.toml bonpole/sizes.py
+build/gds/switch_fet_%.gds: designs/tr_switch/switch_fet_layout.py designs/tr_switch/cells/switch_fet_%.toml bonpole/sizes.py bonpole/drawing.py
 	mkdir -p build/gds
 	klayout -zz -r $< -rd sizes=designs/tr_switch/cells/switch_fet_$*.toml -rd gds=$@
 	test -s $@
+
+build/gds/resonator_%.gds: designs/tr_switch/resonator_layout.py $(TUNING) bonpole/tuning.py bonpole/inductor.py bonpole/drawing.py
+	mkdir -p build/gds
+	klayout -zz -r $< -rd tuning=$(TUNING) -rd cell=resonator_$* -rd gds=$@ -rd leads=build/gds/resonator_$*.leads.toml
+	test -s $@ && test -s build/gds/resonator_$*.leads.toml
 
 # ----------------------------------------------------------------------------
 # Parasitic extraction
@@ -107,16 +140,22 @@ $(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extrac
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit lvs-deck signoff
+test: unit lvs-deck rings signoff
 
 unit: all $(VENV)/done
 	$(PY) -m pytest -q tests
 
 # signoff 1.6c reads no isolbox in a schematic, so the kit's deck stands in
 lvs-deck: all $(VENV)/done
-	@status=0; for cell in $(SWITCH_CELLS); do \
+	@status=0; for cell in $(DRAWN); do \
 	  $(PY) extract/deck_lvs.py --gds build/gds/$$cell.gds --netlist build/netlist/$$cell.spice \
 	    --cell $$cell --folder build/lvs/$$cell || status=1; \
+	done; exit $$status
+
+# every switch device cell sits in its own substrate ring, shunt or not
+rings: all $(VENV)/done
+	@status=0; for cell in $(SWITCH_CELLS); do \
+	  $(PY) extract/substrate_rings.py --gds build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
 signoff: all

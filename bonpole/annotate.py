@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from bonpole import sizes
+from bonpole import sizes, tuning
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[-\d. ]+) \{(?P<attributes>(?:[^{}\\]|\\.)*)\}", re.M)
 
@@ -58,5 +58,21 @@ def annotate_switch_fet(schematic, size_file, output):
     if output.stem != fet.cell:
         raise AnnotateError(f"{output}: the file must be named {fet.cell}.sch after its cell")
     text = annotate(schematic.read_text(), switch_fet_values(fet), str(schematic))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+
+
+def resonator_values(resonator):
+    spiral, side = resonator.spiral, metres(resonator.cap_um)
+    return {
+        "L1": {"w": metres(spiral.w_um), "s": metres(spiral.s_um), "d": metres(spiral.d_um), "nr_r": str(spiral.turns)},
+        "C1": {"w": side, "l": side},
+    }
+
+
+def annotate_resonator(schematic, tuning_file, output):
+    schematic, output = Path(schematic), Path(output)
+    resonator = tuning.read(tuning_file, output.stem)
+    text = annotate(schematic.read_text(), resonator_values(resonator), str(schematic))
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

@@ -7,8 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
-from bonpole import fit, wiring
-from bonpole.annotate import AnnotateError, annotate_switch_fet
+from bonpole import fit, inductor, resonance, tuning, wiring
+from bonpole.annotate import AnnotateError, annotate_resonator, annotate_switch_fet
 from bonpole.ngspice import NgspiceError
 from bonpole.sizes import SizeError
 from bonpole.tomlfile import TomlError
@@ -30,6 +30,23 @@ def run_wiring(args):
     print(f"bonpole: wiring of {len(entries)} cell points into {args.output}")
 
 
+def run_tune(args):
+    points = fit.read(args.fit)
+    entries = [tuning.tune(tuning.read_request(request), points) for request in args.requests]
+    tuning.write(args.output, entries, args.fit)
+    for entry in entries:
+        print(f"bonpole: {entry['cell']} {entry['inductance_ph']:.1f} pH with {entry['cap_ff']:.2f} fF "
+              f"({entry['cap_um']:g} um square) tunes {entry['device_ff']:.2f} fF of the {entry['device_um']:g} um device "
+              f"to {entry['tuned_ghz']:.3f} GHz")
+
+
+def run_resonance(args):
+    rows = resonance.study_all(args.tuning, args.schematics, args.extracted, args.leads, args.limits, args.runs)
+    resonance.write(args.output, rows, args.tuning)
+    print(resonance.table_text(rows))
+    print(f"bonpole: resonance of {len(rows)} resonator cells into {args.output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bonpole")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -38,6 +55,11 @@ def main(argv=None):
     annotate.add_argument("schematic")
     annotate.add_argument("sizes")
     annotate.add_argument("output")
+
+    annotating = commands.add_parser("annotate-resonator", help="write a tuned resonator's sizes into its schematic")
+    annotating.add_argument("schematic")
+    annotating.add_argument("tuning", help="tuning file that holds the cell")
+    annotating.add_argument("output", help="annotated schematic, named after its cell")
 
     fitting = commands.add_parser("fit", help="fit the switch device at every corner and temperature")
     fitting.add_argument("sizes", nargs="+", help="size files of the fitted widths, named after their cells")
@@ -57,16 +79,40 @@ def main(argv=None):
     measuring.add_argument("--points", nargs="+", default=list(wiring.POINTS), metavar="CORNER:TEMP",
                            help=f"corners and temperatures (default: {' '.join(wiring.POINTS)})")
     measuring.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the usable cores)")
+    model = commands.add_parser("inductor", help="write the inductor2 model")
+    model.add_argument("--output", required=True)
+
+    tuner = commands.add_parser("tune", help="tune resonators to the fitted off device")
+    tuner.add_argument("requests", nargs="+", help="resonator size files, named after their cells")
+    tuner.add_argument("--fit", required=True, help="fit.toml of the switch device")
+    tuner.add_argument("--output", required=True)
+    resonating = commands.add_parser("resonance", help="simulated resonators against their closed form")
+    resonating.add_argument("--tuning", required=True)
+    resonating.add_argument("--limits", required=True, help="locked limits file that gives the corners")
+    resonating.add_argument("--schematics", required=True, help="folder of the schematic netlists")
+    resonating.add_argument("--extracted", required=True, help="folder of the extracted netlists")
+    resonating.add_argument("--leads", required=True, help="folder of the generators' lead files")
+    resonating.add_argument("--runs", required=True, help="folder for the ngspice runs, each cell's folder emptied first")
+    resonating.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "annotate":
             annotate_switch_fet(args.schematic, args.sizes, args.output)
+        elif args.command == "annotate-resonator":
+            annotate_resonator(args.schematic, args.tuning, args.output)
+        elif args.command == "inductor":
+            inductor.write_library(args.output)
+        elif args.command == "tune":
+            run_tune(args)
+        elif args.command == "resonance":
+            run_resonance(args)
         elif args.command == "fit":
             run_fit(args)
         elif args.command == "wiring":
             run_wiring(args)
-    except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError, OSError) as error:
+    except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError,
+            inductor.InductorError, tuning.TuningError, resonance.ResonanceError, OSError) as error:
         print(f"bonpole: {error}", file=sys.stderr)
         return 1
     return 0

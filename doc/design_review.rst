@@ -71,6 +71,10 @@ The nine faults of the plan's design review are listed in the table below.
        errors were 0.51 % (drain terminal capacitance of the 60 µm cell,
        off) and 0.020 dB (the isolating stage). The whole switch is
        compared when it is sized.
+       The example resonator is tuned to the fitted Y11 of the off 60 µm
+       device, 25.78 fF at tt and 27 °C (``designs/tr_switch/tuning.toml``),
+       and resonates across the device's schematic at 38.98 GHz in the
+       resonance study that ``make`` runs (``designs/tr_switch/resonance.toml``).
    * - 3
      - The switching row times turn-off to 10 % of the on-state envelope.
        With a 20 µm transmit shunt the transmit arm still passes 17.5 % when
@@ -205,7 +209,11 @@ their numbering continues from the first.
        the inductor model is (the plan, section 4.3).
      - The own extraction and the sizing of the whole switch, not yet built.
        The rule is carried in the pending rows of the extraction and the
-       sizing.
+       sizing. The resonator cell's generator writes its lead pairs, and the
+       resonance study of ``make`` gives their effect by Grover's
+       expressions: 19.4 pH in the inductor's branch and 1.3 pH in series
+       with the tank move the extracted example across the 60 µm device
+       from 36.19 GHz to an estimated 35.08 GHz (row 24).
    * - 12
      - At −40 °C Vbe is about 0.8 V. With both branches at 0.5 V the pnps
        are off and each branch is R2 alone, so the amplifier sees no
@@ -339,3 +347,75 @@ sizing.
        ring's capacitance still goes to a floating node, not to VDD.
      - ``tests/test_wiring.py`` (a net held by capacitors alone, and the
        transient step refused).
+
+
+5. Found with the resonator
+===========================
+
+The cases below were found while the resonator cell was drawn, extracted and
+simulated, and while the substrate ring check was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The example resonator is tuned to the schematic fit of the 60 µm
+       device and resonates across it at 38.98 GHz on the schematics, but at
+       36.19 GHz once both cells are extracted (tt, 27 °C). The extracted
+       device cell holds 32.77 fF at its drain against 25.80 fF for its
+       schematic, and the resonator's own wiring adds 1.79 fF at P. The
+       receive shunt stages would sit off tune by 7 % and lose isolation.
+     - critical
+     - None in this change, where the example is tuned to the fit as asked.
+       The sizing of the whole switch must tune each resonator against the
+       extracted device and resonator cells and the lead inductance (the
+       pending row of the sizing).
+     - ``designs/tr_switch/resonance.toml`` from ``make``.
+       ``tests/test_resonance.py`` holds each simulation to the closed form
+       with the extracted wiring within 0.5 %.
+   * - 24
+     - The current-sheet model covers the octagon alone. The inductor2
+       PCell's own lead pair runs 30 µm inside its marker, where the RC
+       extraction takes no metal, and gives 16.7 pH by Grover's
+       expressions, 5.6 % of the example's 300 pH. With the drawn leads to
+       the capacitor the inductor's branch holds 19.4 pH more than modelled.
+     - major
+     - The generator writes every lead pair of the cell with its length,
+       width, spacing and metal, and the resonance study gives their effect
+       beside the extracted resonance. The lines file of the whole switch
+       must carry them into the simulated netlists (the plan, section 4.6).
+     - ``designs/tr_switch/resonance.toml`` (the closed form with the leads),
+       ``tests/test_resonator_layout.py`` (the coil lead measured on the
+       drawn layout).
+   * - 25
+     - kpex 0.6.12 cannot extract a cell that holds an inductor2 in RC mode.
+       Its technology file knows no inductor pin layer and no inductor
+       device, and its resistance extraction stops on the crossing's
+       TopVia2, which joins nothing because the kit's deck takes no metal
+       inside the marker as wire. Without blackbox mode the cap_cmim becomes
+       parasitic capacitance and the netlist no longer matches the
+       schematic.
+     - major
+     - ``extract/pex.py`` adds the pin layer and the device model to a copy
+       of kpex's technology file in the run folder, gives kpex a copy of the
+       layout without the TopVia2 cuts inside inductor markers, and runs
+       kpex with blackbox devices. The inductor's terminals stay on the bare
+       port nodes, which moves them along about 10 µm of 3 µm TopMetal1
+       leads (about 0.02 Ω).
+     - ``tests/test_pex_inductor.py``, and ``PASS pex`` for
+       ``resonator_w60`` in ``signoff run``.
+   * - 26
+     - The first substrate ring check passed one ring drawn around two
+       switch devices, while the plan asks for a ring of each shunt
+       device's own (section 4.5).
+     - minor
+     - A ring counts for a device only when its hole holds no other
+       device.
+     - ``tests/test_substrate_rings.py`` (one ring around two devices
+       fails, own rings inside a shared ring pass).

@@ -1,14 +1,15 @@
 .. ============================================================================
-.. extraction.rst    own RC extraction of the switch device cells
+.. extraction.rst    own RC extraction of the drawn cells
 .. ============================================================================
 
 ==========
 Extraction
 ==========
 
-The switch device cells hold an ``isolbox``, which Magic cannot extract, so
-signoff takes the project's own netlist of each cell through ``extracted``
-in its ``[[cell]]``. That netlist is written by KLayout-PEX (``kpex``
+The switch device cells hold an ``isolbox`` and the resonator cells an
+``inductor2``, neither of which Magic can extract, so signoff takes the
+project's own netlist of each cell through ``extracted`` in its
+``[[cell]]``. That netlist is written by KLayout-PEX (``kpex``
 0.6.12, PyPI ``klayout-pex``) with its 2.5D engine in RC mode, run by
 ``extract/pex.py``. kpex was chosen over the fallback of Magic with the
 wells restored because it reads the isolbox through its copy of the kit's
@@ -20,14 +21,15 @@ form, and it takes 14 to 27 core-seconds a cell. kpex needs Python 3.12, so
 1. Flow
 =======
 
-``make`` runs ``extract/pex.py`` on every switch device cell. The steps are
-these.
+``make`` runs ``extract/pex.py`` on every drawn cell. The steps are these.
 
 1. The xschem netlist is put in the kit deck's form, and each MOS is split
    into its fingers, because kpex runs the deck without combining devices.
-2. kpex runs the LVS deck and the 2.5D engine, one thread, on the
-   technology file and deck named in ``extract/kpex.toml``. A named file
-   that does not exist stops the run with an error that names it.
+2. kpex runs the LVS deck and the 2.5D engine, one thread, with MIM
+   capacitors as devices (blackbox mode), on the technology file and deck
+   named in ``extract/kpex.toml``. A named file that does not exist stops
+   the run with an error that names it. Two entries for the inductor are
+   added to a copy of the technology file in the run folder (section 5).
 3. The run fails unless kpex's LVS reports a match, its netlist holds the
    cell with every port of the schematic, and every port of a net with wire
    resistance sits at its label (section 2).
@@ -202,14 +204,86 @@ both layouts. The wide plates add capacitance to the body and to VSS
 instead.
 
 
-5. What the extraction leaves out
+5. Resonator cells
+==================
+
+kpex 0.6.12 has no inductor in its technology file for the kit, and three
+things stop it on a cell that holds an ``inductor2``.
+
+1. The kit's deck connects the inductor's pin layer (IND pin, 27/2) to
+   TopMetal1 and TopMetal2, and kpex refuses a connected layer that its
+   technology file does not name. A copy of the technology file in the run
+   folder adds that layer as a pin layer of TopMetal1.
+2. kpex has no model for the deck's ``inductor`` device. The same copy maps
+   it to the project's ``inductor2`` subcircuit, with the terminals in the
+   order LA, LB and substrate and w, s and d in metres.
+3. The deck takes no metal inside the inductor's marker as wire, so the
+   TopVia2 cuts of a two-turn crossing join nothing, and kpex's resistance
+   extraction stops on a via with no conductor on one side. kpex is given
+   a copy of the layout without the TopVia2 cuts inside inductor markers.
+   The deck's device and its sizes do not depend on those cuts.
+
+The inductor's terminals lie inside its marker, where kpex finds no
+conductor, so they stay on the bare names of their nets like the
+terminals in a well. In the resonator that is the port node at the far end
+of each 3 µm TopMetal1 lead, about 10 µm from the inductor's pin, or about
+0.02 Ω away. Without blackbox mode kpex turns the MIM into wiring
+capacitance, and the netlist no longer matches the schematic's
+``cap_cmim``. The switch device cells have no inductor marker, so their
+layout goes to kpex unchanged, and their netlists written before and after
+these steps were the same byte for byte.
+
+The extracted resonator of ``make`` at the change that drew it holds the
+figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Figure
+     - resonator_w60
+   * - Wiring capacitance, all nets
+     - 3.68 fF in 31 capacitors
+   * - Wiring capacitance from P to the other nets
+     - 1.79 fF
+   * - Resistors
+     - 31 (TopVia1 cuts at 2.2 Ω, the MIM top plate and short leads)
+   * - kpex core time
+     - 9.1 s
+   * - signoff ``pex`` and ``lvs``
+     - PASS (signoff extracts the cell with the kit's deck for its
+       inductor2)
+
+
+6. Substrate rings
+==================
+
+An RC extraction cannot see a missing substrate ring, so
+``extract/substrate_rings.py`` checks the drawn layers. A switch device is
+an nBuLay island that holds a gate, and its extent is the island with the
+isolbox's NWell ring. The check fails unless each device lies alone in the
+hole of a closed ring of p+ Activ (outside NWell and nBuLay) that does not
+touch the isolbox and is joined through Cont and the metal stack to a
+``VSS`` label. A ring with a gap in Activ or pSD has no hole and fails, and
+pieces that meet at a corner only do not close a ring. A layout with no
+switch device fails, because there is nothing to judge.
+
+``make test`` runs the check on every switch device cell, because every
+device cell, shunt or series, is drawn in its own ring. Both cells pass
+with one device in one ring on VSS. The ``no_substrate_ring`` fault leaves
+the ring out of the generator, and the check fails with "device 1 at
+(7.000, 1.000) um has no closed substrate ring outside its isolbox".
+
+
+7. What the extraction leaves out
 =================================
 
 The netlists hold resistance and capacitance only. The inductance of the
 buses, the RF lines, the inductor leads and the ground paths is not
 extracted, and signoff would refuse an own netlist that held it. It is to
 be worked out from the drawn geometry beside the extraction once the whole
-switch is drawn.
+switch is drawn. For the resonator cell the generator already writes its
+lead pairs, whose effect the resonator datasheet gives.
 
 kpex's deck never joins the isolbox's NWell ring to its net, for the reason
 given in row 14 of the design review. The ring is a node held only by

@@ -20,7 +20,11 @@ DECK_MINUTES = 10
 
 ACTIV, CONT, METAL1, M1_TEXT, PSD, NWELL, NBULAY = (1, 0), (6, 0), (8, 0), (8, 25), (14, 0), (31, 0), (32, 0)
 
-LETTERS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "rppd": "R", "rsil": "R", "isolbox": "D"}
+LETTERS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "rppd": "R", "rsil": "R", "isolbox": "D",
+           "cap_cmim": "C", "inductor2": "L"}
+
+# The deck names the device of the inductor2 PCell after its model, inductor
+DECK_MODELS = {"inductor2": "inductor"}
 
 
 class CheckError(Exception):
@@ -46,7 +50,7 @@ def deck_netlist(text, source):
         if model not in LETTERS:
             raise CheckError(f"{source}:{number}: {words[0]} uses '{model}', which this check does not map")
         parameters = [word for word in words[1:] if "=" in word]
-        lines.append(" ".join([f"{LETTERS[model]}{words[0][1:]}", *nets, model, *parameters]))
+        lines.append(" ".join([f"{LETTERS[model]}{words[0][1:]}", *nets, DECK_MODELS.get(model, model), *parameters]))
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise CheckError(f"{source}: holds no .subckt")
     return "\n".join(lines) + "\n"
@@ -154,7 +158,16 @@ def check(gds, netlist, cell, folder):
     converted = folder / f"{cell}.cdl"
     converted.write_text(deck_netlist(netlist.read_text(), str(netlist)))
     database = run_deck(gds.resolve(), converted.resolve(), cell, folder.resolve())
-    return differences(database, cell) + well_ties(gds, cell)
+    lines = differences(database, cell)
+    if isolated(converted.read_text()):
+        lines += well_ties(gds, cell)
+    return lines
+
+
+def isolated(text):
+    """Whether a netlist, in xschem's form or the deck's, holds an isolbox."""
+    return any(words[0][0] in "DdXx" and "isolbox" in (word.lower() for word in words)
+               for words in map(str.split, text.splitlines()) if words)
 
 
 def main(argv=None):
@@ -172,7 +185,8 @@ def main(argv=None):
     for line in lines:
         print(f"deck_lvs {args.cell}: FAIL {line}")
     if not lines:
-        print(f"deck_lvs {args.cell}: PASS devices, nets and pins match and every isolbox ring is tied to VDD")
+        wells = ", and every isolbox ring is tied to VDD" if isolated(Path(args.netlist).read_text()) else ""
+        print(f"deck_lvs {args.cell}: PASS devices, nets and pins match{wells}")
     return 1 if lines else 0
 
 

@@ -5,6 +5,7 @@
 # cannot extract, so signoff simulates this netlist as the cell's own.
 
 import argparse
+import json
 import os
 import resource
 import shutil
@@ -34,8 +35,10 @@ LOG_COLUMNS  = 240
 LVS_MATCH    = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
 
-# Terminals that lie in a well or the substrate, by position in the kit's
-# subcircuit (d g s b; 1 2 bn; isosub NWell bn)
+# Terminals that kpex leaves on the bare net name, by position in the kit's
+# subcircuit (d g s b; 1 2 bn; isosub NWell bn; la lb sub): those in a well
+# or the substrate, and every inductor2 terminal, which lies inside the
+# inductor's marker where no conductor is extracted
 WELL_TERMINALS = {
     "sg13_lv_nmos": {3},
     "sg13_lv_pmos": {3},
@@ -43,8 +46,22 @@ WELL_TERMINALS = {
     "rppd":         {2},
     "rsil":         {2},
     "isolbox":      {0, 1, 2},
+    "cap_cmim":     set(),
+    "inductor2":    {0, 1, 2},
 }
 
+# kpex's technology knows no inductor, so two entries are added to it: the
+# inductor pin layer of the kit's deck, as a pin on TopMetal1, and the model
+# of the deck's inductor device, written as the project's inductor2
+IND_PIN_LAYER = {"kind": "KIND_PIN", "original_layer_name": "TopMetal1.pin",
+                 "layer_info": {"purpose": "PURPOSE_METAL", "name": "ind_pin", "description": "Inductor pin",
+                                "drw_gds_pair": {"layer": 126, "datatype": 2}}}
+IND_MODEL = {"lvs_device_class_name": "inductor", "spice_prefix": "X", "model_name": "inductor2",
+             "terminal_names": ["inductor_1", "inductor_2", "inductor_sub"],
+             "parameters": [{"name": name, "lvs_parameter_name": name, "lvs_parameter_factor": 1e-6} for name in ("w", "s", "d")]
+             + [{"name": "nr_r", "lvs_parameter_name": "nr_r", "lvs_parameter_factor": 1}]}
+
+IND_MARK, TOPVIA2 = (27, 0), (133, 0)
 
 
 class PexError(Exception):
@@ -238,13 +255,63 @@ def kpex_in_process(technology, deck, arguments):
     return 0
 
 
+def technology(config, folder):
+    """kpex's technology file with the inductor entries added, written into the run folder."""
+    try:
+        table = json.loads(config.technology.read_text())
+        table["lvs_computed_layers"].append(IND_PIN_LAYER)
+        table["device_models"]["device_model_mappings"].append(IND_MODEL)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise PexError(f"technology file {config.technology} cannot take the inductor entries: {error}") from None
+    path = folder / "tech.pb.json"
+    path.write_text(json.dumps(table, indent=1))
+    return path
+
+
+def layout_for_kpex(gds, cell, folder):
+    """The layout, or a copy without the TopVia2 cuts inside inductor markers.
+
+    The kit's deck extracts no metal inside an inductor marker as wire, so the
+    cuts of an inductor2 crossing join nothing, and kpex's resistance
+    extraction stops on a via with no conductor on one side.
+    """
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PexError(f"{gds} does not read: {error}") from None
+    if layout.cell(cell) is None:
+        raise PexError(f"{gds} holds no cell {cell}")
+    marker, cuts, removed = layout.find_layer(*IND_MARK), layout.find_layer(*TOPVIA2), 0
+    if marker is None or cuts is None:
+        return gds, 0
+    # A cell's own cuts go when they touch a marker of the cell or of a cell placed in it
+    for each in layout.each_cell():
+        inside = db.Region(each.begin_shapes_rec(marker))
+        if inside.is_empty():
+            continue
+        shapes = each.shapes(cuts)
+        doomed = [shape for shape in shapes.each() if not inside.interacting(db.Region(shape.polygon)).is_empty()]
+        for shape in doomed:
+            shapes.erase(shape)
+        removed += len(doomed)
+    if not removed:
+        return gds, 0
+    copy = folder / f"{cell}.kpex.gds"
+    layout.write(str(copy))
+    return copy, removed
+
+
 def run_kpex(config, gds, schematic, cell, folder):
     """kpex's netlist path and the core-seconds of its run."""
     output, log = folder / f"{cell}.kpex.spice", folder / "kpex.log"
-    arguments = ["extract", "--pdk", KIT, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false",
+    tech = technology(config, folder)
+    arguments = ["extract", "--pdk", KIT, "--2.5D", "--mode", "RC", "--blackbox", "true", "--threads", "1", "--cache-lvs", "false",
                  "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
                  "--out-dir", str(folder / "kpex"), "--out-netlist", str(output)]
-    command = [sys.executable, str(Path(__file__).resolve()), "--kpex", str(config.technology), str(config.lvs_deck), *arguments]
+    command = [sys.executable, str(Path(__file__).resolve()), "--kpex", str(tech), str(config.lvs_deck), *arguments]
     # Wide log lines keep the paths in kpex's messages whole
     environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT") or "/opt/pdk", PDK=KIT, OMP_NUM_THREADS="1",
                        COLUMNS=str(LOG_COLUMNS))
@@ -381,7 +448,8 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
         raise PexError(str(error)) from None
 
     # Extraction
-    raw, seconds = run_kpex(config, gds, schematic, cell, folder)
+    drawn, _ = layout_for_kpex(gds, cell, folder)
+    raw, seconds = run_kpex(config, drawn, schematic, cell, folder)
     verdict, log = lvs_verdict(folder, cell)
     if verdict != "match":
         return mismatch_lines(log, cell), None

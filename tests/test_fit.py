@@ -90,8 +90,8 @@ def test_device_at_one_width():
     point = fit.fit_lines(typical(), 27, CELLS, pi_figures(CELLS))
     on, off = point.device(60.0, True, fit.FREQUENCY_HZ), point.device(60.0, False, fit.FREQUENCY_HZ)
     assert on.z == pytest.approx(11.0)
-    assert (1 / off.z).imag / OMEGA == pytest.approx(13.62e-15)
-    assert on.ya.imag / OMEGA == pytest.approx((0.17 * 60 + 0.6) * 1e-15)
+    assert (1 / off.z).imag / OMEGA == pytest.approx(13.62e-15, rel=1e-9, abs=0)
+    assert on.ya.imag / OMEGA == pytest.approx((0.17 * 60 + 0.6) * 1e-15, rel=1e-9, abs=0)
     assert off.yb.real == pytest.approx(40e-6)
 
 

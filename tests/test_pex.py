@@ -114,14 +114,14 @@ def test_missing_layout(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_named_technology_file_is_read(tmp_path):
-    """A copy with a layer declared twice, which kpex refuses by name."""
+    """A copy with a layer declared twice, which kpex refuses in the run folder's file built from it."""
     table = json.loads((site_packages() / pex.tomllib.loads(pex.CONFIG.read_text())["technology"]).read_text())
     table["layers"].append(dict(table["layers"][0]))
     technology = tmp_path / "doubled_tech.pb.json"
     technology.write_text(json.dumps(table))
     done = run(tmp_path, config(tmp_path, technology=str(technology)))
     assert done.returncode == 1 and "kpex exited with status 1" in done.stdout
-    assert f"Names have to be unique, but in {technology}" in (tmp_path / "run/kpex.log").read_text()
+    assert f"Names have to be unique, but in {tmp_path / 'run/tech.pb.json'}" in (tmp_path / "run/kpex.log").read_text()
 
 
 def test_named_lvs_deck_is_run(tmp_path):
@@ -198,7 +198,7 @@ def test_unreadable_netlist_fails(name, message):
 def test_values_and_continuations():
     circuit = case("attached.spice")
     capacitors = [element.value for element in circuit.elements if element.name.startswith("C")]
-    assert capacitors == pytest.approx([0.0964559e-15, 1.5e-15, 0.25e-15])
+    assert capacitors == pytest.approx([0.0964559e-15, 1.5e-15, 0.25e-15], rel=1e-9, abs=0)
     assert [element.model for element in circuit.elements if element.model][-1] == "sg13_lv_nmos"
 
 

@@ -16,7 +16,7 @@ class CaseError(Exception):
     ("2m", 2e-3), ("10", 10.0), ("-4.2u", -4.2e-6),
 ])
 def test_number(text, value):
-    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+    assert spice.number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "1.2.3f", "f", "1e999", "w=2u", "nan"])

@@ -1,0 +1,222 @@
+# ============================================================================
+# resonance.py    resonator cells simulated against their closed form
+# ============================================================================
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+from bonpole import fit, inductor, ngspice, spice, tomlfile, tuning
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCH   = ROOT / "benches" / "resonator" / "resonance.spice"
+MODEL   = ROOT / "models" / "inductor2.lib"
+KINDS   = ("schematic", "extracted")
+POINT   = ("tt", 27.0)
+SWEEP   = (1201, 20e9, 80e9)    # points, start and stop of the AC sweep
+WANTED  = ("body_alone", "body_tuned", "alone_hz", "tuned_hz", "device_s")
+
+
+class ResonanceError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Closed form
+# ----------------------------------------------------------------------------
+
+def admittance(frequency_hz, entry, wiring_f=0.0, branch_h=0.0, tank_h=0.0, device_f=0.0):
+    """Admittance into P with N at ground: the model's inductor, its substrate capacitance at P, the cap_cmim,
+    wiring at P, lead inductance in the inductor's branch and in series with the whole tank, and a device across."""
+    omega = 2 * math.pi * frequency_hz
+    branch = entry["series_ohm"] + 1j * omega * (entry["inductance_ph"] * 1e-12 + branch_h)
+    tank = 1 / branch + 1j * omega * (entry["cap_ff"] + entry["substrate_ff"]) * 1e-15
+    outside = 1 / (1j * omega * tank_h + 1 / tank) if tank_h else tank
+    return outside + 1j * omega * (wiring_f + device_f)
+
+
+def resonance_hz(entry, low=1e9, high=200e9, steps=200, **parts):
+    """The lowest frequency where the admittance's susceptance rises through zero."""
+    grid = [low * (high / low) ** (index / steps) for index in range(steps + 1)]
+    values = [admittance(frequency, entry, **parts).imag for frequency in grid]
+    for (f1, b1), (f2, b2) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+        if b1 < 0 <= b2:
+            for _ in range(100):
+                middle = (f1 + f2) / 2
+                if admittance(middle, entry, **parts).imag < 0:
+                    f1 = middle
+                else:
+                    f2 = middle
+            return (f1 + f2) / 2
+    raise ResonanceError(f"{entry['cell']} has no parallel resonance from {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
+def read_leads(path):
+    """Loop inductance of the drawn lead pairs in the inductor's branch and in series with the tank, in H."""
+    table = tomlfile.read(path, ResonanceError)
+    totals = {"inductor": 0.0, "tank": 0.0}
+    leads = table.get("lead")
+    if not isinstance(leads, list) or not leads:
+        raise ResonanceError(f"{path}: holds no [[lead]]")
+    for lead in leads:
+        try:
+            where, metal = lead["where"], lead["metal"]
+            sizes = [lead[key] for key in ("length_um", "width_um", "spacing_um")]
+        except (KeyError, TypeError) as error:
+            raise ResonanceError(f"{path}: a lead lacks or garbles {error}") from None
+        if any(isinstance(size, bool) or not isinstance(size, (int, float)) for size in sizes):
+            raise ResonanceError(f"{path}: a lead lacks or garbles its sizes {sizes!r}")
+        if where not in totals or metal not in inductor.METAL_THICKNESS_UM or not all(map(math.isfinite, sizes)):
+            raise ResonanceError(f"{path}: lead {lead.get('name')!r} is {where!r} on {metal!r}")
+        length, width, spacing = sizes
+        try:
+            totals[where] += inductor.pair_inductance_h(length, width, inductor.METAL_THICKNESS_UM[metal], spacing)
+        except inductor.InductorError as error:
+            raise ResonanceError(f"{path}: lead {lead.get('name')!r}: {error}") from None
+    return totals["inductor"], totals["tank"]
+
+
+# ----------------------------------------------------------------------------
+# Extracted wiring
+# ----------------------------------------------------------------------------
+
+def wiring_capacitance_f(path, cell, port="P"):
+    """Capacitance of the extracted cell from the port's net to every other net."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResonanceError(f"{path}: cannot read ({error.strerror})") from None
+    inside, found, total = False, False, 0.0
+    for number, line in spice.logical_lines(text, path, ResonanceError):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "c":
+            value = spice.number(words[3]) if len(words) == 4 else None
+            if value is None:
+                raise ResonanceError(f"{path}:{number}: '{line.strip()[:80]}' is no two-node C with a value")
+            nets = [node.split(".")[0].lower() for node in words[1:3]]
+            if nets.count(port.lower()) == 1:
+                total += value
+    if not found:
+        raise ResonanceError(f"{path}: no .subckt {cell}")
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def deck(resonator, device, rescell, devcell, corner, temp):
+    values = {
+        "HEADER":    ngspice.header(corner, temp).rstrip("\n"),
+        "MODEL":     MODEL,
+        "RESONATOR": Path(resonator).resolve(),
+        "DEVICE":    Path(device).resolve(),
+        "RESCELL":   rescell,
+        "DEVCELL":   devcell,
+        "SUPPLY":    f"{corner.vdd:g}",
+        "POINTS":    SWEEP[0],
+        "START":     f"{SWEEP[1]:g}",
+        "STOP":      f"{SWEEP[2]:g}",
+        "FREQUENCY": f"{fit.FREQUENCY_HZ:g}",
+    }
+    try:
+        text = BENCH.read_text()
+    except OSError as error:
+        raise ResonanceError(f"{BENCH}: cannot read ({error.strerror})") from None
+    for key, value in values.items():
+        if f"@{key}@" not in text:
+            raise ResonanceError(f"{BENCH}: no @{key}@ to fill")
+        text = text.replace(f"@{key}@", str(value))
+    left = re.search(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise ResonanceError(f"{BENCH}: {left.group()} is not filled")
+    return text
+
+
+def simulate(resonator, device, rescell, devcell, corner, temp, folder):
+    """Resonance alone and across the off device, in Hz, and the device's capacitance at fit.FREQUENCY_HZ, in F."""
+    where = f"{resonator} with {device} at {corner.name} {temp:g} C in {folder}"
+    try:
+        figures = ngspice.run(deck(resonator, device, rescell, devcell, corner, temp), folder, WANTED)
+    except ngspice.NgspiceError as error:
+        raise ResonanceError(f"{where}: {error}") from None
+    if "transient op" in (Path(folder) / ngspice.LOG_NAME).read_text().lower():
+        raise ResonanceError(f"{where}: ngspice found the operating point only by a transient op, so no figure is taken")
+    for name in ("body_alone", "body_tuned"):
+        if abs(figures[name]) > fit.BODY_LIMIT_V:
+            raise ResonanceError(f"{where}: {name} is {figures[name] * 1e3:.4g} mV, more than "
+                                 f"{fit.BODY_LIMIT_V * 1e3:g} mV from 0 V, so no figure is taken")
+    return figures["alone_hz"], figures["tuned_hz"], figures["device_s"] / (2 * math.pi * fit.FREQUENCY_HZ)
+
+
+def study(entry, netlists, leads, limits, runs):
+    """The resonator entry of a tuning file against its two simulations, as one table."""
+    corners, _ = ngspice.read_limits(limits)
+    corner = next((corner for corner in corners if corner.name == POINT[0]), None)
+    if corner is None:
+        raise ResonanceError(f"{limits}: has no corner {POINT[0]}")
+    cell, devcell = entry["cell"], f"switch_fet_w{entry['device_um']:g}"
+    folder = Path(runs) / cell
+    if folder.exists():
+        shutil.rmtree(folder)
+
+    simulated = {}
+    for kind in KINDS:
+        simulated[kind] = simulate(Path(netlists[kind]) / f"{cell}.spice", Path(netlists[kind]) / f"{devcell}.spice",
+                                   cell, devcell, corner, POINT[1], folder / kind)
+
+    wiring = wiring_capacitance_f(Path(netlists["extracted"]) / f"{cell}.spice", cell)
+    branch, tank = read_leads(leads)
+    device_ff = entry["device_ff"] * 1e-15
+    closed = {
+        "alone":          resonance_hz(entry),
+        "tuned":          resonance_hz(entry, device_f=device_ff),
+        "alone_wired":    resonance_hz(entry, wiring_f=wiring),
+        "tuned_wired":    resonance_hz(entry, wiring_f=wiring, device_f=simulated["extracted"][2]),
+        "alone_leads":    resonance_hz(entry, wiring_f=wiring, branch_h=branch, tank_h=tank),
+        "tuned_leads":    resonance_hz(entry, wiring_f=wiring, branch_h=branch, tank_h=tank, device_f=simulated["extracted"][2]),
+    }
+    row = {"cell": cell, "device": devcell, "corner": corner.name, "temp": POINT[1]}
+    row.update({f"closed_{name}_ghz": value / 1e9 for name, value in closed.items()})
+    for kind in KINDS:
+        alone, tuned, device = simulated[kind]
+        row.update({f"{kind}_alone_ghz": alone / 1e9, f"{kind}_tuned_ghz": tuned / 1e9, f"{kind}_device_ff": device * 1e15})
+    row.update({"wiring_ff": wiring * 1e15, "lead_inductor_ph": branch * 1e12, "lead_tank_ph": tank * 1e12,
+                "model_device_ff": entry["device_ff"]})
+    return row
+
+
+def write(path, rows, tuning_file):
+    first = f"# resonance.toml    generated by bonpole resonance from {tuning_file}, the resonator netlists and ngspice; do not edit"
+    tomlfile.write(path, {"resonator": rows}, first)
+
+
+def study_all(tuning_file, schematics, extracted, leads_folder, limits, runs):
+    table = tomlfile.read(tuning_file, ResonanceError)
+    entries = table.get("resonator", [])
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise ResonanceError(f"{tuning_file}: holds no [[resonator]] tables")
+    rows = []
+    for entry in entries:
+        tuning.read(tuning_file, entry.get("cell"))
+        rows.append(study(entry, {"schematic": schematics, "extracted": extracted},
+                          Path(leads_folder) / f"{entry['cell']}.leads.toml", limits, runs))
+    return rows
+
+
+def table_text(rows):
+    lines = [f"{'cell':<16}{'':>12}{'closed':>9}{'+wiring':>9}{'+leads':>9}{'schem':>9}{'extr':>9}   GHz"]
+    for row in rows:
+        for part in ("alone", "tuned"):
+            lines.append(f"{row['cell']:<16}{part:>12}{row[f'closed_{part}_ghz']:>9.3f}{row[f'closed_{part}_wired_ghz']:>9.3f}"
+                         f"{row[f'closed_{part}_leads_ghz']:>9.3f}{row[f'schematic_{part}_ghz']:>9.3f}{row[f'extracted_{part}_ghz']:>9.3f}")
+    return "\n".join(lines)
+

@@ -1,0 +1,1 @@
+# a leads file without any lead pair

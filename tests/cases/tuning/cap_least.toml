@@ -1,0 +1,8 @@
+# a cap_cmim of exactly its least 1.14 um
+[[resonator]]
+cell   = "resonator_w60"
+w_um   = 3.0
+s_um   = 2.1
+d_um   = 36.0
+nr_r   = 2
+cap_um = 1.14

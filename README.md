@@ -11,8 +11,10 @@ Every switch device is an `sg13_lv_nmos` of 0.13 um length inside an
 is returned to VSS through a second `rhigh`. The deep n-well ring is tied to
 VDD and a closed p+ substrate ring tied to VSS surrounds the device. Two such
 cells are drawn so far, `switch_fet_w20` and `switch_fet_w60`, with 20 um and
-60 um of total width in fingers of 2 um. The rest of the switch and the
-reference are not built yet, and `signoff/pending` lists every open part.
+60 um of total width in fingers of 2 um. One shunt resonator is drawn too,
+`resonator_w60`, an `inductor2` in parallel with a `cap_cmim` tuned to the
+off 60 um device. The rest of the switch and the reference are not built
+yet, and `signoff/pending` lists every open part.
 
 The tool's two-port algebra (`bonpole/twoport.py`) cascades lumped elements
 and solves the three-port switch both as cascades and as a nodal matrix.
@@ -21,11 +23,19 @@ every corner and temperature of the locked limits, and writes
 `designs/tr_switch/fit.toml`. `doc/sizing_method.rst` gives the equations,
 the fit and their comparisons with scikit-rf and ngspice.
 
-The device cells are extracted by the project itself with KLayout-PEX, because
-Magic cannot extract an isolbox, and signoff simulates those netlists.
-`bonpole wiring` compares each extracted cell with its schematic and writes
-`designs/tr_switch/extraction.toml`. `doc/extraction.rst` describes the
-extraction, its ports and the wiring of each cell.
+The kit has no inductor model, so `bonpole inductor` writes one,
+`models/inductor2.lib`, on the stated assumption of Q = 15 at 39 GHz, and
+signoff passes it to every simulation. `bonpole tune` sizes each resonator's
+capacitor against the fitted device and writes `designs/tr_switch/tuning.toml`.
+`doc/resonator.rst` gives the model, the example and its resonance.
+
+The drawn cells are extracted by the project itself with KLayout-PEX, because
+Magic cannot extract an isolbox or an inductor, and signoff simulates those
+netlists. `bonpole wiring` compares each extracted device cell with its
+schematic and writes `designs/tr_switch/extraction.toml`, and
+`bonpole resonance` simulates each resonator against its closed form and
+writes `designs/tr_switch/resonance.toml`. `doc/extraction.rst` describes the
+extraction, its ports, the wiring of each cell and the substrate ring check.
 
 ## 1. Use
 
@@ -33,13 +43,16 @@ Two commands set up and run everything on a fresh machine.
 
 | command     | does |
 |-------------|------|
-| `make`      | makes the Python environments, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit` and `bonpole wiring` when their inputs change |
-| `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the isolated cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
+| `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
+| `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells, the substrate ring check on the switch device cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
 into a copy of `designs/tr_switch/switch_fet.sch`, and the layout generator
 `designs/tr_switch/switch_fet_layout.py` reads the same file, so a changed size
-reaches the schematic and the layout in one build.
+reaches the schematic and the layout in one build. A resonator is asked for in
+`designs/tr_switch/resonators/*.toml` (its inductor and the device it tunes),
+and its schematic and layout are made from the tuned sizes in
+`designs/tr_switch/tuning.toml`.
 
 ## 2. Sign-off
 
@@ -52,7 +65,8 @@ signoff 1.6c cannot read an `isolbox` in a schematic, so its `lvs` check fails
 on every isolated cell. That row stays open with a `tool:` reason, and
 `extract/deck_lvs.py` stands in. It runs the kit's KLayout LVS deck and
 checks on the drawn layers that each isolbox ring is tied to VDD, which that
-deck cannot see.
+deck cannot see. The resonator cell has no isolbox and passes signoff's own
+`lvs`.
 
 ## 3. Tools
 
