@@ -96,6 +96,28 @@ def header(corner, temp):
 
 
 # ----------------------------------------------------------------------------
+# Bench templates
+# ----------------------------------------------------------------------------
+
+def fill(path, values):
+    """A bench template with every @KEY@ replaced; a mark missing or left over fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NgspiceError(f"{path}: cannot read ({error.strerror})") from None
+    for key, value in values.items():
+        mark = f"@{key}@"
+        if mark not in text:
+            raise NgspiceError(f"{path}: no {mark} to fill")
+        text = text.replace(mark, str(value))
+    left = re.search(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise NgspiceError(f"{path}: {left.group()} is not filled")
+    return text
+
+
+# ----------------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------------
 

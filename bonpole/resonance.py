@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 import shutil
 from pathlib import Path
 
@@ -128,17 +127,9 @@ def deck(resonator, device, rescell, devcell, corner, temp):
         "FREQUENCY": f"{fit.FREQUENCY_HZ:g}",
     }
     try:
-        text = BENCH.read_text()
-    except OSError as error:
-        raise ResonanceError(f"{BENCH}: cannot read ({error.strerror})") from None
-    for key, value in values.items():
-        if f"@{key}@" not in text:
-            raise ResonanceError(f"{BENCH}: no @{key}@ to fill")
-        text = text.replace(f"@{key}@", str(value))
-    left = re.search(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise ResonanceError(f"{BENCH}: {left.group()} is not filled")
-    return text
+        return ngspice.fill(BENCH, values)
+    except ngspice.NgspiceError as error:
+        raise ResonanceError(str(error)) from None
 
 
 def simulate(resonator, device, rescell, devcell, corner, temp, folder):

@@ -102,20 +102,10 @@ def read_netlist(path, cell):
 # ----------------------------------------------------------------------------
 
 def fill(template, values):
-    path = BENCHES / template
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise WiringError(f"{path}: cannot read ({error.strerror})") from None
-    for key, value in values.items():
-        mark = f"@{key}@"
-        if mark not in text:
-            raise WiringError(f"{path}: no {mark} to fill")
-        text = text.replace(mark, str(value))
-    left = re.search(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise WiringError(f"{path}: {left.group()} is not filled")
-    return text
+        return ngspice.fill(BENCHES / template, values)
+    except ngspice.NgspiceError as error:
+        raise WiringError(str(error)) from None
 
 
 def deck(netlist, corner, temp, bench):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bonpole.ngspice import NgspiceError, run
+from bonpole.ngspice import NgspiceError, fill, run
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 
@@ -61,3 +61,25 @@ def test_run_folder(tmp_path):
     run(CASES / "divider.spice", folder)
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     assert "vout = 0.75" in (folder / "ngspice.log").read_text()
+
+
+def test_fill(tmp_path):
+    template = tmp_path / "bench.spice"
+    template.write_text("bench\nR1 a 0 @R@\n.end\n")
+    assert fill(template, {"R": "1k"}) == "bench\nR1 a 0 1k\n.end\n"
+
+
+@pytest.mark.parametrize("values, message", [
+    ({},                     "@R@ is not filled"),
+    ({"R": "1k", "C": "1p"}, "no @C@ to fill"),
+])
+def test_fill_refuses(tmp_path, values, message):
+    template = tmp_path / "bench.spice"
+    template.write_text("bench\nR1 a 0 @R@\n.end\n")
+    with pytest.raises(NgspiceError, match=message):
+        fill(template, values)
+
+
+def test_fill_missing_template(tmp_path):
+    with pytest.raises(NgspiceError, match="cannot read"):
+        fill(tmp_path / "none.spice", {})
