@@ -271,8 +271,9 @@ switch device fails, because there is nothing to judge.
 ``make test`` runs the check on every switch device cell, because every
 device cell, shunt or series, is drawn in its own ring. Both cells pass
 with one device in one ring on VSS. The ``no_substrate_ring`` fault leaves
-the ring out of the generator, and the check fails with "device 1 at
-(7.000, 1.000) um has no closed substrate ring outside its isolbox".
+the ring out of the generator, and in signoff's fault run of the change that
+built the check it failed the 60 µm cell with "device 1 at (7.000, 1.000) um
+has no closed substrate ring outside its isolbox".
 
 
 7. What the extraction leaves out
