@@ -102,7 +102,8 @@ $(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch
 # ----------------------------------------------------------------------------
 
 $(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
-              benches/resonator/resonance.spice bonpole/resonance.py bonpole/inductor.py bonpole/ngspice.py $(VENV)/done
+              benches/resonator/resonance.spice bonpole/resonance.py bonpole/inductor.py bonpole/tuning.py bonpole/wiring.py \
+              bonpole/ngspice.py $(VENV)/done
 	$(PY) -m bonpole resonance --tuning $(TUNING) --limits signoff/tr_switch.limits.toml \
 	  --schematics build/netlist --extracted build/extract --leads build/gds --runs build/resonance --output $@
 

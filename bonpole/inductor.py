@@ -148,15 +148,6 @@ def tuning_capacitance_f(inductance, node_capacitance, frequency_hz=FREQUENCY_HZ
     return tune
 
 
-def effective_inductance_h(inductance, tune, frequency_hz=FREQUENCY_HZ):
-    """The resonator below its own resonance, seen as one inductance."""
-    omega = 2 * math.pi * frequency_hz
-    rest = 1 - omega ** 2 * inductance * tune
-    if rest <= 0:
-        raise InductorError(f"the resonator is past its own resonance at {frequency_hz / 1e9:g} GHz")
-    return inductance / rest
-
-
 def cmim_capacitance_f(w_um, l_um):
     return CMIM_AREA_F_UM2 * w_um * l_um + CMIM_EDGE_F_UM * 2 * (w_um + l_um)
 

@@ -6,7 +6,7 @@ import math
 import shutil
 from pathlib import Path
 
-from bonpole import fit, inductor, ngspice, spice, tomlfile, tuning
+from bonpole import fit, inductor, ngspice, spice, tomlfile, tuning, wiring
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCH   = ROOT / "benches" / "resonator" / "resonance.spice"
@@ -139,12 +139,12 @@ def simulate(resonator, device, rescell, devcell, corner, temp, folder):
         figures = ngspice.run(deck(resonator, device, rescell, devcell, corner, temp), folder, WANTED)
     except ngspice.NgspiceError as error:
         raise ResonanceError(f"{where}: {error}") from None
-    if "transient op" in (Path(folder) / ngspice.LOG_NAME).read_text().lower():
-        raise ResonanceError(f"{where}: ngspice found the operating point only by a transient op, so no figure is taken")
-    for name in ("body_alone", "body_tuned"):
-        if abs(figures[name]) > fit.BODY_LIMIT_V:
-            raise ResonanceError(f"{where}: {name} is {figures[name] * 1e3:.4g} mV, more than "
-                                 f"{fit.BODY_LIMIT_V * 1e3:g} mV from 0 V, so no figure is taken")
+    try:
+        wiring.check_operating_point((Path(folder) / ngspice.LOG_NAME).read_text(), where)
+        for name in ("body_alone", "body_tuned"):
+            wiring.check_body(figures[name], f"{where}, {name}")
+    except wiring.WiringError as error:
+        raise ResonanceError(str(error)) from None
     return figures["alone_hz"], figures["tuned_hz"], figures["device_s"] / (2 * math.pi * fit.FREQUENCY_HZ)
 
 
