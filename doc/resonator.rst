@@ -60,8 +60,10 @@ marker from the pins to the coil, and its inductance is estimated apart
 (section 3).
 
 The model is held against the PCell for its default geometry in the table
-below. The PCell's lEstim and rEstim are fixed defaults of its declaration,
-given for that geometry only.
+below, with the model's figures as ``bonpole.inductor`` gave them in the
+change that wrote it. The PCell's lEstim and rEstim are fixed defaults of
+its declaration, given for that geometry only, and a PCell drawn with other
+sizes keeps them.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +101,8 @@ for the capacitor. The tank's parallel loss Q·ω·L is then about 1.1 kΩ,
 about 0.2 dB on a 50 Ω line. ``bonpole tune`` takes the device's Y11 from
 the fitted pi section in ``designs/tr_switch/fit.toml`` and writes the
 sizes into ``designs/tr_switch/tuning.toml``, from which both the schematic
-and the layout are made. Its figures are those of the table below.
+and the layout are made. The table below gives that file as ``make`` wrote
+it in the change that drew the cell.
 
 .. list-table::
    :header-rows: 1
