@@ -22,6 +22,17 @@ RESONATORS   := resonator_w60
 FIT_CELLS    := fit_w16 fit_w48 fit_w96
 DRAWN        := $(SWITCH_CELLS) $(RESONATORS)
 
+# the whole switch, sized by bonpole size
+ROLES        := tx_series tx_shunt rx_series rx_shunt1 rx_shunt2
+SHUNT_ROLES  := tx_shunt rx_shunt1 rx_shunt2
+TOP_FETS     := $(ROLES:%=build/xschem/switch_fet_%)
+TOP_TANKS    := $(SHUNT_ROLES:%=build/xschem/resonator_%)
+TOP_PARTS    := $(TOP_FETS:%=%.sch) $(TOP_FETS:%=%.sym) $(TOP_TANKS:%=%.sch) $(TOP_TANKS:%=%.sym)
+SIZING       := designs/tr_switch/sizing.toml
+BENCHES      := build/benches/sparam.spice
+XSCHEM_TOP   = HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem:$(CURDIR)/designs/tr_switch \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
 NETLISTS := $(DRAWN:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 EXTRACTS := $(DRAWN:%=build/extract/%.spice)
@@ -32,11 +43,11 @@ RESONANCE:= designs/tr_switch/resonance.toml
 MODEL    := models/inductor2.lib
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
-.PHONY: all test unit lvs-deck rings signoff clean
+.PHONY: all test unit lvs-deck rings signoff size clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(WIRING) $(RESONANCE)
+all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(WIRING) $(RESONANCE) build/netlist/tr_switch.spice $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -67,6 +78,50 @@ build/netlist/%.spice: build/xschem/%.sch designs/tr_switch/inductor2.sym
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.out 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# The top takes one annotated copy of the device and resonator cells for each
+# role, each with a symbol of its own name, so every role is its own subcircuit.
+$(TOP_FETS:%=%.sch): build/xschem/switch_fet_%.sch: designs/tr_switch/switch_fet.sch $(SIZING) bonpole/annotate.py bonpole/sizes.py $(VENV)/done
+	$(PY) -m bonpole annotate-sized $< $(SIZING) $@
+
+$(TOP_TANKS:%=%.sch): build/xschem/resonator_%.sch: designs/tr_switch/resonator.sch $(SIZING) bonpole/annotate.py bonpole/tuning.py $(VENV)/done
+	$(PY) -m bonpole annotate-resonator $< $(SIZING) $@
+
+$(TOP_FETS:%=%.sym): build/xschem/%.sym: designs/tr_switch/switch_fet.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+$(TOP_TANKS:%=%.sym): build/xschem/%.sym: designs/tr_switch/resonator.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+build/xschem/tr_switch.sch: designs/tr_switch/tr_switch.sch $(SIZING) bonpole/annotate.py $(VENV)/done
+	$(PY) -m bonpole annotate-top $< $(SIZING) $@
+
+build/xschem/tr_switch.sym: designs/tr_switch/tr_switch.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+build/netlist/tr_switch.spice: build/xschem/tr_switch.sch build/xschem/tr_switch.sym $(TOP_PARTS) designs/tr_switch/inductor2.sym
+	mkdir -p build/netlist build/xschem-home/.xschem
+	$(XSCHEM_TOP) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/tr_switch.out 2>&1
+	grep -q '^\.subckt tr_switch ANT TX RX TXEN VDD VSS$$' $@
+
+# testbenches are decks, not subcircuits
+build/benches/sparam.spice: benches/sparam/sparam.sch build/netlist/tr_switch.spice
+	mkdir -p build/benches build/xschem-home/.xschem
+	$(XSCHEM_TOP) --tcl 'set undo_type memory' -o build/benches $< > build/benches/sparam.out 2>&1
+	grep -q '^xtransmit ' $@ && grep -q '^xreceive ' $@
+
+# ----------------------------------------------------------------------------
+# Whole switch sizing
+# ----------------------------------------------------------------------------
+
+# CI never resizes: make builds from the committed sizing.toml, and a unit
+# test holds it to a fresh run of bonpole size
+size: $(FIT) $(WIRING) $(RESONANCE) $(VENV)/done
+	$(PY) -m bonpole size tr_switch --limits signoff/tr_switch.limits.toml --fit $(FIT) \
+	  --extraction $(WIRING) --resonance $(RESONANCE) --output $(SIZING)
 
 # ----------------------------------------------------------------------------
 # Device fit

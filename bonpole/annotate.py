@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from bonpole import sizes, tuning
+from bonpole import sizes, tomlfile, tuning
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[-\d. ]+) \{(?P<attributes>(?:[^{}\\]|\\.)*)\}", re.M)
 
@@ -74,5 +74,49 @@ def annotate_resonator(schematic, tuning_file, output):
     schematic, output = Path(schematic), Path(output)
     resonator = tuning.read(tuning_file, output.stem)
     text = annotate(schematic.read_text(), resonator_values(resonator), str(schematic))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+
+
+# ----------------------------------------------------------------------------
+# Whole switch from sizing.toml
+# ----------------------------------------------------------------------------
+
+def sizing_device(sizing, cell):
+    table = tomlfile.read(sizing, AnnotateError)
+    found = [entry for entry in table.get("device", []) if isinstance(entry, dict) and entry.get("cell") == cell]
+    if len(found) != 1:
+        raise AnnotateError(f"{sizing}: holds {len(found)} devices named {cell}, not one")
+    return sizes.switch_fet(found[0], sizing)
+
+
+def annotate_sized_fet(schematic, sizing, output):
+    schematic, output = Path(schematic), Path(output)
+    fet = sizing_device(sizing, output.stem)
+    text = annotate(schematic.read_text(), switch_fet_values(fet), str(schematic))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+
+
+def top_values(table, sizing):
+    link = table.get("link")
+    bleed = table.get("assumption", {}).get("bleed_ohm") if isinstance(table.get("assumption"), dict) else None
+    if not isinstance(link, dict) or isinstance(bleed, bool) or not isinstance(bleed, (int, float)):
+        raise AnnotateError(f"{sizing}: needs a [link] table and an assumed bleed_ohm")
+    try:
+        spiral = tuning._spiral(link, sizing)
+    except tuning.TuningError as error:
+        raise AnnotateError(str(error)) from None
+    length = metres(sizes.rhigh_length_um(bleed))
+    values = {"L1": {"w": metres(spiral.w_um), "s": metres(spiral.s_um), "d": metres(spiral.d_um), "nr_r": str(spiral.turns)}}
+    for name in ("RA", "RT", "RR"):
+        values[name] = {"w": metres(sizes.RHIGH_WIDTH_UM), "l": length}
+    return values
+
+
+def annotate_top(schematic, sizing, output):
+    schematic, output = Path(schematic), Path(output)
+    table = tomlfile.read(sizing, AnnotateError)
+    text = annotate(schematic.read_text(), top_values(table, sizing), str(schematic))
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

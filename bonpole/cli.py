@@ -7,8 +7,10 @@ import resource
 import sys
 from pathlib import Path
 
-from bonpole import fit, inductor, resonance, tuning, wiring
-from bonpole.annotate import AnnotateError, annotate_resonator, annotate_switch_fet
+import time
+
+from bonpole import fit, inductor, resonance, switch, tuning, wiring
+from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
 from bonpole.ngspice import NgspiceError
 from bonpole.sizes import SizeError
 from bonpole.tomlfile import TomlError
@@ -45,6 +47,19 @@ def run_resonance(args):
     resonance.write(args.output, rows, args.tuning)
     print(resonance.table_text(rows))
     print(f"bonpole: resonance of {len(rows)} resonator cells into {args.output}")
+
+
+def run_size(args):
+    start = time.process_time()
+    inputs = switch.read_inputs(args.limits, args.fit, args.extraction, args.resonance)
+    design, rows, search = switch.size(inputs)
+    generator = (f"bonpole size {args.block} from {args.fit}, {args.limits}, {args.extraction} and {args.resonance}")
+    table, first = switch.record(design, rows, search, inputs, generator)
+    switch.write(args.output, table, first)
+    print(switch.summary(table))
+    print(f"bonpole: {args.block} sized in {table['search_evaluations']} evaluations of the whole table, "
+          f"{table['bound_evaluations'] + table['fault_evaluations']} more for its record, into {args.output}, "
+          f"{time.process_time() - start:.1f} core-seconds")
 
 
 def main(argv=None):
@@ -94,6 +109,23 @@ def main(argv=None):
     resonating.add_argument("--leads", required=True, help="folder of the generators' lead files")
     resonating.add_argument("--runs", required=True, help="folder for the ngspice runs, each cell's folder emptied first")
     resonating.add_argument("--output", required=True)
+    sizing = commands.add_parser("size", help="size the whole switch from the fit and the locked rows")
+    sizing.add_argument("block", choices=["tr_switch"])
+    sizing.add_argument("--limits", required=True, help="locked limits file")
+    sizing.add_argument("--fit", required=True, help="fit.toml of the switch device")
+    sizing.add_argument("--extraction", required=True, help="extraction.toml of the device cells")
+    sizing.add_argument("--resonance", required=True, help="resonance.toml of the drawn resonator")
+    sizing.add_argument("--output", required=True)
+
+    sized = commands.add_parser("annotate-sized", help="write a sized device into a copy of switch_fet.sch")
+    sized.add_argument("schematic")
+    sized.add_argument("sizing")
+    sized.add_argument("output", help="annotated schematic, named after the device's cell")
+
+    top = commands.add_parser("annotate-top", help="write the sized link coil and bleeds into a copy of the top")
+    top.add_argument("schematic")
+    top.add_argument("sizing")
+    top.add_argument("output")
     args = parser.parse_args(argv)
 
     try:
@@ -111,8 +143,14 @@ def main(argv=None):
             run_fit(args)
         elif args.command == "wiring":
             run_wiring(args)
+        elif args.command == "size":
+            run_size(args)
+        elif args.command == "annotate-sized":
+            annotate_sized_fet(args.schematic, args.sizing, args.output)
+        elif args.command == "annotate-top":
+            annotate_top(args.schematic, args.sizing, args.output)
     except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError,
-            inductor.InductorError, tuning.TuningError, resonance.ResonanceError, OSError) as error:
+            inductor.InductorError, tuning.TuningError, resonance.ResonanceError, switch.SwitchError, OSError) as error:
         print(f"bonpole: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,10 +13,12 @@ import numpy as np
 
 from bonpole import ngspice, sizes, tomlfile, twoport
 
-FREQUENCY_HZ = 39e9
-BODY_LIMIT_V = 0.05
-STATES       = ("on", "off")
-DRIVES       = ("d", "s")
+FREQUENCY_HZ      = 39e9
+GATE_FREQUENCY_HZ = 1e6
+BODY_LIMIT_V      = 0.05
+STATES            = ("on", "off")
+DRIVES            = ("d", "s")
+GATE              = "g"
 
 
 class FitError(ValueError):
@@ -28,7 +30,8 @@ class FitError(ValueError):
 # ----------------------------------------------------------------------------
 # Each part of the pi section is a straight line in the device width, or in
 # its inverse for the on resistance and reactance. Capacitances are in fF,
-# conductances in uS and resistances in ohm.
+# conductances in uS and resistances in ohm. The gate capacitance is taken at
+# GATE_FREQUENCY_HZ with drain, source and supply at AC ground.
 
 @dataclass(frozen=True)
 class Line:
@@ -57,6 +60,8 @@ class FitPoint:
     cterm_off_s: Line
     gterm_off_d: Line
     gterm_off_s: Line
+    cgate_on: Line      # fF against W, at the G port with the gate at VDD
+    cgate_off: Line     # fF against W, with the gate at 0 V
 
     def device(self, width_um, on, frequency_hz):
         """The device of width_um as a twoport.Pi over frequency_hz, drain side first."""
@@ -89,8 +94,13 @@ def line(x, y):
 # ----------------------------------------------------------------------------
 # Deck of one corner and temperature
 # ----------------------------------------------------------------------------
-# Every width is placed four times, on and off, driven once at the drain and
-# once at the source, so one AC point gives every Y parameter.
+# Every width is placed six times. Four placements, on and off, are driven
+# once at the drain and once at the source, so one AC point gives every Y
+# parameter. The other two, on and off, are driven at the gate, and its
+# capacitance is read in a second AC point at GATE_FREQUENCY_HZ. At 1 MHz the
+# 10 kohm gate resistor lowers the reading by a part (omega R C)^2, below
+# 2e-10 for 200 fF. The frequency must not be raised, because a slower part of
+# the gate current already lowers the reading by almost 1 % at 10 MHz.
 
 def instance(cell, state, drive):
     return f"{cell}_{state}_{drive}"
@@ -100,7 +110,7 @@ def placements(cells):
     """(instance name, state, drive) of every placed device, in deck order."""
     for fet in cells:
         for state in STATES:
-            for drive in DRIVES:
+            for drive in DRIVES + (GATE,):
                 yield instance(fet.cell, state, drive), state, drive
 
 
@@ -115,14 +125,16 @@ def deck(corner, temp, cells, netlists):
                 f"X{name} d_{name} s_{name} g_{name} vdd 0 {fet.cell}",
                 f"VD{name} d_{name} 0 dc 0 ac {1 if drive == 'd' else 0}",
                 f"VS{name} s_{name} 0 dc 0 ac {1 if drive == 's' else 0}",
-                f"VG{name} g_{name} 0 {gate}",
+                f"VG{name} g_{name} 0 dc {gate} ac 1" if drive == GATE else f"VG{name} g_{name} 0 {gate}",
             ]
     lines.append(".nodeset " + " ".join(f"v(x{name}.body)=0" for name, _, _ in placements(cells)))
 
     lines += [".control", "op"]
     lines += [f'echo "body_{name} = $&v(x{name}.body)"' for name, _, _ in placements(cells)]
     lines.append(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
-    for name, _, _ in placements(cells):
+    for name, _, drive in placements(cells):
+        if drive == GATE:
+            continue
         for port in DRIVES:
             current = f"-i(v{port}{name})"
             lines += [
@@ -131,6 +143,11 @@ def deck(corner, temp, cells, netlists):
                 f"let part = imag({current})",
                 f'echo "{name}_i{port}_im = $&part"',
             ]
+
+    lines.append(f"ac lin 1 {GATE_FREQUENCY_HZ:g} {GATE_FREQUENCY_HZ:g}")
+    for name, _, drive in placements(cells):
+        if drive == GATE:
+            lines += [f"let part = imag(-i(vg{name}))", f'echo "{name}_ig_im = $&part"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -163,6 +180,14 @@ def admittances(figures, fet, state):
     return series, y11 - series, y22 - series
 
 
+def gate_capacitance(figures, fet, state):
+    """Capacitance at the G port of one placed width, in fF."""
+    name = f"{instance(fet.cell, state, GATE)}_ig"
+    if f"{name}_im" not in figures:
+        raise FitError(f"{name} was not printed")
+    return figures[f"{name}_im"] / (2 * math.pi * GATE_FREQUENCY_HZ) * 1e15
+
+
 def fit_lines(corner, temp, cells, figures):
     check_bodies(figures, cells)
     omega = 2 * math.pi * FREQUENCY_HZ
@@ -181,6 +206,7 @@ def fit_lines(corner, temp, cells, figures):
         for side, y in (("d", drain), ("s", source)):
             parts[f"cterm_{state}_{side}"] = line(width, y.imag / omega * 1e15)
             parts[f"gterm_{state}_{side}"] = line(width, y.real * 1e6)
+        parts[f"cgate_{state}"] = line(width, [gate_capacitance(figures, fet, state) for fet in cells])
     return FitPoint(corner.name, temp, corner.vdd, **parts)
 
 

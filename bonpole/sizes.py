@@ -84,7 +84,11 @@ def read_switch_fet(path):
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not a TOML size file ({error})") from None
+    return switch_fet(table, path)
 
+
+def switch_fet(table, path):
+    """SwitchFet of one size table: a size file, or one device of a sizing file."""
     cell = table.get("cell")
     if not isinstance(cell, str) or not cell.isidentifier():
         raise SizeError(f"{path}: 'cell' must name the cell, found {cell!r}")

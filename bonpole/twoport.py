@@ -29,8 +29,11 @@ WORST = {
 # ----------------------------------------------------------------------------
 
 def _matrix(a, b, c, d):
-    a, b, c, d = np.broadcast_arrays(*(np.asarray(value, dtype=complex) for value in (a, b, c, d)))
-    return np.stack([np.stack([a, b], axis=-1), np.stack([c, d], axis=-1)], axis=-2)
+    parts = [np.asarray(value, dtype=complex) for value in (a, b, c, d)]
+    matrix = np.empty(np.broadcast_shapes(*(part.shape for part in parts)) + (2, 2), dtype=complex)
+    for index, part in enumerate(parts):
+        matrix[..., index // 2, index % 2] = part
+    return matrix
 
 
 def series_abcd(z):
@@ -197,6 +200,7 @@ class Switch:
     tx: tuple
     rx: tuple
     ant: tuple = ()
+    feed: tuple = ()
 
     def __post_init__(self):
         for name in ("tx", "rx"):
@@ -209,6 +213,7 @@ class Switch:
             if not isinstance(element, (Shunt, ShuntPath)):
                 raise TypeError(f"ant holds {element!r}, but only Shunt or ShuntPath can sit at the antenna node")
         object.__setattr__(self, "ant", ant)
+        object.__setattr__(self, "feed", _elements(self.feed, "feed"))
 
 
 def _input_admittance(abcd, z0):
@@ -217,15 +222,20 @@ def _input_admittance(abcd, z0):
 
 
 def cascade_s(switch, z0=Z0):
-    """Three-port S matrix (ANT, TX, RX) from two-port cascades."""
+    """Three-port S matrix (ANT, TX, RX) from two-port cascades.
+
+    The feed runs from the ANT port to the junction of the arms, where the
+    ant elements sit."""
     tx = cascade(switch.tx)
     rx = cascade(switch.rx)
     ant = cascade(switch.ant)
+    feed = cascade(switch.feed)
     tx_back = cascade(element.reversed() for element in reversed(switch.tx))
+    feed_back = cascade(element.reversed() for element in reversed(switch.feed))
 
-    ant_tx = s_from_abcd(shunt_abcd(_input_admittance(rx, z0)) @ ant @ tx, z0)
-    ant_rx = s_from_abcd(shunt_abcd(_input_admittance(tx, z0)) @ ant @ rx, z0)
-    tx_rx  = s_from_abcd(tx_back @ shunt_abcd(1 / z0) @ ant @ rx, z0)
+    ant_tx = s_from_abcd(feed @ ant @ shunt_abcd(_input_admittance(rx, z0)) @ tx, z0)
+    ant_rx = s_from_abcd(feed @ ant @ shunt_abcd(_input_admittance(tx, z0)) @ rx, z0)
+    tx_rx  = s_from_abcd(tx_back @ shunt_abcd(_input_admittance(feed_back, z0)) @ ant @ rx, z0)
 
     shape = np.broadcast_shapes(ant_tx.shape, ant_rx.shape, tx_rx.shape)
     s = np.zeros(shape[:-2] + (3, 3), dtype=complex)
@@ -298,8 +308,9 @@ class _Netlist:
 def nodal_s(switch, z0=Z0):
     """Three-port S matrix (ANT, TX, RX) from the nodal admittance matrix."""
     netlist = _Netlist()
-    netlist.place(switch.ant, 0, False)
-    ports = [0, netlist.place(switch.tx, 0, False), netlist.place(switch.rx, 0, False)]
+    junction = netlist.place(switch.feed, 0, False)
+    netlist.place(switch.ant, junction, False)
+    ports = [0, netlist.place(switch.tx, junction, False), netlist.place(switch.rx, junction, False)]
     inner = [node for node in range(netlist.nodes) if node not in ports]
 
     y = netlist.matrix()

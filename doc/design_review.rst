@@ -86,8 +86,13 @@ The nine faults of the plan's design review are listed in the table below.
        23 dB less on its own path than when on. The bench measures each arm
        on its own path on both TXEN edges and reports the worst of four (the
        plan, sections 3.4 and 6).
-     - A sizing test at the worst corner in the sizing of the whole switch,
-       and the switching bench. Not yet built.
+     - ``bonpole size`` holds both derived rows at all nine points. In
+       ``designs/tr_switch/sizing.toml`` off_tx is 24.54 dB at ss, 125 °C
+       and 41 GHz (1.54 dB of margin) and off_rx 37.14 dB.
+       ``tests/test_switch.py`` holds the tool's rows to a missed limit
+       and its worst point to unequal values in both orders. The sparam
+       testbench prints off_tx_db and off_rx_db. The switching bench is not
+       yet built.
    * - 4
      - Sizes reached the layout and extraction, but the schematic only
        through a hand run of ``bonpole annotate``. A sizing fault then gives
@@ -98,11 +103,13 @@ The nine faults of the plan's design review are listed in the table below.
      - ``make`` annotates copies of the schematics under ``build/`` before
        netlisting, from the same size files that the layout generator reads
        (the plan, section 1).
-     - ``make`` now writes the sized copies under ``build/xschem`` with
-       ``bonpole annotate``. The rx_shunt_half and tx_series_cut entries come
-       with the switch faults, and the unit test that the committed
-       schematics equal their annotation comes with the sizing of the whole
-       switch. Both are not yet built.
+     - ``make`` writes the sized copies of every device, resonator and the
+       top under ``build/xschem`` from ``designs/tr_switch/sizing.toml``
+       before netlisting. ``tests/test_annotate_top.py`` holds the netlist of
+       the whole switch to ``sizing.toml`` device by device, and
+       ``tests/test_switch.py`` holds the committed ``sizing.toml`` to a
+       fresh run of ``bonpole size``. The rx_shunt_half and tx_series_cut
+       entries wait for the extraction of the whole switch.
    * - 5
      - signoff takes the project's own extraction only when it matches the
        schematic and otherwise stops with an error, which is no catch. The
@@ -140,8 +147,11 @@ The nine faults of the plan's design review are listed in the table below.
        catches the halving as rx_shunt_half_datasheet. The release conflict
        belongs to the owner of the specification (the plan, sections 3.4
        and 7.2).
-     - The fault margins in ``sizing.toml`` from the sizing of the whole
-       switch, and both fault entries in the switch faults. Not yet built.
+     - ``sizing.toml`` records 33.95 dB of isolation with both receive
+       shunts halved (ss, 125 °C, 41 GHz), so the 25 dB row cannot catch
+       the fault. The search never reached the 1 dB of margin at which it
+       turns to isolation (least margin 0.91 dB), and isolation stands at
+       42.06 dB. Both fault entries are not yet built.
    * - 8
      - signoff fails a pending row under which nothing fails, also under a
        check that has nothing to judge. Copying the locked list whole gave
@@ -207,9 +217,13 @@ their numbering continues from the first.
        from its drawn dimensions and included in the sizing and in the
        netlists that the benches simulate. It is stated as an assumption, as
        the inductor model is (the plan, section 4.3).
-     - The own extraction and the sizing of the whole switch, not yet built.
-       The rule is carried in the pending rows of the extraction and the
-       sizing. The resonator cell's generator writes its lead pairs, and the
+     - The sizing holds every RF line, the link coil's lead, each ground
+       strap and the resonator leads as planned inductances (the document
+       Switch sizing, section 2). ``tests/test_switch_ngspice.py`` holds
+       the tool with them to the sparam testbench with the same terms as
+       lumped elements at tt and 27 °C within 0.5 dB (0.043 dB in a run of
+       its code). The own extraction of the whole switch is not yet built,
+       and its pending row carries the rule. The resonator cell's generator writes its lead pairs, and the
        resonance study of ``make`` gives their effect by Grover's
        expressions: 19.4 pH in the inductor's branch and 1.3 pH in series
        with the tank move the extracted example across the 60 µm device
@@ -282,8 +296,7 @@ device to come.
 ==============================
 
 The cases below were found while the switch device cells were extracted by
-KLayout-PEX. Rows 15 to 18 are kept for the review of the whole switch's
-sizing.
+KLayout-PEX. Rows 15 to 18 are in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -372,10 +385,13 @@ simulated, and while the substrate ring check was written.
        schematic, and the resonator's own wiring adds 1.79 fF at P. The
        receive shunt stages would sit off tune by 7 % and lose isolation.
      - critical
-     - None in this change, where the example is tuned to the fit as asked.
-       The sizing of the whole switch must tune each resonator against the
-       extracted device and resonator cells and the lead inductance (the
-       pending row of the sizing).
+     - None in the resonator change, where the example is tuned to the fit
+       as asked. The sizing of the whole switch tunes each resonator
+       against the device's extra drain capacitance and the resonator's
+       wiring of the extracted cells, scaled by width, and the drawn leads.
+       Each sized resonator lies at 39.00 GHz with those terms and at 48
+       to 49 GHz on the schematic. The check after extraction waits for
+       the whole switch.
      - ``designs/tr_switch/resonance.toml`` from ``make``.
        ``tests/test_resonance.py`` holds each simulation to the closed form
        with the extracted wiring within 0.5 %.
@@ -419,3 +435,117 @@ simulated, and while the substrate ring check was written.
        device.
      - ``tests/test_substrate_rings.py`` (one ring around two devices
        fails, own rings inside a shared ring pass).
+
+
+6. Review of the first change
+=============================
+
+The plan was changed after the first landing and read once more against
+the requirements and the whole plan. Its four findings are given in the
+table below. They were entered with the sizing of the whole switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - signoff refuses an own extraction that holds an element other than a
+       kit device, a resistor or a capacitor, so inductances written into
+       the extraction stop ``pex`` and every switch row on every landing.
+     - critical
+     - The extraction stays R and C. The inductances go into a lines file
+       beside it, each on the device terminal whose current it carries, and
+       the switch benches become ``command`` benches that insert them into
+       a copy of the signoff netlist (the plan, sections 4.6 and 6).
+     - The extraction of the whole switch, not yet built. Until then the
+       sparam bench is a plain deck on the schematic.
+   * - 16
+     - ``shunt_via_open_lvs`` can never be caught by signoff's lvs, which
+       already fails on every isolated cell, and a fault counts only when it
+       turns a passing item into a failing one.
+     - major
+     - The fault's command is ``make lvs-deck`` on the faulted build, which
+       must report the mismatch on the source net of the first receive
+       shunt (the plan, section 7.2).
+     - The fault entry, with the layout of the whole switch. Not yet built.
+   * - 17
+     - The amplifier offset cannot be put into signoff's netlist, which
+       renumbers the extracted devices. Put into the nominal start-up row,
+       a 1.35 mV offset moves the end of the ramp 1 % from the operating
+       point taken without it, so a good reference prints no figure and
+       ``bandgap_no_startup`` can no longer be caught.
+     - major
+     - An own row ``startup_offset`` runs a ``command`` bench at −40 °C with
+       ±3σ of the input pair's offset, and the nominal row stays free of
+       offset (the plan, section 6).
+     - The bandgap benches, not yet built. The rule is carried in their
+       pending row.
+   * - 18
+     - The comparison of the tool with ngspice on the schematic fails for a
+       correct tool once the network holds line, lead and ground
+       inductance, which the schematic does not. 20 pH in each receive
+       shunt ground lowers isolation by 1.5 to 2.4 dB at tt, and
+       ``swapped_sense`` and ``coff_doubled`` would be lost with the
+       comparison.
+     - major
+     - The schematic comparison sets the layout terms of the network to
+       zero, and the layout terms are checked apart against the same bench
+       with them as lumped elements (the plan, section 8).
+     - ``tests/test_switch_ngspice.py``: the tool without layout terms
+       against the sparam testbench on the schematic at all nine points
+       (largest difference 0.149 dB of isolation at ff and 125 °C), and
+       with them against ``tests/cases/switch/layout_terms.spice`` at tt
+       and 27 °C (0.043 dB), both from runs of the tests' code. Both
+       ``swapped_sense`` and ``coff_doubled`` run this file, and each
+       fails it on a copy.
+
+
+7. Found in the sizing of the whole switch
+==========================================
+
+The cases below were found while the whole switch was sized. Their
+numbers follow the 31 findings of the plan's reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With the plan's example ground path of 40 µm (19.7 pH) in each shunt,
+       the best of 400 random designs held its least row by 0.04 dB at ss
+       and 125 °C, and the search by 0.13 dB with a 20 µm strap, both with
+       the lines fixed at 50 and 40 µm (probe runs of the sizing change).
+       The transmit arm cannot pass 23 dB less when off while its shunt
+       sees several ohms of ground reactance.
+     - critical
+     - Ground straps are planned at 20 µm (7.4 pH), and the three RF lines
+       are sized with the devices, with their substrate capacitance. The
+       least margin is then 0.91 dB.
+     - ``designs/tr_switch/sizing.toml`` and the document Switch sizing,
+       section 2. The layout must draw the straps and lines as planned,
+       which the closure against the drawn switch will hold.
+   * - 33
+     - The sizing tunes each resonator with the extracted wiring and the
+       drawn leads, which the schematic does not hold, so on the schematic
+       the resonators sit at 48 to 49 GHz. The schematic then misses
+       insertion_loss_rx (4.28 dB at ss and 125 °C) and return_loss_rx
+       (6.25 dB at ff and −40 °C). Retuned to the bare schematic, the
+       same widths give 2.86 dB and 11.23 dB in the tool (a probe run of
+       the sizing change), so the detuning alone causes the misses.
+     - major
+     - None in the schematic, which is tuned for the layout on purpose and
+       where no ideal element may stay. The missed schematic rows stand in
+       ``signoff/pending`` with their figures. After extraction the
+       resonators must lie within 2 % of 39 GHz (the plan, section 3.4).
+     - ``signoff run`` (the ROW/schematic items), and
+       ``tests/test_switch_ngspice.py`` for the tool with the terms.

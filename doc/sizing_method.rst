@@ -9,8 +9,9 @@ Sizing method
 bonpole predicts the switch from lumped two-ports. Every switch device is a
 pi section whose parts come from a fit of ngspice operating points, and the
 arms of the switch are cascades of these sections. The prediction is held
-against scikit-rf and against ngspice ``.sp`` runs of the drawn cells. The
-sizing of the whole switch is not built yet.
+against scikit-rf and against ngspice ``.sp`` runs of the drawn cells and
+of the whole switch. The sizing of the whole switch is given in the
+document Switch sizing.
 
 
 1. Two-port equations
@@ -43,7 +44,9 @@ to the second value.
 
 The switch is a three-port with ANT, TX and RX. ``twoport.cascade_s`` builds
 its S matrix from two-port cascades, in which the idle arm, terminated in
-Z0, is a shunt admittance at ANT. ``twoport.nodal_s`` solves the nodal
+Z0, is a shunt admittance at the junction of the arms. A feed chain may
+stand between the ANT port and that junction, for the antenna line.
+``twoport.nodal_s`` solves the nodal
 admittance matrix of every node and reduces it to the three ports. The
 figures of the specification are taken from this matrix in the transmit
 and the receive mode. Two more figures are kept for the sizing. They give
@@ -67,7 +70,10 @@ at each temperature of their rows, nine in all, with the gate at the
 corner's supply (on) or at 0 V (off). The deck holds the schematic cells
 ``fit_w16``, ``fit_w48`` and ``fit_w96`` (fingers of 2 µm, 10 kΩ
 resistors), each driven once at the drain and once at the source, and
-takes every Y parameter from one AC point at 39 GHz. Every body is set to
+takes every Y parameter from one AC point at 39 GHz. Two more placements
+of each width drive the G port, on and off, and a second AC point at 1 MHz
+gives the gate capacitance, where the 10 kΩ gate resistor takes no part.
+Every body is set to
 0 V with ``.nodeset``, and the fit stops when a body lies more than 50 mV
 from 0 V. A least-squares line through the three widths gives each part.
 
@@ -96,6 +102,9 @@ from 0 V. A least-squares line through the three widths gives each part.
    * - terminal conductance, on and off, drain and source
      - W
      - µS/µm
+   * - gate capacitance, on and off
+     - W
+     - fF/µm
 
 ``designs/tr_switch/fit.toml`` holds the slope, the fixed part and the
 largest distance of a point from each line, for every point. The fit is
@@ -180,8 +189,26 @@ again.
      - tt, 27 °C, 37 to 41 GHz
      - 0.5 dB
      - 0.020 dB
+   * - fitted gate capacitance of the 60 µm cell against the charge of a
+       10 mV gate step in a transient run, on and off
+     - tt, 27 °C
+     - 5 %
+     - 0.03 %
+   * - the sized switch, layout terms set to zero, against the sparam
+       testbench on its schematic, both insertion losses and isolation
+     - nine points, 37 to 41 GHz
+     - 0.5 dB
+     - 0.149 dB
+   * - the sized switch with its planned layout terms against the same
+       bench with those terms as lumped elements
+     - tt, 27 °C, 37 to 41 GHz
+     - 0.5 dB
+     - 0.043 dB
 
 The drawn cells are not among the fitted widths, so the device comparison
-also tests the lines between them. The three planted faults of the tool
+also tests the lines between them. The gate step and the two whole-switch
+rows are from runs of the tests' code in the change that sized the switch.
+The whole-switch comparison fits its point afresh with the code under test,
+so a fault of the fit reaches it. The three planted faults of the tool
 (``swapped_sense``, ``coff_doubled`` and ``shunt_off_square``) make these
 tests fail in ``signoff run``.

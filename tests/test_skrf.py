@@ -112,3 +112,20 @@ def test_switch_figures():
     assert set(bonpole_figures) == set(reference), "bonpole figure names differ from the scikit-rf set"
     for name, values in reference.items():
         assert np.abs(bonpole_figures[name] - values).max() < LIMIT_DB, f"bonpole {name} differs from scikit-rf"
+
+
+@pytest.mark.parametrize("transmit", [True, False], ids=["transmit", "receive"])
+def test_switch_with_feed(transmit):
+    plain = switch(transmit)
+    fed = twoport.Switch(tx=plain.tx, rx=plain.rx, ant=plain.ant,
+                         feed=(Shunt(1 / 10e3), Series(1j * OMEGA * 25e-12)))
+
+    # 10 kohm to ground at ANT, then 25 pH to the tee, where the pad sits
+    feed = MEDIA.shunt_resistor(10e3) ** MEDIA.inductor(25e-12) ** MEDIA.shunt_capacitor(PAD_C_F)
+    tx = skrf_device(80, transmit) ** skrf_grounded(40, not transmit)
+    rx = (skrf_device(60, not transmit) ** skrf_grounded(30, transmit) ** MEDIA.inductor(RX_LINK_L_H)
+          ** skrf_grounded(20, transmit))
+    network = connect(connect(connect(feed, 1, MEDIA.tee(), 0), 1, tx, 0), 2, rx, 0)
+
+    assert largest_difference_db(twoport.cascade_s(fed), network) < LIMIT_DB, "bonpole feed differs from scikit-rf"
+    assert np.allclose(twoport.nodal_s(fed), twoport.cascade_s(fed), rtol=0, atol=1e-9), "nodal and cascade S differ with a feed"

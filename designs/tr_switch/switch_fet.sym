@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname W=@W NF=@NF RG=@RG RB=@RB"
-template="name=x1 W=20u NF=10 RG=10k RB=10k"
+format="@name @pinlist @symname"
+template="name=X1"
 }
 V {}
 S {}
@@ -23,7 +23,6 @@ B 5 57.5 -22.5 62.5 -17.5 {name=VDD dir=inout}
 B 5 57.5 17.5 62.5 22.5 {name=VSS dir=inout}
 T {@symname} -35 -10 0 0 0.2 0.2 {}
 T {@name} 45 -55 0 0 0.2 0.2 {}
-T {W=@W NF=@NF} 45 35 0 0 0.15 0.15 {}
 T {G} -55 -15 0 0 0.15 0.15 {}
 T {D} 5 -55 0 0 0.15 0.15 {}
 T {S} 5 45 0 0 0.15 0.15 {}

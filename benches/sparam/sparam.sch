@@ -1,0 +1,137 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {S parameters of the T/R switch in both modes} -480 -520 0 0 0.4 0.4 {}
+T {transmit} -340 -420 0 0 0.3 0.3 {}
+T {receive} 60 -420 0 0 0.3 0.3 {}
+N -440 -200 -400 -200 {lab=ant_t}
+N -200 -220 -160 -220 {lab=tx_t}
+N -200 -180 -160 -180 {lab=rx_t}
+N -300 -320 -300 -280 {lab=vdd}
+N -260 -120 -260 -80 {lab=0}
+N -340 -120 -340 -80 {lab=txen_on}
+N -40 -200 0 -200 {lab=ant_r}
+N 200 -220 240 -220 {lab=tx_r}
+N 200 -180 240 -180 {lab=rx_r}
+N 100 -320 100 -280 {lab=vdd}
+N 140 -120 140 -80 {lab=0}
+N 60 -120 60 -80 {lab=0}
+N -440 50 -440 70 {lab=vdd}
+N -440 130 -440 150 {lab=0}
+N -300 50 -300 70 {lab=txen_on}
+N -300 130 -300 150 {lab=0}
+N -120 50 -120 70 {lab=ant_t}
+N -120 130 -120 150 {lab=0}
+N 60 50 60 70 {lab=tx_t}
+N 60 130 60 150 {lab=0}
+N 240 50 240 70 {lab=rx_t}
+N 240 130 240 150 {lab=0}
+N 420 50 420 70 {lab=ant_r}
+N 420 130 420 150 {lab=0}
+N 600 50 600 70 {lab=tx_r}
+N 600 130 600 150 {lab=0}
+N 780 50 780 70 {lab=rx_r}
+N 780 130 780 150 {lab=0}
+C {tr_switch.sym} -300 -200 0 0 {name=xtransmit}
+C {tr_switch.sym} 100 -200 0 0 {name=xreceive}
+C {vsource.sym} -440 100 0 0 {name=VDD value=\{vdd\} savecurrent=false}
+C {vsource.sym} -300 100 0 0 {name=VEN value=\{vdd\} savecurrent=false}
+C {vsource.sym} -120 100 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
+C {vsource.sym} 60 100 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 50" savecurrent=false}
+C {vsource.sym} 240 100 0 0 {name=V3 value="dc 0 ac 1 portnum 3 z0 50" savecurrent=false}
+C {vsource.sym} 420 100 0 0 {name=V4 value="dc 0 ac 1 portnum 4 z0 50" savecurrent=false}
+C {vsource.sym} 600 100 0 0 {name=V5 value="dc 0 ac 1 portnum 5 z0 50" savecurrent=false}
+C {vsource.sym} 780 100 0 0 {name=V6 value="dc 0 ac 1 portnum 6 z0 50" savecurrent=false}
+C {code_shown.sym} 900 -520 0 0 {name=SPARAM only_toplevel=false
+value="
+.param vdd=1.2
+
+* A free body can settle below ground at the operating point, so every body
+* starts at 0 V and is checked after op.
+.nodeset v(xtransmit.xts.body)=0 v(xtransmit.xth.body)=0 v(xtransmit.xrs.body)=0 v(xtransmit.xrh1.body)=0 v(xtransmit.xrh2.body)=0 v(xreceive.xts.body)=0 v(xreceive.xth.body)=0 v(xreceive.xrs.body)=0 v(xreceive.xrh1.body)=0 v(xreceive.xrh2.body)=0
+
+.control
+op
+echo \\"body_xtransmit_xts = $&v(xtransmit.xts.body)\\"
+echo \\"body_xtransmit_xth = $&v(xtransmit.xth.body)\\"
+echo \\"body_xtransmit_xrs = $&v(xtransmit.xrs.body)\\"
+echo \\"body_xtransmit_xrh1 = $&v(xtransmit.xrh1.body)\\"
+echo \\"body_xtransmit_xrh2 = $&v(xtransmit.xrh2.body)\\"
+echo \\"body_xreceive_xts = $&v(xreceive.xts.body)\\"
+echo \\"body_xreceive_xth = $&v(xreceive.xth.body)\\"
+echo \\"body_xreceive_xrs = $&v(xreceive.xrs.body)\\"
+echo \\"body_xreceive_xrh1 = $&v(xreceive.xrh1.body)\\"
+echo \\"body_xreceive_xrh2 = $&v(xreceive.xrh2.body)\\"
+
+let off_count = 0
+set off_bodies = \\"\\"
+foreach node xtransmit.xts.body xtransmit.xth.body xtransmit.xrs.body xtransmit.xrh1.body xtransmit.xrh2.body xreceive.xts.body xreceive.xth.body xreceive.xrs.body xreceive.xrh1.body xreceive.xrh2.body
+  if abs(v($node)) gt 0.05
+    let off_count = off_count + 1
+    set off_bodies = \\"$off_bodies $node\\"
+  end
+end
+set bodies_off = \\"$&off_count\\"
+
+sp lin 9 37e9 41e9
+
+if $bodies_off = 0
+  let il_tx_db = vecmax(-db(S_2_1))
+  let il_rx_db = vecmax(-db(S_6_4))
+  let iso_tx_rx_db = vecmin(-db(S_3_2))
+
+  let rl_tx_db = vecmin(-db(S_1_1))
+  if vecmin(-db(S_2_2)) < rl_tx_db
+    let rl_tx_db = vecmin(-db(S_2_2))
+  end
+  let rl_rx_db = vecmin(-db(S_4_4))
+  if vecmin(-db(S_6_6)) < rl_rx_db
+    let rl_rx_db = vecmin(-db(S_6_6))
+  end
+
+  let off_tx_db = vecmin(-db(S_5_4) - (-db(S_2_1)))
+  let off_rx_db = vecmin(-db(S_3_1) - (-db(S_6_4)))
+
+  echo \\"il_tx_db = $&il_tx_db\\"
+  echo \\"il_rx_db = $&il_rx_db\\"
+  echo \\"iso_tx_rx_db = $&iso_tx_rx_db\\"
+  echo \\"rl_tx_db = $&rl_tx_db\\"
+  echo \\"rl_rx_db = $&rl_rx_db\\"
+  echo \\"off_tx_db = $&off_tx_db\\"
+  echo \\"off_rx_db = $&off_rx_db\\"
+else
+  echo \\"figures withheld, bodies off ground:$off_bodies\\"
+end
+.endc
+"}
+C {lab_pin.sym} -440 -200 0 0 {name=l1 sig_type=std_logic lab=ant_t}
+C {lab_pin.sym} -160 -220 2 0 {name=l2 sig_type=std_logic lab=tx_t}
+C {lab_pin.sym} -160 -180 2 0 {name=l3 sig_type=std_logic lab=rx_t}
+C {lab_pin.sym} -300 -320 1 0 {name=l4 sig_type=std_logic lab=vdd}
+C {gnd.sym} -260 -80 0 0 {name=l5 lab=0}
+C {lab_pin.sym} -340 -80 3 0 {name=l6 sig_type=std_logic lab=txen_on}
+C {lab_pin.sym} -40 -200 0 0 {name=l7 sig_type=std_logic lab=ant_r}
+C {lab_pin.sym} 240 -220 2 0 {name=l8 sig_type=std_logic lab=tx_r}
+C {lab_pin.sym} 240 -180 2 0 {name=l9 sig_type=std_logic lab=rx_r}
+C {lab_pin.sym} 100 -320 1 0 {name=l10 sig_type=std_logic lab=vdd}
+C {gnd.sym} 140 -80 0 0 {name=l11 lab=0}
+C {gnd.sym} 60 -80 0 0 {name=l12 lab=0}
+C {lab_pin.sym} -440 50 1 0 {name=l13 sig_type=std_logic lab=vdd}
+C {gnd.sym} -440 150 0 0 {name=l14 lab=0}
+C {lab_pin.sym} -300 50 1 0 {name=l15 sig_type=std_logic lab=txen_on}
+C {gnd.sym} -300 150 0 0 {name=l16 lab=0}
+C {lab_pin.sym} -120 50 1 0 {name=l17 sig_type=std_logic lab=ant_t}
+C {gnd.sym} -120 150 0 0 {name=l18 lab=0}
+C {lab_pin.sym} 60 50 1 0 {name=l19 sig_type=std_logic lab=tx_t}
+C {gnd.sym} 60 150 0 0 {name=l20 lab=0}
+C {lab_pin.sym} 240 50 1 0 {name=l21 sig_type=std_logic lab=rx_t}
+C {gnd.sym} 240 150 0 0 {name=l22 lab=0}
+C {lab_pin.sym} 420 50 1 0 {name=l23 sig_type=std_logic lab=ant_r}
+C {gnd.sym} 420 150 0 0 {name=l24 lab=0}
+C {lab_pin.sym} 600 50 1 0 {name=l25 sig_type=std_logic lab=tx_r}
+C {gnd.sym} 600 150 0 0 {name=l26 lab=0}
+C {lab_pin.sym} 780 50 1 0 {name=l27 sig_type=std_logic lab=rx_r}
+C {gnd.sym} 780 150 0 0 {name=l28 lab=0}

@@ -13,8 +13,9 @@ VDD and a closed p+ substrate ring tied to VSS surrounds the device. Two such
 cells are drawn so far, `switch_fet_w20` and `switch_fet_w60`, with 20 um and
 60 um of total width in fingers of 2 um. One shunt resonator is drawn too,
 `resonator_w60`, an `inductor2` in parallel with a `cap_cmim` tuned to the
-off 60 um device. The rest of the switch and the reference are not built
-yet, and `signoff/pending` lists every open part.
+off 60 um device. The whole switch is sized and drawn as a schematic but
+not yet laid out, the reference is not built yet, and `signoff/pending`
+lists every open part.
 
 The tool's two-port algebra (`bonpole/twoport.py`) cascades lumped elements
 and solves the three-port switch both as cascades and as a nodal matrix.
@@ -28,6 +29,18 @@ The kit has no inductor model, so `bonpole inductor` writes one,
 signoff passes it to every simulation. `bonpole tune` sizes each resonator's
 capacitor against the fitted device and writes `designs/tr_switch/tuning.toml`.
 `doc/resonator.rst` gives the model, the example and its resonance.
+
+`bonpole size tr_switch` sizes the whole switch: the five devices, the
+three shunt resonators, the link coil between the receive shunts and the
+three RF lines, against every sparam row and the two rows derived from the
+switching row, at all nine corner and temperature points and with planned
+layout terms. It writes `designs/tr_switch/sizing.toml` with the row that
+bounds each size and the margin of every row. The top schematic
+`designs/tr_switch/tr_switch.sch` (symbol `tr_switch.sym`) holds the
+devices, the resonators, the link coil, the TXEN inverters and a bleed
+resistor at each RF port, and the testbench `benches/sparam/sparam.sch`
+prints the sparam figures of both modes. `doc/switch_sizing.rst` gives the
+network, the planned terms, the sizes and their comparison with ngspice.
 
 The drawn cells are extracted by the project itself with KLayout-PEX, because
 Magic cannot extract an isolbox or an inductor, and signoff simulates those
@@ -44,6 +57,7 @@ Two commands set up and run everything on a fresh machine.
 | command     | does |
 |-------------|------|
 | `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
+| `make size` | reruns `bonpole size tr_switch` and rewrites the committed `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
 | `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells, the substrate ring check on the switch device cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
@@ -53,6 +67,11 @@ reaches the schematic and the layout in one build. A resonator is asked for in
 `designs/tr_switch/resonators/*.toml` (its inductor and the device it tunes),
 and its schematic and layout are made from the tuned sizes in
 `designs/tr_switch/tuning.toml`.
+The sizes of the whole switch live in `designs/tr_switch/sizing.toml`. `make`
+writes them into a copy of `switch_fet.sch` for each device role, a copy of
+`resonator.sch` for each shunt resonator and a copy of `tr_switch.sch`, each
+under `build/xschem/` with a symbol of the role's own name, and netlists the
+top and the sparam testbench from there.
 
 ## 2. Sign-off
 
