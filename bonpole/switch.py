@@ -7,8 +7,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from bonpole import fit, inductor, ngspice, sizes, tomlfile, twoport
-from bonpole.inductor import InductorError, Spiral
+from bonpole import fit, inductor, ngspice, sizes, tomlfile, tuning, twoport
+from bonpole.inductor import Spiral
 from bonpole.twoport import Pi, Series, Shunt, ShuntPath, Switch
 
 FREQUENCIES_HZ = np.linspace(37e9, 41e9, 9)
@@ -432,13 +432,6 @@ def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ):
     return float(capacitance)
 
 
-def side_um(capacitance):
-    """Square cap_cmim side on the grid for a capacitance at the typical corner."""
-    area, edge = inductor.CMIM_AREA_F_UM2, 4 * inductor.CMIM_EDGE_F_UM
-    side = (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance)) / (2 * area)
-    return round(round(side / inductor.GRID_UM) * inductor.GRID_UM, 3)
-
-
 def choose_tank(point, width_um, layout, candidates):
     """The largest coil whose Ctune stays drawable with room on both sides, and that Ctune."""
     chosen = None
@@ -446,7 +439,7 @@ def choose_tank(point, width_um, layout, candidates):
         capacitance = tuning_f(point, width_um, spiral, layout)
         if capacitance < TUNE_LEAST_F:
             break
-        side = side_um(capacitance)
+        side = inductor.cmim_side_um(capacitance)
         if side <= CAP_MOST_UM:
             chosen = Tank(spiral, side)
     if chosen is None:
@@ -695,6 +688,7 @@ def record(design, rows, search, inputs, generator):
             "series_ohm":    resistance,
             "substrate_ff":  substrate * 1e15,
             "cap_ff":        cap_f(tank.cap_um) * 1e15,
+            "bound":         f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune",
             "tuned_ghz":     tuned_hz(search.point, design.width_um(role), tank, layout) / 1e9,
             "schematic_ghz": tuned_hz(search.point, design.width_um(role), tank, NO_LAYOUT) / 1e9,
         })
@@ -767,11 +761,8 @@ def read(path):
         if abs(_number(entry, "width_um", path) - count * FINGER_UM) > 1e-9:
             raise SwitchError(f"{path}: {role} width_um is not its fingers of {FINGER_UM:g} um")
         fingers[role] = count
-    try:
-        tanks = {role: Tank(_spiral(entry, path), _number(entry, "cap_um", path)) for role, entry in resonators.items()}
-        spiral = _spiral(table_.get("link"), path)
-    except InductorError as error:
-        raise SwitchError(f"{path}: {error}") from None
+    tanks = {role: Tank(_spiral(entry, path), _number(entry, "cap_um", path)) for role, entry in resonators.items()}
+    spiral = _spiral(table_.get("link"), path)
     lines = {entry.get("name"): entry for entry in table_.get("line", []) if isinstance(entry, dict)}
     if not set(TUNED_LINES) <= set(lines):
         raise SwitchError(f"{path}: needs a line of each name {', '.join(TUNED_LINES)}")
@@ -783,10 +774,10 @@ def read(path):
 def _spiral(entry, path):
     if not isinstance(entry, dict):
         raise SwitchError(f"{path}: an inductor has no table")
-    turns = entry.get("nr_r")
-    if isinstance(turns, bool) or not isinstance(turns, int):
-        raise SwitchError(f"{path}: nr_r must be a whole number, not {turns!r}")
-    return Spiral(*(_number(entry, key, path) for key in ("w_um", "s_um", "d_um")), turns)
+    try:
+        return tuning._spiral(entry, path)
+    except tuning.TuningError as error:
+        raise SwitchError(str(error)) from None
 
 
 def write(path, table_, first):
