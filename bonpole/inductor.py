@@ -148,8 +148,9 @@ def tuning_capacitance_f(inductance, node_capacitance, frequency_hz=FREQUENCY_HZ
     return tune
 
 
-def cmim_capacitance_f(w_um, l_um):
-    return CMIM_AREA_F_UM2 * w_um * l_um + CMIM_EDGE_F_UM * 2 * (w_um + l_um)
+def cmim_capacitance_f(w_um, l_um, area_factor=1.0):
+    """cap_cmim of w by l; area_factor scales the area part, as the kit's cap corners do."""
+    return CMIM_AREA_F_UM2 * area_factor * w_um * l_um + CMIM_EDGE_F_UM * 2 * (w_um + l_um)
 
 
 def cmim_side_um(capacitance):

@@ -118,7 +118,6 @@ class Layout:
     resonator_wiring_f: float = 0.0
 
 
-
 NO_LAYOUT = Layout()
 
 
@@ -128,7 +127,6 @@ class Inputs:
     caps: dict            # {(corner, temp): cap_cmim area factor}
     rows: tuple
     layout: Layout
-    sources: dict
 
 
 def _number(table, key, path):
@@ -201,8 +199,7 @@ def read_inputs(limits, fit_path, extraction, resonance):
                 raise SwitchError(f"{fit_path}: holds no fitted point {corner.name} {temp:g} C")
             points[corner.name, float(temp)] = point
             caps[corner.name, float(temp)] = CAP_CORNER[corner.cap]
-    sources = {"limits": str(limits), "fit": str(fit_path), "extraction": str(extraction), "resonance": str(resonance)}
-    return Inputs(points, caps, read_rows(limits), planned_layout(extraction, resonance), sources)
+    return Inputs(points, caps, read_rows(limits), planned_layout(extraction, resonance))
 
 
 # ----------------------------------------------------------------------------
@@ -231,8 +228,7 @@ class Design:
 
 
 def cap_f(side_um, factor=1.0):
-    area = inductor.CMIM_AREA_F_UM2 * side_um * side_um
-    return area * factor + inductor.CMIM_EDGE_F_UM * 4 * side_um
+    return inductor.cmim_capacitance_f(side_um, side_um, factor)
 
 
 def coil(spiral):
@@ -254,11 +250,11 @@ def device(point, width_um, on, layout, omega):
     return Pi(z, pi.ya + wiring, pi.yb + wiring)
 
 
-def tank_admittance(tank, factor, layout, omega):
-    """The resonator between P and N, substrate capacitance left out."""
-    inductance, resistance, _ = coil(tank.spiral)
+def tank_admittance(spiral, capacitance, layout, omega):
+    """The resonator between P and N with its leads, substrate capacitance left out."""
+    inductance, resistance, _ = coil(spiral)
     branch = resistance + 1j * omega * (inductance + layout.branch_h)
-    inner = 1 / branch + 1j * omega * cap_f(tank.cap_um, factor)
+    inner = 1 / branch + 1j * omega * capacitance
     return 1 / (1j * omega * layout.tank_h + 1 / inner) if layout.tank_h else inner
 
 
@@ -266,7 +262,7 @@ def stage(point, width_um, on, tank, factor, layout, omega, grounded=True):
     """A shunt device with its resonator across it, from its RF node to ground."""
     pi = device(point, width_um, on, layout, omega)
     substrate = 1j * omega * coil(tank.spiral)[2]
-    z = 1 / (1 / pi.z + tank_admittance(tank, factor, layout, omega))
+    z = 1 / (1 / pi.z + tank_admittance(tank.spiral, cap_f(tank.cap_um, factor), layout, omega))
     ya = pi.ya + substrate + 1j * omega * layout.resonator_wiring_f
     yb = pi.yb + substrate
     if not grounded:
@@ -413,12 +409,9 @@ def coils():
 def node_admittance(point, width_um, tank, layout, omega, cap_farad=None):
     """Admittance into the off shunt stage with its source grounded, at the tuning point."""
     pi = device(point, width_um, False, layout, omega)
-    inductance, resistance, substrate = coil(tank.spiral)
-    branch = resistance + 1j * omega * (inductance + layout.branch_h)
     capacitance = cap_f(tank.cap_um) if cap_farad is None else cap_farad
-    inner = 1 / branch + 1j * omega * capacitance
-    across = 1 / (1j * omega * layout.tank_h + 1 / inner) if layout.tank_h else inner
-    return pi.ya + 1 / pi.z + across + 1j * omega * (substrate + layout.resonator_wiring_f)
+    across = tank_admittance(tank.spiral, capacitance, layout, omega)
+    return pi.ya + 1 / pi.z + across + 1j * omega * (coil(tank.spiral)[2] + layout.resonator_wiring_f)
 
 
 def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ):

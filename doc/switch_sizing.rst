@@ -313,7 +313,8 @@ than 10 kΩ, the value with which the devices were fitted. It fails when
 that value is below ten times the reactance.
 
 The gate capacitance comes from the fit (``cgate_on`` and ``cgate_off``,
-at the G port at 1 MHz). Over the nine points the on slope lies from 1.499
+at the G port at 1 MHz). Over the nine points of the fit.toml written in this
+change the on slope lies from 1.499
 to 1.690 fF/µm and the off slope from 0.871 to 0.950 fF/µm, both greatest
 at ff and −40 °C. The body has no port, so its capacitance is estimated by
 the sum of the fitted terminal capacitances to ground through the well,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bonpole import tomlfile
+from bonpole import sizes, tomlfile
 from bonpole.annotate import AnnotateError, annotate_sized_fet, annotate_top
 from bonpole.spice import number
 
@@ -90,6 +90,14 @@ def test_link_coil(cells):
     for key in ("w", "s", "d"):
         assert same_um(coil.value(key), link[f"{key}_um"]), key
     assert coil.value("nr_r") == link["nr_r"]
+
+
+def test_bleeds(cells):
+    length = sizes.rhigh_length_um(TABLE["assumption"]["bleed_ohm"])
+    for name in ("XRA", "XRT", "XRR"):
+        bleed = cells["tr_switch"][name]
+        assert bleed.nodes[-1] == "rhigh" and bleed.nodes[1] == "VSS", name
+        assert same_um(bleed.value("l"), length), name
 
 
 def test_top_instances(cells):

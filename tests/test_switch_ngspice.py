@@ -69,7 +69,7 @@ def simulate(corner, temp, folder, bench=BENCH, cells=""):
 
 
 def predicted(point, factor, design, layout):
-    inputs = switch.Inputs({("here", 0.0): point}, {("here", 0.0): factor}, (), layout, {})
+    inputs = switch.Inputs({("here", 0.0): point}, {("here", 0.0): factor}, (), layout)
     return switch.point_figures(design, inputs, ("here", 0.0), layout=layout)
 
 
