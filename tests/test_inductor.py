@@ -250,6 +250,12 @@ def test_mutual_by_hand():
     assert expected == pytest.approx(10.89e-12, rel=0.001, abs=0)
 
 
+@pytest.mark.parametrize("length, spacing", [(0, 4.1), (30, 0)], ids=["length", "spacing"])
+def test_mutual_zero_refused(length, spacing):
+    with pytest.raises(InductorError, match="no mutual inductance"):
+        inductor.mutual_inductance_h(length, spacing)
+
+
 @pytest.mark.parametrize("first, second", [(5.1, 8.0), (8.0, 5.1)])
 def test_pair_grows_with_spacing(first, second):
     wider, closer = max(first, second), min(first, second)

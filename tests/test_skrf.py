@@ -79,6 +79,14 @@ def test_shunt_element():
     assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole shunt element differs from scikit-rf"
 
 
+# A 1 uohm shunt reads as a short and a 1 Mohm series arm as an open
+@pytest.mark.parametrize("element, expected", [(Shunt(1e6 + 0 * OMEGA), -1), (Series(1e6 + 0 * OMEGA), 1)],
+                         ids=["short", "open"])
+def test_reflection_sign(element, expected):
+    s = twoport.s_from_abcd(element.abcd())
+    assert np.abs(s[:, 0, 0] - expected).max() < 1e-3, "a short or an open reflects with the wrong sign"
+
+
 @pytest.mark.parametrize("on", [True, False], ids=["on", "off"])
 def test_pi_device(on):
     bonpole_s = twoport.s_from_abcd(device(60, on).abcd())
@@ -103,6 +111,15 @@ def test_switch(transmit):
     bonpole_s = twoport.cascade_s(switch(transmit))
     network = skrf_switch(transmit)
     assert largest_difference_db(bonpole_s, network) < LIMIT_DB, "bonpole cascade differs from scikit-rf"
+
+
+@pytest.mark.parametrize("transmit", [True, False], ids=["transmit", "receive"])
+def test_switch_phase(transmit):
+    # 39 GHz, the middle of the nine points
+    bonpole_s = twoport.cascade_s(switch(transmit))[4]
+    network = skrf_switch(transmit)
+    assert FREQUENCY.f[4] == 39e9
+    assert np.abs(bonpole_s - network.s[4]).max() < 1e-9, "bonpole cascade S differs from scikit-rf in complex value"
 
 
 def test_switch_figures():

@@ -106,6 +106,7 @@ def test_cascade_against_nodal(transmit):
     assert cascaded.shape == nodal.shape == (len(FREQUENCY_HZ), 3, 3), "S matrices do not have shape (9, 3, 3)"
     difference = np.abs(twoport.loss_db(cascaded) - twoport.loss_db(nodal))
     assert difference.max() < 0.01, "cascade S differs from nodal S by 0.01 dB or more"
+    assert np.abs(cascaded - nodal).max() < 1e-9, "cascade S differs from nodal S in complex value"
 
 
 def test_figures_cascade_against_nodal():
