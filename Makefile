@@ -21,6 +21,7 @@ SWITCH_CELLS := switch_fet_w20 switch_fet_w60
 RESONATORS   := resonator_w60
 FIT_CELLS    := fit_w16 fit_w48 fit_w96
 DRAWN        := $(SWITCH_CELLS) $(RESONATORS)
+TOP          := tr_switch
 
 # the whole switch, sized by bonpole size
 ROLES        := tx_series tx_shunt rx_series rx_shunt1 rx_shunt2
@@ -34,8 +35,10 @@ XSCHEM_TOP   = HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDI
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 NETLISTS := $(DRAWN:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
-EXTRACTS := $(DRAWN:%=build/extract/%.spice)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds) build/gds/$(TOP).gds
+CELL_EXTRACTS := $(DRAWN:%=build/extract/%.spice)
+EXTRACTS := $(CELL_EXTRACTS) build/extract/$(TOP).spice
+LINES    := build/extract/$(TOP).lines.toml
 FIT      := designs/tr_switch/fit.toml
 WIRING   := designs/tr_switch/extraction.toml
 TUNING   := designs/tr_switch/tuning.toml
@@ -47,7 +50,7 @@ FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(WIRING) $(RESONANCE) build/netlist/tr_switch.spice $(BENCHES)
+all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(LINES) $(WIRING) $(RESONANCE) build/netlist/tr_switch.spice $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -146,7 +149,7 @@ $(TUNING): $(RESONATORS:%=designs/tr_switch/resonators/%.toml) $(FIT) bonpole/tu
 # Wiring of the extracted device cells
 # ----------------------------------------------------------------------------
 
-$(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
+$(WIRING): $(CELL_EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
            benches/wiring/resistance.spice benches/wiring/sparam.spice \
            bonpole/wiring.py bonpole/spice.py bonpole/ngspice.py bonpole/fit.py bonpole/tomlfile.py $(VENV)/done
 	$(PY) -m bonpole wiring $(SWITCH_CELLS) --limits signoff/tr_switch.limits.toml \
@@ -156,7 +159,7 @@ $(WIRING): $(EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_switch
 # Resonance of the extracted resonators
 # ----------------------------------------------------------------------------
 
-$(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
+$(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(CELL_EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
               benches/resonator/resonance.spice bonpole/resonance.py bonpole/inductor.py bonpole/tuning.py bonpole/wiring.py \
               bonpole/ngspice.py $(VENV)/done
 	$(PY) -m bonpole resonance --tuning $(TUNING) --limits signoff/tr_switch.limits.toml \
@@ -175,6 +178,15 @@ build/gds/resonator_%.gds: designs/tr_switch/resonator_layout.py $(TUNING) bonpo
 	mkdir -p build/gds
 	klayout -zz -r $< -rd tuning=$(TUNING) -rd cell=resonator_$* -rd gds=$@ -rd leads=build/gds/resonator_$*.leads.toml
 	test -s $@ && test -s build/gds/resonator_$*.leads.toml
+
+# The whole switch from sizing.toml; the lines file holds the inductance of
+# every drawn RF line, lead and ground strap, which an RC extraction lacks
+build/gds/$(TOP).gds $(LINES) &: designs/tr_switch/tr_switch_layout.py $(SIZING) designs/tr_switch/switch_fet_layout.py \
+                       designs/tr_switch/resonator_layout.py bonpole/drawing.py bonpole/inductor.py bonpole/tuning.py \
+                       bonpole/sizes.py bonpole/annotate.py
+	mkdir -p build/gds build/extract
+	klayout -zz -r $< -rd sizing=$(SIZING) -rd gds=build/gds/$(TOP).gds -rd lines=$(LINES)
+	test -s build/gds/$(TOP).gds && test -s $(LINES)
 
 # ----------------------------------------------------------------------------
 # Parasitic extraction
@@ -202,15 +214,15 @@ unit: all $(VENV)/done
 	$(PY) -m pytest -q tests
 
 # signoff 1.6c reads no isolbox in a schematic, so the kit's deck stands in
-lvs-deck: all $(VENV)/done
-	@status=0; for cell in $(DRAWN); do \
+lvs-deck: $(LAYOUTS) $(DRAWN:%=build/netlist/%.spice) build/netlist/$(TOP).spice $(VENV)/done
+	@status=0; for cell in $(DRAWN) $(TOP); do \
 	  $(PY) extract/deck_lvs.py --gds build/gds/$$cell.gds --netlist build/netlist/$$cell.spice \
 	    --cell $$cell --folder build/lvs/$$cell || status=1; \
 	done; exit $$status
 
-# every switch device cell sits in its own substrate ring, shunt or not
-rings: all $(VENV)/done
-	@status=0; for cell in $(SWITCH_CELLS); do \
+# every switch device sits in its own substrate ring, shunt or not
+rings: $(LAYOUTS) $(VENV)/done
+	@status=0; for cell in $(SWITCH_CELLS) $(TOP); do \
 	  $(PY) extract/substrate_rings.py --gds build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 

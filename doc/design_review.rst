@@ -132,7 +132,11 @@ The nine faults of the plan's design review are listed in the table below.
      - The open is the whole via array at one level of the source strap of
        the first receive shunt. The transmit shunt is off in transmit mode
        and cannot show in the isolation row (the plan, section 7.2).
-     - The shunt_via_open_lvs fault, in the switch faults. Not yet built.
+     - The ``shunt_via_open_lvs`` fault. Each shunt's source bus reaches
+       its TopMetal1 ground strap only through a Via4 and a TopVia1 array,
+       and the patch leaves out the TopVia1 array of ``XRH1``. ``make
+       lvs-deck`` then reports ``XRH1_M1`` and the VSS net unmatched (a run
+       of this change on a copy); signoff plants it on every run.
    * - 7
      - Halving both receive shunts costs 5 to 11 dB of isolation. Of 396
        random designs that meet every binding row, all 350 that reach 35 dB
@@ -222,8 +226,12 @@ their numbering continues from the first.
        Switch sizing, section 2). ``tests/test_switch_ngspice.py`` holds
        the tool with them to the sparam testbench with the same terms as
        lumped elements at tt and 27 °C within 0.5 dB (0.043 dB in a run of
-       its code). The own extraction of the whole switch is not yet built,
-       and its pending row carries the rule. The resonator cell's generator writes its lead pairs, and the
+       its code). The whole switch is now drawn
+       and extracted, its generator writes every drawn line, lead and strap
+       into ``build/extract/tr_switch.lines.toml`` (``tests/test_tr_switch_layout.py``
+       holds the antenna line to Grover's expression by hand and to the
+       drawn line), and the sparam bench simulates the extraction with them
+       (row 15, and the document Switch layout). The resonator cell's generator writes its lead pairs, and the
        resonance study of ``make`` gives their effect by Grover's
        expressions: 19.4 pH in the inductor's branch and 1.3 pH in series
        with the tank move the extracted example across the 60 µm device
@@ -462,8 +470,25 @@ table below. They were entered with the sizing of the whole switch.
        beside it, each on the device terminal whose current it carries, and
        the switch benches become ``command`` benches that insert them into
        a copy of the signoff netlist (the plan, sections 4.6 and 6).
-     - The extraction of the whole switch, not yet built. Until then the
-       sparam bench is a plain deck on the schematic.
+     - The sparam bench is a ``command`` bench (``benches/sparam/extracted.py``
+       with ``bonpole/lines.py``) on the own extraction of the whole switch
+       and ``build/extract/tr_switch.lines.toml``. ``tests/test_lines.py``
+       holds the insertion on small cases (k pieces of one terminal take
+       k inductors of k·L; an inserted 50 pH in a one-resistor case gives the
+       impedance R + jωL of the hand value in ngspice).
+       ``tests/test_sparam_extracted.py`` holds every listed inductance in
+       the simulated copy and compares the isolation that the receive
+       ground inductances cost in ngspice on the extraction with the tool's
+       figure for them: at tt and 27 °C, leaving out the two receive
+       ground straps and the two receive N straps raised isolation from
+       52.656 to 52.918 dB, 0.262 dB, against 0.287 dB in the tool (a run of
+       the test's code in this change). The test asks for at least half of
+       the tool's rise as well as the 0.5 dB bar, because the rise is small
+       enough that a copy without the inductances would meet 0.5 dB alone.
+       The two sides are not taken alike: the tool has one ground term for
+       all three shunts and sets it to zero, while the copy keeps the
+       transmit shunt's ground and also leaves out the receive N straps,
+       which the tool holds in no term of its own.
    * - 16
      - ``shunt_via_open_lvs`` can never be caught by signoff's lvs, which
        already fails on every isolated cell, and a fault counts only when it
@@ -472,7 +497,9 @@ table below. They were entered with the sizing of the whole switch.
      - The fault's command is ``make lvs-deck`` on the faulted build, which
        must report the mismatch on the source net of the first receive
        shunt (the plan, section 7.2).
-     - The fault entry, with the layout of the whole switch. Not yet built.
+     - The ``shunt_via_open_lvs`` entry of ``signoff/tr_switch.toml``: its
+       command is ``make lvs-deck`` on the faulted build and it must print
+       the unmatched ``XRH1_M1``; signoff plants it on every run.
    * - 17
      - The amplifier offset cannot be put into signoff's netlist, which
        renumbers the extracted devices. Put into the nominal start-up row,
@@ -549,3 +576,35 @@ numbers follow the 31 findings of the plan's reviews.
        resonators must lie within 2 % of 39 GHz (the plan, section 3.4).
      - ``signoff run`` (the ROW/schematic items), and
        ``tests/test_switch_ngspice.py`` for the tool with the terms.
+
+
+8. Review of the second change
+==============================
+
+The plan was changed again and read once more. Its finding that concerns
+the drawing of the whole switch is given in the table below; the others of
+that review, rows 27 to 30, concern the sizing closed against the drawn
+switch and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A step that drew the switch and planted ``shunt_via_open_isolation``
+       at once would give that fault a command that needs the extraction
+       and lines file, which signoff first runs on a clean copy. Without
+       both it fails there, so the entry could only stand as a failing row.
+     - major
+     - The drawing and extraction land together with ``spacing_cut`` and
+       ``shunt_via_open_lvs``; the isolation half of the via open comes with
+       the sizing closure.
+     - Layout half: the ``spacing_cut`` and ``shunt_via_open_lvs`` entries of
+       ``signoff/tr_switch.toml``, each caught in ``signoff run`` (faults,
+       7 of 7). The isolation half is not built; its ``unbuilt:`` row stands.
+

@@ -20,6 +20,11 @@ DECK_MINUTES = 10
 
 ACTIV, CONT, METAL1, M1_TEXT, PSD, NWELL, NBULAY = (1, 0), (6, 0), (8, 0), (8, 25), (14, 0), (31, 0), (32, 0)
 
+# Metal1 to TopMetal2 with the cuts between, for the supply's connectivity
+METALS      = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0))
+CUT_LAYERS  = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))
+TEXT_METALS = {layer for layer, _ in METALS}
+
 LETTERS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "rppd": "R", "rsil": "R", "isolbox": "D",
            "cap_cmim": "C", "inductor2": "L"}
 
@@ -34,6 +39,89 @@ class CheckError(Exception):
 # ----------------------------------------------------------------------------
 # Schematic in the deck's form
 # ----------------------------------------------------------------------------
+
+def flat_netlist(text, source, cell):
+    """One .subckt of the cell with every call of a subcircuit of the same file expanded.
+
+    An inner net of instance XA becomes XA_net, as in the labels of the top
+    cell and in signoff's flat names, and an element XM1 in it becomes XXA_M1.
+    """
+    circuits, order, current = {}, [], None
+    for number, line in enumerate(text.replace("\n+", " ").splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise CheckError(f"{source}:{number}: a .subckt line out of place")
+            current = words[1].lower()
+            circuits[current] = ([word for word in words[2:] if "=" not in word], [])
+            order.append(words[1])
+        elif keyword == ".ends":
+            if current is None:
+                raise CheckError(f"{source}:{number}: .ends with no .subckt")
+            current = None
+        elif keyword == ".end" or keyword.startswith("."):
+            continue
+        elif current is None:
+            raise CheckError(f"{source}:{number}: '{words[0]}' outside a .subckt")
+        else:
+            circuits[current][1].append((number, words))
+    if cell.lower() not in circuits:
+        raise CheckError(f"{source}: holds no .subckt {cell}")
+
+    def expand(name, nets, prefix, depth):
+        if depth > 8:
+            raise CheckError(f"{source}: subcircuits nest more than 8 deep under {cell}")
+        ports, elements = circuits[name]
+        lines = []
+        for number, words in elements:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop().lower() if nodes else ""
+            if words[0][0] in "xX" and model in circuits:
+                if any("=" in word for word in words[1:]):
+                    raise CheckError(f"{source}:{number}: {words[0]} passes parameters to {model}")
+                inner = circuits[model][0]
+                if len(inner) != len(nodes):
+                    raise CheckError(f"{source}:{number}: {words[0]} gives {len(nodes)} nodes to {model}, which has {len(inner)}")
+                outer = [nets.get(node, f"{prefix}{node}") for node in nodes]
+                lines += expand(model, dict(zip(inner, outer)), f"{prefix}{words[0]}_", depth + 1)
+            else:
+                renamed = [nets.get(node, f"{prefix}{node}") for node in nodes]
+                element = f"{words[0][0]}{prefix}{words[0][1:]}" if prefix else words[0]
+                lines.append(" ".join([element, *renamed, *([model] if model else []), *[word for word in words[1:] if "=" in word]]))
+        return lines
+
+    top_ports = circuits[cell.lower()][0]
+    name = next(each for each in order if each.lower() == cell.lower())
+    body = expand(cell.lower(), {port: port for port in top_ports}, "", 0)
+    return "\n".join([f".subckt {name} {' '.join(top_ports)}", *body, f".ends {name}"]) + "\n"
+
+
+def top_labels(gds, cell, path):
+    """The layout written to path with the metal labels of every cell below the top dropped.
+
+    Each generated cell labels its own pins (D, S, body), which would name
+    several nets alike in the whole switch; the top cell labels every net it
+    needs. The kit's PCells keep their own labels, such as an inductor's LA
+    and LB, which name no net of the top cell while they stay in their cells.
+    """
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds} does not read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{gds} holds no cell {cell}")
+    texts = [index for index in layout.layer_indexes() if layout.get_info(index).datatype == 25
+             and layout.get_info(index).layer in TEXT_METALS]
+    for index in top.called_cells():
+        for layer in texts:
+            layout.cell(index).shapes(layer).clear()
+    layout.write(str(path))
+    return path
 
 def deck_netlist(text, source):
     """The xschem netlist with each kit subcircuit call as the deck's element."""
@@ -53,6 +141,24 @@ def deck_netlist(text, source):
         lines.append(" ".join([f"{LETTERS[model]}{words[0][1:]}", *nets, DECK_MODELS.get(model, model), *parameters]))
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise CheckError(f"{source}: holds no .subckt")
+    return "\n".join(lines) + "\n"
+
+
+def split_rings(text):
+    """The deck's schematic with each isolbox's NWell terminal on a net of its own.
+
+    The deck joins an isolbox's n terminal to nBuLay only, never to the NWell
+    ring and its contacts, so every drawn ring is a net of its own there. The
+    schematic is given the same, and well_ties checks on the drawn layers that
+    each ring is tied to the supply.
+    """
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Dd" and "isolbox" in (word.lower() for word in words) and len(words) > 3:
+            words[2] = f"{words[0]}_ring"
+            line = " ".join(words)
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -102,7 +208,8 @@ def differences(database, cell, supply="VDD"):
         return item.expanded_name() if item else "nothing"
 
     if pair.second():
-        drawn = {pin.name().upper() for pin in pair.first().each_pin()}
+        # A net with several labels (an inductor's LA and a port) joins their names with commas
+        drawn = {name.upper() for pin in pair.first().each_pin() for name in pin.name().split(",")}
         for pin in pair.second().each_pin():
             if pin.name().upper() not in drawn and pin.name().upper() != supply.upper():
                 lines.append(f"the port {pin.name()} has no label on its net in the layout")
@@ -129,13 +236,10 @@ def well_ties(gds, cell, supply="VDD"):
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
-    labels = [text for text in db.Texts(top.shapes(layout.layer(*M1_TEXT))).each() if text.string == supply]
-    if not labels:
-        return [f"no {supply} label on Metal1 in the top cell"]
     metal = region(METAL1)
-    supply_metal = db.Region()
-    for text in labels:
-        supply_metal += metal.interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1, 1)))
+    supply_metal = supply_metal1(layout, top, supply)
+    if supply_metal is None:
+        return [f"no {supply} label on metal in the top cell"]
     taps = region(CONT) & (region(ACTIV) - region(PSD)) & region(NWELL) & supply_metal
 
     wells = region(NBULAY)
@@ -149,6 +253,27 @@ def well_ties(gds, cell, supply="VDD"):
     return lines
 
 
+def supply_metal1(layout, top, supply):
+    """The Metal1 of the net that a supply label in the top cell names, through every via up to TopMetal2."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = [extractor.make_layer(layout.layer(*layer), f"metal{number}") for number, layer in enumerate(METALS)]
+    cuts = [extractor.make_layer(layout.layer(*layer), f"cut{number}") for number, layer in enumerate(CUT_LAYERS)]
+    labels = [extractor.make_text_layer(layout.layer(layer, 25), f"text{number}") for number, (layer, _) in enumerate(METALS)]
+    for metal in metals:
+        extractor.connect(metal)
+    for lower, cut, upper in zip(metals, cuts, metals[1:]):
+        extractor.connect(lower, cut)
+        extractor.connect(cut, upper)
+    for metal, label in zip(metals, labels):
+        extractor.connect(metal, label)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    net = circuit.net_by_name(supply) if circuit else None
+    if net is None:
+        return None
+    return extractor.shapes_of_net(net, metals[0], True).merged()
+
+
 def check(gds, netlist, cell, folder):
     gds, netlist, folder = Path(gds), Path(netlist), Path(folder)
     for path in (gds, netlist):
@@ -156,11 +281,12 @@ def check(gds, netlist, cell, folder):
             raise CheckError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     converted = folder / f"{cell}.cdl"
-    converted.write_text(deck_netlist(netlist.read_text(), str(netlist)))
-    database = run_deck(gds.resolve(), converted.resolve(), cell, folder.resolve())
+    converted.write_text(split_rings(deck_netlist(flat_netlist(netlist.read_text(), str(netlist), cell), str(netlist))))
+    labelled = top_labels(gds, cell, folder / f"{cell}.labels.gds")
+    database = run_deck(labelled.resolve(), converted.resolve(), cell, folder.resolve())
     lines = differences(database, cell)
     if isolated(converted.read_text()):
-        lines += well_ties(gds, cell)
+        lines += well_ties(labelled, cell)
     return lines
 
 

@@ -244,7 +244,19 @@ def kpex_in_process(technology, deck, arguments):
     """kpex's command line, with the named technology file and LVS deck in force."""
     from klayout_pex.kpex_cli import KpexCLI
     from klayout_pex.pdk_config import PDK, PDKConfig
+    from klayout_pex.rcx25.extraction_results import CellExtractionResults
     from klayout_pex.util.stdio import use_utf8_stdio
+
+    # kpex summarizes the finished results three times (CSV, netlist, check),
+    # each some minutes on the whole switch, so the first answer is kept
+    summarize = CellExtractionResults.summarize
+
+    def summarize_once(results):
+        if not hasattr(results, "_summary_once"):
+            results._summary_once = summarize(results)
+        return results._summary_once
+
+    CellExtractionResults.summarize = summarize_once
 
     # kpex takes both files from a cached property of the kit's enum member
     # and has no option for them, so the cache is filled before it is read
@@ -308,7 +320,10 @@ def run_kpex(config, gds, schematic, cell, folder):
     """kpex's netlist path and the core-seconds of its run."""
     output, log = folder / f"{cell}.kpex.spice", folder / "kpex.log"
     tech = technology(config, folder)
+    # At kpex's default log level every element of the netlist goes through
+    # its console formatter, which took most of the run on the whole switch
     arguments = ["extract", "--pdk", KIT, "--2.5D", "--mode", "RC", "--blackbox", "true", "--threads", "1", "--cache-lvs", "false",
+                 "--log-level", "info",
                  "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
                  "--out-dir", str(folder / "kpex"), "--out-netlist", str(output)]
     command = [sys.executable, str(Path(__file__).resolve()), "--kpex", str(tech), str(config.lvs_deck), *arguments]
@@ -418,7 +433,37 @@ def written(text, cell, ports, version, source="kpex netlist"):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             lines[index] = " ".join([".subckt", words[1], *ports])
     header = [f"* {cell}, extracted by kpex {version} through extract/pex.py"]
-    return "\n".join(header + slices(lines, source)) + "\n"
+    return "\n".join(header + grounded_floats(slices(lines, source), cell)) + "\n"
+
+
+def grounded_floats(lines, cell):
+    """A 1e15 ohm path to ground from each node that only capacitors touch.
+
+    The deck joins no isolbox NWell ring to its contacts, so each ring is a
+    net of capacitors alone; ngspice finds no operating point with it and
+    falls back to a transient op. signoff puts the same path on the loose
+    nodes of a netlist it extracts with Magic.
+    """
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".subckt"
+                  and line.split()[1].lower() == cell.lower()), None)
+    if start is None:
+        raise PexError(f"kpex's netlist holds no .subckt {cell}")
+    end = next(index for index in range(start, len(lines)) if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends")
+    ports = {word.lower() for word in lines[start].split()[2:]}
+    capacitive, wired = {}, set()
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "Cc":
+            for node in nodes[:2]:
+                capacitive.setdefault(node.lower(), node)
+        else:
+            wired.update(node.lower() for node in (nodes[:2] if words[0][0] in "Rr" else nodes[:-1]))
+    loose = [node for key, node in capacitive.items() if key not in wired and key not in ports and key not in ("0", "gnd")]
+    ties = [f"Rfloat{number} {node} 0 1e15" for number, node in enumerate(loose)]
+    return lines[:end] + ties + lines[end:]
 
 
 def empty_folder(folder):
@@ -443,12 +488,14 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
     empty_folder(folder)
     schematic = folder / f"{cell}.cdl"
     try:
-        schematic.write_text(finger_netlist(deck_lvs.deck_netlist(netlist.read_text(), str(netlist)), str(netlist)))
+        flat = deck_lvs.flat_netlist(netlist.read_text(), str(netlist), cell)
+        schematic.write_text(finger_netlist(deck_lvs.deck_netlist(flat, str(netlist)), str(netlist)))
+        labelled = deck_lvs.top_labels(gds, cell, folder / f"{cell}.labels.gds")
     except deck_lvs.CheckError as error:
         raise PexError(str(error)) from None
 
     # Extraction
-    drawn, _ = layout_for_kpex(gds, cell, folder)
+    drawn, _ = layout_for_kpex(labelled, cell, folder)
     raw, seconds = run_kpex(config, drawn, schematic, cell, folder)
     verdict, log = lvs_verdict(folder, cell)
     if verdict != "match":

@@ -94,7 +94,7 @@ def test_missing_gate_label_fails(tmp_path):
 def test_untied_isolation_ring_fails(tmp_path):
     built()
     lines = deck_lvs.well_ties(relabelled({"VDD": None}, tmp_path), CELL)
-    assert lines == ["no VDD label on Metal1 in the top cell"]
+    assert lines == ["no VDD label on metal in the top cell"]
 
 
 def test_supply_label_on_substrate_ring_fails(tmp_path):
@@ -108,3 +108,79 @@ def test_command_fails_on_missing_netlist(tmp_path, capsys):
     status = deck_lvs.main(["--gds", str(GDS), "--netlist", str(tmp_path / "none.spice"), "--cell", CELL, "--folder", str(tmp_path)])
     assert status == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Whole switch: subcircuits, rings and labels
+# ----------------------------------------------------------------------------
+
+HIERARCHY = """.subckt top A B VDD VSS
+XU1 A mid VDD VSS half
+XU2 mid B VDD VSS half
+.ends
+.subckt half IN OUT VDD VSS
+XM1 OUT IN VSS body sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XD1 body VDD VSS isolbox l=5u w=5u
+.ends
+"""
+
+
+def test_subcircuits_expand_with_instance_names():
+    flat = deck_lvs.flat_netlist(HIERARCHY, "h.spice", "top")
+    assert flat.splitlines()[0] == ".subckt top A B VDD VSS"
+    assert "XXU1_M1 mid A VSS XU1_body sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in flat
+    assert "XXU2_D1 XU2_body VDD VSS isolbox l=5u w=5u" in flat
+    assert flat.count(".subckt") == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    ("XU1 A mid VDD VSS half", "XU1 A mid VDD half"),
+    ("XU1 A mid VDD VSS half", "XU1 A mid VDD VSS half k=2"),
+], ids=["nodes", "parameters"])
+def test_bad_subcircuit_call_fails(change, message):
+    with pytest.raises(deck_lvs.CheckError, match="XU1"):
+        deck_lvs.flat_netlist(HIERARCHY.replace(change, message), "h.spice", "top")
+
+
+def test_missing_top_fails():
+    with pytest.raises(deck_lvs.CheckError, match="no .subckt other"):
+        deck_lvs.flat_netlist(HIERARCHY, "h.spice", "other")
+
+
+def test_each_isolbox_ring_on_its_own_net():
+    converted = deck_lvs.split_rings(deck_lvs.deck_netlist(deck_lvs.flat_netlist(HIERARCHY, "h.spice", "top"), "h.spice"))
+    assert "DXU1_D1 XU1_body DXU1_D1_ring VSS isolbox" in converted
+    assert "DXU2_D1 XU2_body DXU2_D1_ring VSS isolbox" in converted
+
+
+def test_child_labels_dropped(tmp_path):
+    built()
+    layout = db.Layout()
+    layout.read(str(GDS))
+    parent = layout.create_cell("parent")
+    parent.insert(db.CellInstArray(layout.cell(CELL).cell_index(), db.Trans()))
+    source = tmp_path / "parent.gds"
+    layout.write(str(source))
+    written = deck_lvs.top_labels(source, "parent", tmp_path / "labels.gds")
+    result = db.Layout()
+    result.read(str(written))
+    texts = [shape.text_string for index in result.layer_indexes() for shape in result.cell(CELL).shapes(index).each()
+             if shape.is_text() and result.get_info(index).datatype == 25 and result.get_info(index).layer == 8]
+    assert texts == []
+
+
+def test_whole_switch_rings_tied_through_vias(tmp_path):
+    top = ROOT / "build/gds/tr_switch.gds"
+    if not top.is_file():
+        pytest.fail(f"{top} is missing; run make first")
+    assert deck_lvs.well_ties(top, "tr_switch") == []
+    layout = db.Layout()
+    layout.read(str(top))
+    cell = layout.cell("tr_switch")
+    for index in layout.layer_indexes():
+        for shape in list(cell.shapes(index).each()):
+            if shape.is_text() and shape.text_string == "VDD":
+                shape.text_string = "VDDX"
+    renamed = tmp_path / "renamed.gds"
+    layout.write(str(renamed))
+    assert deck_lvs.well_ties(renamed, "tr_switch") == ["no VDD label on metal in the top cell"]

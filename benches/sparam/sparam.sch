@@ -50,11 +50,29 @@ value="
 .param vdd=1.2
 
 * A free body can settle below ground at the operating point, so every body
-* starts at 0 V and is checked after op.
+* starts at 0 V and is checked after op. On the extracted switch a direct
+* solve from the nodeset reached that state at ff -40 C and tt 125 C, and
+* source stepping found no operating point at four points, so op starts
+* with dynamic gmin stepping. Where that leaves a body off (ff -40 C), op is
+* taken again with ten steps of true gmin stepping before the check
+* withholds the figures. sp takes its own operating point with the options
+* left in force, which gave the checked one.
+.options noopiter gminsteps=1 srcsteps=0
 .nodeset v(xtransmit.xts.body)=0 v(xtransmit.xth.body)=0 v(xtransmit.xrs.body)=0 v(xtransmit.xrh1.body)=0 v(xtransmit.xrh2.body)=0 v(xreceive.xts.body)=0 v(xreceive.xth.body)=0 v(xreceive.xrs.body)=0 v(xreceive.xrh1.body)=0 v(xreceive.xrh2.body)=0
 
 .control
 op
+let held = 0
+foreach node xtransmit.xts.body xtransmit.xth.body xtransmit.xrs.body xtransmit.xrh1.body xtransmit.xrh2.body xreceive.xts.body xreceive.xth.body xreceive.xrs.body xreceive.xrh1.body xreceive.xrh2.body
+  if abs(v($node)) lt 0.05
+    let held = held + 1
+  end
+end
+if held lt 10
+  option gminsteps=10
+  op
+end
+
 echo \\"body_xtransmit_xts = $&v(xtransmit.xts.body)\\"
 echo \\"body_xtransmit_xth = $&v(xtransmit.xth.body)\\"
 echo \\"body_xtransmit_xrs = $&v(xtransmit.xrs.body)\\"

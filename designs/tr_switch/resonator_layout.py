@@ -141,4 +141,5 @@ def main(tuning_file, cell, gds_file, leads_file):
         tomlfile.write(leads_file, {"lead": leads}, first)
 
 
-main(globals().get("tuning", ""), globals().get("cell", ""), globals().get("gds", ""), globals().get("leads", ""))
+if __name__ == "__main__":
+    main(globals().get("tuning", ""), globals().get("cell", ""), globals().get("gds", ""), globals().get("leads", ""))

@@ -126,4 +126,5 @@ def main(size_file, gds_file):
     draw(size).write(gds_file)
 
 
-main(globals().get("sizes", ""), globals().get("gds", ""))
+if __name__ == "__main__":
+    main(globals().get("sizes", ""), globals().get("gds", ""))

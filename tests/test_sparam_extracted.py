@@ -1,0 +1,91 @@
+# ============================================================================
+# test_sparam_extracted.py    line inductances in the simulated extraction
+# ============================================================================
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bonpole import lines, ngspice, spice, switch
+
+ROOT      = Path(__file__).resolve().parents[1]
+LIMITS    = ROOT / "signoff/tr_switch.limits.toml"
+SIZING    = ROOT / "designs/tr_switch/sizing.toml"
+DECK      = ROOT / "build/benches/sparam.spice"
+SCHEMATIC = ROOT / "build/netlist/tr_switch.spice"
+EXTRACTED = ROOT / "build/extract/tr_switch.spice"
+LINES     = ROOT / "build/extract/tr_switch.lines.toml"
+MODEL     = ROOT / "models/inductor2.lib"
+LIMIT_DB  = 0.5
+
+RX_GROUNDS = ("ground_rx_shunt1", "ground_rx_shunt2", "n_strap_rx_shunt1", "n_strap_rx_shunt2")
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make first")
+    return path
+
+
+def typical():
+    corners, _ = ngspice.read_limits(LIMITS)
+    return next(corner for corner in corners if corner.name == "tt")
+
+
+def run(folder, leave_out=()):
+    """Figures of the sparam bench on the extraction with its lines, at tt and 27 C."""
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(ngspice.header(typical(), 27.0) + ".options klu\n.param vdd=1.2\n" + f".include {MODEL}\n")
+    environment = {"SIGNOFF_NETLIST": str(built(EXTRACTED)), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder)}
+    result = lines.bench(built(DECK), built(LINES), built(SCHEMATIC), dict(os.environ) | environment, leave_out)
+    assert result.withheld is None, result.withheld
+    return {name: float(value) for name, value in result.values}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sparam_extracted")
+    return run(folder / "all"), run(folder / "no_rx_ground", RX_GROUNDS)
+
+
+# ----------------------------------------------------------------------------
+# The copy holds the listed inductances
+# ----------------------------------------------------------------------------
+
+def test_copy_holds_every_line(tmp_path):
+    table = lines.read(built(LINES))
+    schematic = lines.flatten(built(SCHEMATIC), table.cell)
+    text = lines.insert(built(EXTRACTED).read_text(), table, schematic)
+    for entry in table.entries:
+        values = [spice.number(match) for match in re.findall(rf"(?im)^Lline_{entry.name}_\d+ \S+ \S+ (\S+)$", text)]
+        assert values, f"the copy holds no inductor of {entry.name}"
+        parallel = 1 / sum(1 / value for value in values)
+        assert parallel == pytest.approx(entry.inductance_ph * 1e-12, rel=1e-3), f"{entry.name} is not simulated as listed"
+
+
+def test_receive_grounds_raise_isolation_as_predicted(runs):
+    """The isolation lost to the receive shunt grounds, by ngspice on the extraction and by the tool."""
+    drawn, without = runs
+    simulated = without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"]
+
+    table = lines.read(LINES)
+    strap_h = np.mean([entry.inductance_ph for entry in table.entries if entry.name in RX_GROUNDS[:2]]) * 1e-12
+    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
+                                ROOT / "designs/tr_switch/resonance.toml")
+    design = switch.read(SIZING)
+    grounded = dataclasses.replace(inputs.layout, ground_h=strap_h)
+    bare = dataclasses.replace(inputs.layout, ground_h=0.0)
+    predicted = (switch.point_figures(design, inputs, ("tt", 27.0), layout=bare)["iso_tx_rx_db"].min()
+                 - switch.point_figures(design, inputs, ("tt", 27.0), layout=grounded)["iso_tx_rx_db"].min())
+
+    # The strapped grounds are small, so a copy without them would also meet the 0.5 dB bar; at least half of the
+    # tool's rise must show
+    assert simulated > predicted / 2 > 0, (f"taking out the receive grounds raised isolation by {simulated:.3f} dB, "
+                                           f"against {predicted:.3f} dB in the tool")
+    assert abs(simulated - predicted) < LIMIT_DB, (f"taking out the receive grounds raised isolation by {simulated:.3f} dB "
+                                                   f"in ngspice and {predicted:.3f} dB in the tool")

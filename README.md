@@ -13,9 +13,9 @@ VDD and a closed p+ substrate ring tied to VSS surrounds the device. Two such
 cells are drawn so far, `switch_fet_w20` and `switch_fet_w60`, with 20 um and
 60 um of total width in fingers of 2 um. One shunt resonator is drawn too,
 `resonator_w60`, an `inductor2` in parallel with a `cap_cmim` tuned to the
-off 60 um device. The whole switch is sized and drawn as a schematic but
-not yet laid out, the reference is not built yet, and `signoff/pending`
-lists every open part.
+off 60 um device. The whole switch is sized, drawn as a schematic and laid
+out, the reference is not built yet, and `signoff/pending` lists every open
+part.
 
 The tool's two-port algebra (`bonpole/twoport.py`) cascades lumped elements
 and solves the three-port switch both as cascades and as a nodal matrix.
@@ -50,6 +50,14 @@ schematic and writes `designs/tr_switch/extraction.toml`, and
 writes `designs/tr_switch/resonance.toml`. `doc/extraction.rst` describes the
 extraction, its ports, the wiring of each cell and the substrate ring check.
 
+`designs/tr_switch/tr_switch_layout.py` draws the whole switch from
+`sizing.toml` and writes, beside the layout, the inductance of every drawn RF
+line, lead and ground strap into `build/extract/tr_switch.lines.toml`. The
+sparam bench is a `command` bench, `benches/sparam/extracted.py`, that puts
+those inductances into a copy of the extraction before it simulates.
+`doc/switch_layout.rst` gives the floorplan, the lines, the checks and the
+rows after extraction.
+
 ## 1. Use
 
 Two commands set up and run everything on a fresh machine.
@@ -58,7 +66,7 @@ Two commands set up and run everything on a fresh machine.
 |-------------|------|
 | `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
 | `make size` | reruns `bonpole size tr_switch` and rewrites the committed `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
-| `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells, the substrate ring check on the switch device cells, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
+| `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells and the whole switch, the substrate ring check on the switch device cells and the whole switch, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
 into a copy of `designs/tr_switch/switch_fet.sch`, and the layout generator
