@@ -481,8 +481,9 @@ table below. They were entered with the sizing of the whole switch.
        ground inductances cost in ngspice on the extraction with the tool's
        figure for them: at tt and 27 °C, leaving out the two receive
        ground straps and the two receive N straps raised isolation from
-       52.656 to 52.918 dB, 0.262 dB, against 0.287 dB in the tool (a run of
-       the test's code in this change). The test asks for at least half of
+       52.145 to 52.367 dB, 0.222 dB, against 0.287 dB in the tool (a run of
+       the test's code after the inductor terminal change; 0.262 dB
+       before it). The test asks for at least half of
        the tool's rise as well as the 0.5 dB bar, because the rise is small
        enough that a copy without the inductances would meet 0.5 dB alone.
        The two sides are not taken alike: the tool has one ground term for

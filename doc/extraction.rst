@@ -76,7 +76,10 @@ square on the Metal1 they are labelled on. ``extract/pex.py`` refuses a
 netlist in which a port of a wired net is a device terminal rather than a
 resistor end. Terminals in a well or the substrate (MOS bulk, resistor
 substrate and every isolbox terminal) are not wired by kpex and stay on the
-bare net name, so they are allowed there.
+bare net name, so they are allowed there. An ``inductor2`` terminal lies
+inside the inductor's marker, where kpex extracts no conductor, so kpex
+leaves it on the bare net name too; ``extract/pex.py`` moves it to the wire
+node at the inductor's pin (the document Switch layout, section 6).
 
 
 3. Devices

@@ -282,9 +282,10 @@ copies ``$SIGNOFF_NETLIST``, moves each listed terminal to a new node with
 the listed inductance back to the old one (k pieces of one terminal take k
 inductors of k·L), and runs the xschem testbench on the copy with every body
 held and checked. ngspice runs with KLU, which takes the operating point in
-24 s instead of 134 s. One point of both modes takes about 48 core-seconds,
-2.7 times the share of 0.3 core-minutes that the plan gives one sparam run
-(section 11); the overrun is a listed miss.
+24 s instead of 134 s. One point of both modes takes 44 to 48 core-seconds
+in the runs of this change, about 2.5 times the share of 0.3 core-minutes
+that the plan gives one sparam run (section 11); the overrun is a listed
+miss.
 
 The models give the body of a switch device a second, false operating point
 some volts below ground. On the extraction a direct solve from the nodeset
@@ -294,22 +295,24 @@ therefore starts with dynamic gmin stepping, which held every body at eight
 points and left one body of the receive mode at −8.5 V at ff −40 °C. Where a
 body is off, op is taken again with ten steps of true gmin stepping, which
 held all ten at ff −40 °C, and the check withholds the figures if any body
-is still off. The ff −40 °C figures equal, to five digits, those of the
-earlier source-stepping run of the same point, so the sp analysis took the
-checked operating point.
+is still off. Before the inductor terminal change below, the ff −40 °C
+figures of this bench equalled, to five digits, those of an earlier
+source-stepping run of the same point, so the sp analysis took the checked
+operating point.
 
 signoff judged the five sparam rows on the extraction with its lines at all
 nine points, and every point gave its figures with all ten bodies held (the
-``signoff run --only spec`` of this change, 71 s wall on eight cores, 7.1
-core-minutes, about 48 core-seconds a point). The table gives each row's
-worst figure and point after extraction beside two figures of the tool for
-the same design at ss and 125 °C: the sizing's prediction on its planned
-terms (``sizing.toml``), and the tool's network with the drawn line, lead
-and strap inductances of the lines file put in place of the planned ones
-(a probe of this change, not committed: the drawn ANT, TX and RX lengths,
-the two link leads as the link term, the mean drawn ground and N strap as
-the ground and tank lead terms, and the two port stubs in series at TX and
-RX). The two derived rows are printed by the bench and compared by hand.
+``signoff run --only spec`` after the inductor terminal change below, 94 s
+wall on eight cores, 6.6 core-minutes, about 44 core-seconds a point). The
+table gives each row's worst figure and point after extraction beside two
+figures of the tool for the same design at ss and 125 °C: the sizing's
+prediction on its planned terms (``sizing.toml``), and the tool's network
+with the drawn line, lead and strap inductances of the lines file put in
+place of the planned ones (a probe, not committed: the drawn ANT, TX and RX
+lengths, the two link leads as the link term, the mean drawn ground and N
+strap as the ground and tank lead terms, and the two port stubs in series at
+TX and RX). The two derived rows are printed by the bench and compared by
+hand.
 
 .. list-table::
    :header-rows: 1
@@ -323,59 +326,89 @@ RX). The two derived rows are printed by the bench and compared by hand.
      - Result
    * - insertion_loss_tx
      - at most 3 dB
-     - 3.309 dB, ss 125 C
+     - 3.386 dB, ss 125 C
      - 2.088 dB, ss 125 C
      - 2.470 dB
-     - missed by 0.309 dB, the other eight points met
+     - missed by 0.386 dB, the other eight points met
    * - insertion_loss_rx
      - at most 3.5 dB
-     - 4.806 dB, ss 125 C
+     - 4.135 dB, ss 125 C
      - 2.514 dB, ss 125 C
      - 3.052 dB
-     - missed at all nine points, 4.027 to 4.806 dB
+     - missed at seven points, 3.406 to 4.135 dB
    * - isolation_tx
      - at least 25 dB
-     - 47.557 dB, ss 125 C
+     - 47.147 dB, ss 125 C
      - 42.059 dB, ss 125 C
      - 51.575 dB
      - met, and the 35 dB stretch row too
    * - return_loss_tx
      - at least 10 dB
-     - 11.597 dB, ss 125 C
+     - 11.788 dB, ss 125 C
      - 12.056 dB, ss 125 C
      - 12.504 dB
      - met
    * - return_loss_rx
      - at least 10 dB
-     - 10.409 dB, ff -40 C
+     - 10.622 dB, ss 125 C
      - 11.622 dB, ss 125 C
      - 7.383 dB
-     - met with 0.41 dB to spare
+     - met with 0.62 dB to spare
    * - off_tx (derived)
      - at least 23 dB
-     - 25.355 dB, ss 125 C
+     - 24.937 dB, ss 125 C
      - 24.540 dB, ss 125 C
      - 26.743 dB
      - met; a figure of the sizing, which signoff does not judge
    * - off_rx (derived)
      - at least 23 dB
-     - 41.414 dB, ss 125 C
+     - 41.524 dB, ss 125 C
      - 37.136 dB, ss 125 C
      - 45.402 dB
      - met; a figure of the sizing, which signoff does not judge
 
-The transmit loss is 1.22 dB over the sizing's figure. By the tool, the
-drawn lines cost 0.68 dB of it, because the TX line was drawn 56 µm long
-where the sizing asked for 220 µm, and the 54 pH TX port stub gives 0.34 dB
-back. The receive loss is 2.29 dB over the sizing's figure. By the tool, the
-two link leads of 93.4 and 80.4 pH, against a planned 12.8 pH, cost 0.38 dB,
-the drawn lines 0.20 dB and the RX port stub 0.23 dB, while the N straps give
-0.29 dB back. What is left, 0.84 dB in transmit and 1.75 dB in receive, lies
-in parts of the extraction that the tool's network does not hold: the
-resistance and capacitance of the drawn lines and buses, and the resonances
-as extracted. It is not yet apportioned among them. The receive return loss
-is met after extraction, but the tool's network with the drawn inductances
-alone gives 7.4 dB, so the network is not yet a post-layout prediction.
-Closing the sizing against the drawn switch (``bonpole parasitics`` and
-``make resize``) is the next step, and ``signoff/pending`` holds the two
-missed rows with these figures.
+By the tool, the drawn inductances cost 0.38 dB in transmit and 0.54 dB in
+receive. In transmit the lines cost 0.68 dB of it, because the TX line was
+drawn 56 µm long where the sizing asked for 220 µm, and the 54 pH TX port
+stub gives 0.34 dB back. In receive the two link leads of 93.4 and 80.4 pH,
+against a planned 12.8 pH, cost 0.38 dB, the lines 0.20 dB and the RX port
+stub 0.23 dB, while the N straps give 0.29 dB back.
+
+The rest lies in the drawn resistance. ngspice probes on the copy of the
+ss 125 °C point (not committed) set the extracted resistors to 0.1 mΩ, all
+of them or those of one group of nets. All of them gives 2.876 dB in
+transmit and 2.686 dB in receive, so the drawn resistance costs 0.51 and
+1.45 dB. Most of it is on VDD: the VDD track is 0.5 µm of Metal2 along the
+channel, which leaves each isolbox ring 57 to 98 Ω from the VDD pin, and in
+series with the deep well's capacitance that resistance is a lossy shunt
+from every body. It costs 0.18 dB in transmit and 0.93 dB in receive. The RF
+nets cost 0.27 and 0.41 dB, VSS 0.05 and 0.15 dB, and the gate nets nothing
+to two decimals. Each resonator's coil also reaches its TopMetal1 leads
+through two TopVia2 cuts on each side, 1.1 Ω per side in the extraction,
+which lowers the tank's Q. The receive return loss is met after extraction,
+but the tool's network with the drawn inductances alone gives 7.4 dB, so
+the network is not yet a post-layout prediction. Closing the sizing against
+the drawn switch (``bonpole parasitics`` and ``make resize``) is the next
+step, and ``signoff/pending`` holds the two missed rows with these figures.
+
+
+6. Inductor terminals in the extraction
+=======================================
+
+kpex extracts no conductor inside an inductor marker, so it writes each
+``inductor2`` terminal on the bare net name. On a net with a pin that node is
+the pin; on an inner net it is the first device terminal of the net. On
+``rx_mid`` it was a drain of the first receive shunt, behind six contacts of
+17 Ω, so the whole receive current reached the link coil through 2.8 Ω of
+contacts and the shunt's Metal1 that the drawn coil never passes; with it
+the receive loss read 4.806 dB at ss 125 °C. ``extract/pex.py`` therefore
+moves each coil terminal to a wire node of its net: the nearest node to the
+inductor's pin, on the pin's metal, that lies on the lead touching the pin
+outside the marker, by the node positions of kpex's report. The rule on the
+lead matters: on ``rx_mid`` the pad of the resonator's own drop lay 0.3 µm
+nearer to the link coil's pin than the line band that the link lead joins,
+and connects to it only through TopVia2. A lead that ends on a coil pin has
+no node at that end, so its own resistance is not in the netlist; for the
+two link leads that is about 0.15 Ω each by TopMetal2's sheet resistance,
+and it is not simulated. ``tests/test_pex_coils.py`` holds the rule on small
+cases and the four coils of the extracted switch on TopMetal2 nodes.

@@ -6,7 +6,9 @@
 
 import argparse
 import json
+import math
 import os
+import re
 import resource
 import shutil
 import signal
@@ -316,6 +318,172 @@ def layout_for_kpex(gds, cell, folder):
     return copy, removed
 
 
+# ----------------------------------------------------------------------------
+# Inductor terminals
+# ----------------------------------------------------------------------------
+# kpex extracts no conductor inside an inductor marker, so it writes each
+# inductor2 terminal on the bare net name. On a net with a pin that node is
+# the pin; on an inner net it is the first device terminal of the net, which
+# on rx_mid was a drain of a shunt device behind six contacts of 17 ohm. Each
+# inductor terminal is moved to the wire node of its net nearest to the
+# inductor's pin, by the node positions of kpex's report.
+
+IND_PIN      = (27, 2)
+LEAD_PINS    = {(134, 2): "TopMetal2", (126, 2): "TopMetal1"}
+# A lead that ends on an inductor pin has no wire node at that end, so the
+# nearest node of its net can be the far end of the lead; the longest drawn
+# lead, the link coil's, is 132 um
+COIL_REACH   = 250.0
+RDB_CATEGORY = re.compile(r"<category>'\[R\] Extraction Result'\.Networks\.'Net [^']*'\.Nodes\.'"
+                          r"\[(Wire Junction|Pin)\] [^']*?port net (\S+?), layer (\w+)'</category>")
+RDB_SHAPE    = re.compile(r"<value>(?:polygon|box): \(([^)]*)\)</value>")
+WIRE_LAYERS  = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+def coil_pins(gds, cell):
+    """[(pin, pin)] of each inductor marker in the cell, a pin as (x, y, metal, lead).
+
+    x and y in um are the pin's centre; lead is the piece of the pin's metal,
+    outside the marker, that touches the pin, which holds the wire nodes
+    that the coil's terminal can reach.
+    """
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PexError(f"{gds} does not read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} holds no cell {cell}")
+    marker, pin = layout.find_layer(*IND_MARK), layout.find_layer(*IND_PIN)
+    if marker is None:
+        return []
+    markers = db.Region(top.begin_shapes_rec(marker)).merged()
+    pins = db.Region(top.begin_shapes_rec(pin)) if pin is not None else db.Region()
+    leads = {}
+    for (number, _), metal in LEAD_PINS.items():
+        pin_shapes, drawn = layout.find_layer(number, 2), layout.find_layer(number, 0)
+        if pin_shapes is not None:
+            wires = db.Region(top.begin_shapes_rec(drawn)) if drawn is not None else db.Region()
+            leads[metal] = (db.Region(top.begin_shapes_rec(pin_shapes)), (wires - markers).merged())
+    found = []
+    for polygon in markers.each():
+        where = polygon.bbox().center() * layout.dbu
+        inside = list(pins.interacting(db.Region(polygon)).each())
+        if len(inside) != 2:
+            raise PexError(f"{gds}: the inductor marker at {where} holds {len(inside)} pins on "
+                           f"{IND_PIN[0]}/{IND_PIN[1]}, not two")
+        ends = []
+        for shape in inside:
+            touched = db.Region(shape)
+            metals = [metal for metal, (pin_region, _) in leads.items() if not pin_region.interacting(touched).is_empty()]
+            if len(metals) != 1:
+                raise PexError(f"{gds}: an inductor pin of the marker at {where} lies on {len(metals)} pin layers "
+                               f"of {', '.join(LEAD_PINS.values())}, not one")
+            lead = leads[metals[0]][1].interacting(touched.sized(1))
+            if lead.is_empty():
+                raise PexError(f"{gds}: an inductor pin of the marker at {where} has no {metals[0]} outside the marker")
+            centre = shape.bbox().center()
+            ends.append((centre.x * layout.dbu, centre.y * layout.dbu, metals[0],
+                         [[(point.x * layout.dbu, point.y * layout.dbu) for point in piece.each_point_hull()]
+                          for piece in lead.each()]))
+        found.append(tuple(ends))
+    return found
+
+
+def _inside(point, hulls):
+    """Whether a point lies in one of the polygons, each a list of (x, y), or on its edge."""
+    x, y = point
+    for hull in hulls:
+        inside = False
+        for (x1, y1), (x2, y2) in zip(hull, hull[1:] + hull[:1]):
+            if min(x1, x2) - 1e-6 <= x <= max(x1, x2) + 1e-6 and min(y1, y2) - 1e-6 <= y <= max(y1, y2) + 1e-6 \
+                    and abs((x2 - x1) * (y - y1) - (y2 - y1) * (x - x1)) < 1e-9:
+                return True
+            if (y1 > y) != (y2 > y) and x < x1 + (y - y1) * (x2 - x1) / (y2 - y1):
+                inside = not inside
+        if inside:
+            return True
+    return False
+
+
+def rdb_nodes(path):
+    """{node: (x, y)} of the wire nodes and pins of kpex's report, centred on each node's shape."""
+    import gzip
+
+    try:
+        text = gzip.open(path, "rt").read() if str(path).endswith(".gz") else Path(path).read_text()
+    except (OSError, EOFError) as error:
+        raise PexError(f"kpex's report {path} does not read: {error}") from None
+    nodes = {}
+    for match in RDB_CATEGORY.finditer(text):
+        _, node, layer = match.groups()
+        if layer not in WIRE_LAYERS:
+            continue
+        end = text.find("</item>", match.end())
+        shape = RDB_SHAPE.search(text, match.end(), end if end > 0 else len(text))
+        if shape is None:
+            raise PexError(f"kpex's report {path}: node {node} has no shape")
+        try:
+            points = [tuple(float(value) for value in pair.split(",")) for pair in shape.group(1).split(";")]
+        except ValueError:
+            raise PexError(f"kpex's report {path}: the shape of node {node} does not read") from None
+        if any(len(point) != 2 for point in points):
+            raise PexError(f"kpex's report {path}: the shape of node {node} does not read")
+        nodes[node] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+    if not nodes:
+        raise PexError(f"kpex's report {path} names no wire node")
+    return nodes
+
+
+def attach_coils(lines, pins, nodes, source):
+    """The netlist lines with each inductor2's two terminals on the wire nodes nearest to its pins."""
+    # The report also names nodes that kpex merged away before it wrote the netlist
+    wired = {word.lstrip("\\").lower() for line in lines if line[:1] in "Rr" for word in line.split()[1:3]}
+    by_net = {}
+    for node, point in nodes.items():
+        if node.lstrip("\\").lower() not in wired:
+            continue
+        by_net.setdefault(base_net(node).lstrip("\\").lower(), []).append((node, point))
+
+    def nearest(net, pin):
+        x, y, metal, lead = pin
+        choices = [(node, point) for node, point in by_net.get(base_net(net).lstrip("\\").lower(), [])
+                   if (node.rpartition(".")[2] == metal or node == base_net(node)) and (lead is None or _inside(point, lead))]
+        if not choices:
+            return None, math.inf
+        node, where = min(choices, key=lambda item: math.dist(item[1], (x, y)))
+        return node, math.dist(where, (x, y))
+
+    coils = [(index, line.split()) for index, line in enumerate(lines)
+             if line[:1] in "Xx" and len(line.split()) > 4 and [w for w in line.split()[1:] if "=" not in w][-1:] == ["inductor2"]]
+    if len(coils) != len(pins):
+        raise PexError(f"{source}: {len(coils)} inductor2 devices against {len(pins)} inductor markers in the layout")
+    taken = {}
+    for index, words in coils:
+        la, lb = words[1], words[2]
+        best = None
+        for number, (first, second) in enumerate(pins):
+            for pin_la, pin_lb in ((first, second), (second, first)):
+                (node_la, far_la), (node_lb, far_lb) = nearest(la, pin_la), nearest(lb, pin_lb)
+                score = far_la + far_lb
+                if best is None or score < best[0]:
+                    best = (score, number, node_la, far_la, node_lb, far_lb)
+        _, number, node_la, far_la, node_lb, far_lb = best
+        if max(far_la, far_lb) > COIL_REACH:
+            raise PexError(f"{source}: {words[0]} on {la} {lb} has no wire node of its nets within {COIL_REACH:g} um "
+                           f"of the pins of any inductor marker, on the leads that touch the pins")
+        if number in taken:
+            raise PexError(f"{source}: {taken[number]} and {words[0]} both lie nearest to one inductor marker")
+        taken[number] = words[0]
+        words[1] = ("\\" if la.startswith("\\") else "") + node_la
+        words[2] = ("\\" if lb.startswith("\\") else "") + node_lb
+        lines[index] = " ".join(words)
+    return lines
+
+
 def run_kpex(config, gds, schematic, cell, folder):
     """kpex's netlist path and the core-seconds of its run."""
     output, log = folder / f"{cell}.kpex.spice", folder / "kpex.log"
@@ -349,6 +517,13 @@ def run_kpex(config, gds, schematic, cell, folder):
     if not output.is_file() or not output.stat().st_size:
         raise PexError(f"kpex wrote no netlist; see {log}")
     return output, seconds
+
+
+def report(folder, cell):
+    found = sorted((folder / "kpex").glob(f"*/{cell}_k25d_pex_report.rdb.gz"))
+    if len(found) != 1:
+        raise PexError(f"kpex left {len(found)} reports of {cell} in {folder / 'kpex'}, not one")
+    return found[0]
 
 
 def lvs_verdict(folder, cell):
@@ -425,9 +600,14 @@ def slices(lines, source):
     return lines
 
 
-def written(text, cell, ports, version, source="kpex netlist"):
-    """kpex's netlist with the schematic's ports in its order and each finger as a share of its device."""
+def written(text, cell, ports, version, source="kpex netlist", coils=None):
+    """kpex's netlist with the schematic's ports in its order and each finger as a share of its device.
+
+    coils: (pins, nodes) of the inductors, whose terminals then move to the wire nodes at their pins.
+    """
     lines = [line for _, line in spice.logical_lines(text, source, PexError)]
+    if coils is not None:
+        lines = attach_coils(lines, *coils, source)
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
@@ -514,8 +694,10 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
     if lines:
         return lines, None
 
+    pins = coil_pins(drawn, cell)
+    coils = (pins, rdb_nodes(report(folder, cell))) if pins or "inductor2" in text.lower() else None
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw)))
+    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw), coils))
     capacitors = [element.value for element in circuit.elements if element.name[0] in "Cc"]
     resistors = [element for element in circuit.elements if element.name[0] in "Rr"]
     return [], (f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and {len(resistors)} R, "
