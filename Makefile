@@ -30,6 +30,8 @@ TOP_FETS     := $(ROLES:%=build/xschem/switch_fet_%)
 TOP_TANKS    := $(SHUNT_ROLES:%=build/xschem/resonator_%)
 TOP_PARTS    := $(TOP_FETS:%=%.sch) $(TOP_FETS:%=%.sym) $(TOP_TANKS:%=%.sch) $(TOP_TANKS:%=%.sym)
 SIZING       := designs/tr_switch/sizing.toml
+PARASITICS   := designs/tr_switch/parasitics.toml
+RESIZE       := designs/tr_switch/resize.toml
 BENCHES      := build/benches/sparam.spice
 XSCHEM_TOP   = HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem:$(CURDIR)/designs/tr_switch \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC)
@@ -46,7 +48,7 @@ RESONANCE:= designs/tr_switch/resonance.toml
 MODEL    := models/inductor2.lib
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
-.PHONY: all test unit lvs-deck rings signoff size clean
+.PHONY: all test unit lvs-deck rings signoff size resize clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -124,7 +126,26 @@ build/benches/sparam.spice: benches/sparam/sparam.sch build/netlist/tr_switch.sp
 # test holds it to a fresh run of bonpole size
 size: $(FIT) $(WIRING) $(RESONANCE) $(VENV)/done
 	$(PY) -m bonpole size tr_switch --limits signoff/tr_switch.limits.toml --fit $(FIT) \
-	  --extraction $(WIRING) --resonance $(RESONANCE) --output $(SIZING)
+	  --extraction $(WIRING) --resonance $(RESONANCE) --parasitics $(PARASITICS) --start $(SIZING) --output $(SIZING)
+
+# The sizing closed against the drawn switch: each pass measures the
+# parasitics of the committed sizing's own layout, sizes on them from the
+# committed sizing, and stops once nothing moves; at most three passes, each
+# recorded in resize.toml
+resize: $(VENV)/done
+	@mkdir -p build/resize; status=3; for pass in 1 2 3; do \
+	  $(MAKE) all || exit 1; \
+	  $(PY) -m bonpole parasitics tr_switch --extracted build/extract/$(TOP).spice --lines $(LINES) \
+	    --output $(PARASITICS) || exit 1; \
+	  cp $(SIZING) build/resize/before.toml; \
+	  $(MAKE) size || exit 1; \
+	  $(PY) -m bonpole resize-pass --number $$pass --before build/resize/before.toml --after $(SIZING) \
+	    --parasitics $(PARASITICS) --record $(RESIZE); status=$$?; \
+	  if [ $$status -eq 0 ]; then break; fi; \
+	  if [ $$status -ne 3 ]; then exit 1; fi; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "resize: not settled in three passes, see $(RESIZE)"; exit 1; fi; \
+	$(MAKE) all
 
 # ----------------------------------------------------------------------------
 # Device fit

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import time
 
-from bonpole import fit, inductor, resonance, switch, tuning, wiring
+from bonpole import fit, inductor, lines, parasitics, resize, resonance, switch, tuning, wiring
 from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
 from bonpole.ngspice import NgspiceError
 from bonpole.sizes import SizeError
@@ -49,11 +49,36 @@ def run_resonance(args):
     print(f"bonpole: resonance of {len(rows)} resonator cells into {args.output}")
 
 
+def run_parasitics(args):
+    table = parasitics.measure(args.extracted, args.lines, args.block)
+    parasitics.write(args.output, table, args.extracted, args.lines)
+    for entry in table["device"]:
+        print(f"bonpole: {entry['role']:10s} {entry['drain_ohm']:.3f} + {entry['source_ohm']:.3f} ohm of wiring, "
+              f"{entry['coupling_ff']:.2f} fF across")
+    for entry in table["resonator"]:
+        print(f"bonpole: {entry['role']:10s} coil {entry['coil_ohm']:.3f} ohm of wiring in series")
+    for entry in table["net"]:
+        print(f"bonpole: {entry['net']:10s} {entry['wiring_ff']:.2f} fF of wiring")
+    print(f"bonpole: parasitics of {args.block} with {len(table['line'])} lines into {args.output}")
+
+
+def run_resize_pass(args):
+    found = resize.record_pass(args.record, args.number, args.before, args.after, args.parasitics)
+    if found:
+        print(f"bonpole: pass {args.number} moved {len(found)} sizes: {'; '.join(found)}")
+        return 3
+    print(f"bonpole: pass {args.number} settled: bonpole size on the parasitics of {args.before}'s own layout returns it")
+    return 0
+
+
 def run_size(args):
     start = time.process_time()
-    inputs = switch.read_inputs(args.limits, args.fit, args.extraction, args.resonance)
-    design, rows, search = switch.size(inputs)
-    generator = (f"bonpole size {args.block} from {args.fit}, {args.limits}, {args.extraction} and {args.resonance}")
+    drawn = args.parasitics if args.parasitics and Path(args.parasitics).is_file() else None
+    inputs = switch.read_inputs(args.limits, args.fit, args.extraction, args.resonance, drawn)
+    start_design = switch.read(args.start) if drawn and args.start and Path(args.start).is_file() else None
+    design, rows, search = switch.size(inputs, start_design)
+    generator = (f"bonpole size {args.block} from {args.fit}, {args.limits}, {args.extraction} and {args.resonance}"
+                 + (f", with the drawn terms of {drawn}" + (f", from {args.start}" if start_design else "") if drawn else ""))
     table, first = switch.record(design, rows, search, inputs, generator)
     switch.write(args.output, table, first)
     print(switch.summary(table))
@@ -116,6 +141,21 @@ def main(argv=None):
     sizing.add_argument("--extraction", required=True, help="extraction.toml of the device cells")
     sizing.add_argument("--resonance", required=True, help="resonance.toml of the drawn resonator")
     sizing.add_argument("--output", required=True)
+    sizing.add_argument("--parasitics", help="parasitics.toml of the drawn switch, used in place of the planned terms when it exists")
+    sizing.add_argument("--start", help="a sizing.toml to start from when the drawn terms are used")
+
+    drawn = commands.add_parser("parasitics", help="the drawn layout terms of the switch network")
+    drawn.add_argument("block", choices=["tr_switch"])
+    drawn.add_argument("--extracted", required=True, help="own extraction of the whole switch")
+    drawn.add_argument("--lines", required=True, help="lines file of the drawn switch")
+    drawn.add_argument("--output", required=True)
+
+    passing = commands.add_parser("resize-pass", help="compare a sizing with its resize and record the pass")
+    passing.add_argument("--number", type=int, required=True)
+    passing.add_argument("--before", required=True, help="the sizing whose layout gave the parasitics")
+    passing.add_argument("--after", required=True, help="what bonpole size returned on them")
+    passing.add_argument("--parasitics", required=True)
+    passing.add_argument("--record", required=True, help="resize.toml")
 
     sized = commands.add_parser("annotate-sized", help="write a sized device into a copy of switch_fet.sch")
     sized.add_argument("schematic")
@@ -145,12 +185,17 @@ def main(argv=None):
             run_wiring(args)
         elif args.command == "size":
             run_size(args)
+        elif args.command == "parasitics":
+            run_parasitics(args)
+        elif args.command == "resize-pass":
+            return run_resize_pass(args)
         elif args.command == "annotate-sized":
             annotate_sized_fet(args.schematic, args.sizing, args.output)
         elif args.command == "annotate-top":
             annotate_top(args.schematic, args.sizing, args.output)
     except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError,
-            inductor.InductorError, tuning.TuningError, resonance.ResonanceError, switch.SwitchError, OSError) as error:
+            inductor.InductorError, tuning.TuningError, resonance.ResonanceError, switch.SwitchError,
+            parasitics.ParasiticsError, lines.LinesError, resize.ResizeError, OSError) as error:
         print(f"bonpole: {error}", file=sys.stderr)
         return 1
     return 0

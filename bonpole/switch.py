@@ -46,6 +46,7 @@ COIL_S_UM      = 2.1
 COIL_TURNS     = (1, 2)
 COIL_D_MAX_UM  = 80.0
 TUNE_LEAST_F   = 5e-15          # room for the closure step to move Ctune either way
+SETTLE_TUNE    = 0.002          # a resonance within this of TUNE_HZ keeps its cap in a resize
 CAP_MOST_UM    = 30.0
 LINK_W_UM      = 3.0
 LINK_D_MAX_UM  = 100.0
@@ -116,9 +117,60 @@ class Layout:
     wiring_f_um: float = 0.0
     coupling_f_um: float = 0.0
     resonator_wiring_f: float = 0.0
+    drawn: object = None          # Drawn terms of parasitics.toml, in place of the planned ones
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """The layout terms of the drawn switch (bonpole parasitics)."""
+    device_ohm: dict      # {role: drain plus source wiring resistance}
+    coupling_f: dict      # {role: drain to source wiring capacitance}
+    node_f: dict          # {RF net: wiring capacitance, less that of its RF lines}
+    line_h: dict          # {lines file entry: inductance}
+    line_f: dict          # {RF line: its capacitance to the substrate, half at each end}
+    coil_ohm: dict        # {shunt role: wiring resistance in series with its coil}
+    width_um: dict = None # {role: drawn width}; a device sized to another width scales its own terms
+    wiring_f_um: float = 0.0
+
+    def ohm(self, role, width_um):
+        """The drawn bus resistance of a device, scaled from its drawn width as 1/width."""
+        drawn = self.width_um[role] if self.width_um else width_um
+        return self.device_ohm[role] * drawn / width_um
+
+    def coupling(self, role, width_um):
+        drawn = self.width_um[role] if self.width_um else width_um
+        return self.coupling_f[role] * width_um / drawn
+
+    def node(self, net, widths):
+        """The drawn wiring capacitance of an RF net, with each device's terminal wiring moved to its width."""
+        found = self.node_f[net]
+        if self.width_um and widths:
+            for role, sides in DEVICE_NETS.items():
+                if role in widths:
+                    found += self.wiring_f_um * (widths[role] - self.width_um[role]) * sides.count(net)
+        return max(found, 0.0)
+
+    def h(self, name):
+        if name not in self.line_h:
+            raise SwitchError(f"the parasitics hold no line, lead or ground named {name}")
+        return self.line_h[name]
+
+    def tank_h(self, role):
+        """Leads in series with the whole resonator: the P lead, the port leads and the N strap."""
+        return self.h(f"p_lead_{role}") + self.h(f"ports_{role}") + self.h(f"n_strap_{role}")
+
+    def branch_h(self, role):
+        """Leads in the inductor's branch only: the cap lead pair, and the coil's own where it has one."""
+        return self.h(f"cap_{role}") + self.line_h.get(f"coil_{role}", 0.0)
 
 
 NO_LAYOUT = Layout()
+
+# The RF net at each shunt's node, and the RF net of each drawn line
+NODE_NETS = {"tx_shunt": "TX", "rx_shunt1": "rx_mid", "rx_shunt2": "RX"}
+DEVICE_NETS = {"tx_series": ("ANT", "TX"), "tx_shunt": ("TX",), "rx_series": ("ANT", "rx_mid"),
+               "rx_shunt1": ("rx_mid",), "rx_shunt2": ("RX",)}
+LINE_NETS = {"ant": "ANT", "tx": "TX", "tx_port": "TX", "rx": "rx_mid", "link_la": "rx_mid", "link_lb": "RX", "rx_port": "RX"}
 
 
 @dataclass(frozen=True)
@@ -185,7 +237,34 @@ def planned_layout(extraction, resonance):
                   COUPLING_W60_F / width, resonator_f)
 
 
-def read_inputs(limits, fit_path, extraction, resonance):
+def read_drawn(path, wiring_f_um=0.0):
+    """The Drawn terms of a parasitics.toml."""
+    from bonpole import parasitics
+    try:
+        table = parasitics.read(path)
+    except parasitics.ParasiticsError as error:
+        raise SwitchError(str(error)) from None
+    devices = {entry["role"]: entry for entry in table["device"]}
+    missing = [role for role in ROLES if role not in devices]
+    if missing:
+        raise SwitchError(f"{path} holds no device {', '.join(missing)}")
+    lines = {entry["name"]: entry for entry in table["line"]}
+    missing = [name for name in LINE_NETS if name not in lines]
+    if missing:
+        raise SwitchError(f"{path} holds no line {', '.join(missing)}")
+    line_f = {name: line_capacitance_f(lines[name]["length_um"], lines[name]["width_um"]) for name in LINE_NETS}
+    node_f = {}
+    for entry in table["net"]:
+        net = entry["net"]
+        node_f[net] = max(entry["wiring_ff"] * 1e-15 - sum(line_f[name] for name, owner in LINE_NETS.items() if owner == net), 0.0)
+    return Drawn({role: (devices[role]["drain_ohm"] + devices[role]["source_ohm"]) for role in ROLES},
+                 {role: devices[role]["coupling_ff"] * 1e-15 for role in ROLES},
+                 node_f, {name: entry["inductance_ph"] * 1e-12 for name, entry in lines.items()}, line_f,
+                 {entry["role"]: entry["coil_ohm"] for entry in table["resonator"]},
+                 {role: devices[role]["fingers"] * FINGER_UM for role in ROLES}, wiring_f_um)
+
+
+def read_inputs(limits, fit_path, extraction, resonance, drawn=None):
     corners, temperatures = ngspice.read_limits(limits)
     try:
         fitted = fit.read(fit_path)
@@ -199,7 +278,10 @@ def read_inputs(limits, fit_path, extraction, resonance):
                 raise SwitchError(f"{fit_path}: holds no fitted point {corner.name} {temp:g} C")
             points[corner.name, float(temp)] = point
             caps[corner.name, float(temp)] = CAP_CORNER[corner.cap]
-    return Inputs(points, caps, read_rows(limits), planned_layout(extraction, resonance))
+    layout = planned_layout(extraction, resonance)
+    if drawn is not None:
+        layout = replace(layout, drawn=read_drawn(drawn, layout.wiring_f_um))
+    return Inputs(points, caps, read_rows(limits), layout)
 
 
 # ----------------------------------------------------------------------------
@@ -240,9 +322,17 @@ def coil(spiral):
 # Network
 # ----------------------------------------------------------------------------
 
-def device(point, width_um, on, layout, omega):
-    """The fitted device with its bus resistance, terminal wiring and drain to source coupling."""
+def device(point, width_um, on, layout, omega, role=None):
+    """The fitted device with its bus resistance, terminal wiring and drain to source coupling.
+
+    With drawn terms the resistance and coupling are the role's own, and the
+    terminal wiring is in the wiring capacitance of the RF nets."""
     pi = point.device(width_um, on, omega / (2 * np.pi))
+    if layout.drawn is not None and role is not None:
+        z = pi.z + layout.drawn.ohm(role, width_um)
+        if layout.drawn.coupling_f[role]:
+            z = 1 / (1 / z + 1j * omega * layout.drawn.coupling(role, width_um))
+        return Pi(z, pi.ya, pi.yb)
     z = pi.z + layout.wiring_ohm_um / width_um
     if layout.coupling_f_um:
         z = 1 / (1 / z + 1j * omega * layout.coupling_f_um * width_um)
@@ -250,32 +340,52 @@ def device(point, width_um, on, layout, omega):
     return Pi(z, pi.ya + wiring, pi.yb + wiring)
 
 
-def tank_admittance(spiral, capacitance, layout, omega):
+def _leads(layout, role):
+    """(branch, tank, ground) inductance of one shunt stage."""
+    if layout.drawn is not None and role is not None:
+        return layout.drawn.branch_h(role), layout.drawn.tank_h(role), layout.drawn.h(f"ground_{role}")
+    return layout.branch_h, layout.tank_h, layout.ground_h
+
+
+def tank_admittance(spiral, capacitance, layout, omega, role=None):
     """The resonator between P and N with its leads, substrate capacitance left out."""
+    branch_h, tank_h, _ = _leads(layout, role)
     inductance, resistance, _ = coil(spiral)
-    branch = resistance + 1j * omega * (inductance + layout.branch_h)
+    if layout.drawn is not None and role is not None:
+        resistance += layout.drawn.coil_ohm[role]
+    branch = resistance + 1j * omega * (inductance + branch_h)
     inner = 1 / branch + 1j * omega * capacitance
-    return 1 / (1j * omega * layout.tank_h + 1 / inner) if layout.tank_h else inner
+    return 1 / (1j * omega * tank_h + 1 / inner) if tank_h else inner
 
 
-def stage(point, width_um, on, tank, factor, layout, omega, grounded=True):
+def node_wiring_f(layout, role, widths=None):
+    """Wiring capacitance at a shunt's node: the resonator's planned wiring, or the whole drawn RF net."""
+    if layout.drawn is not None and role is not None:
+        return layout.drawn.node(NODE_NETS[role], widths)
+    return layout.resonator_wiring_f
+
+
+def stage(point, width_um, on, tank, factor, layout, omega, grounded=True, role=None, widths=None):
     """A shunt device with its resonator across it, from its RF node to ground."""
-    pi = device(point, width_um, on, layout, omega)
+    pi = device(point, width_um, on, layout, omega, role)
     substrate = 1j * omega * coil(tank.spiral)[2]
-    z = 1 / (1 / pi.z + tank_admittance(tank.spiral, cap_f(tank.cap_um, factor), layout, omega))
-    ya = pi.ya + substrate + 1j * omega * layout.resonator_wiring_f
+    z = 1 / (1 / pi.z + tank_admittance(tank.spiral, cap_f(tank.cap_um, factor), layout, omega, role))
+    ya = pi.ya + substrate + 1j * omega * node_wiring_f(layout, role, widths or {role: width_um})
     yb = pi.yb + substrate
     if not grounded:
         return Shunt(ya + 1 / (z + 1 / yb))
     parts = [Pi(z, ya, yb)]
-    if layout.ground_h:
-        parts.append(Series(1j * omega * layout.ground_h))
+    ground_h = _leads(layout, role)[2]
+    if ground_h:
+        parts.append(Series(1j * omega * ground_h))
     return ShuntPath(tuple(parts))
 
 
 def link(spiral, layout, omega):
     inductance, resistance, substrate = coil(spiral)
     parts = [Pi(resistance + 1j * omega * inductance, 1j * omega * substrate, 1j * omega * substrate)]
+    if layout.drawn is not None:
+        return [*drawn_line(layout, "link_la", omega), *parts, *drawn_line(layout, "link_lb", omega)]
     if layout.link_h:
         parts.append(Series(1j * omega * layout.link_h))
     return parts
@@ -290,8 +400,22 @@ def line(design, layout, name, omega):
     """An RF line as a pi section: its inductance with half its substrate capacitance at each end."""
     if not layout.lines:
         return []
+    if layout.drawn is not None:
+        return drawn_line(layout, name, omega)
     end = 1j * omega * line_capacitance_f(design.lines[name]) / 2
     return [Pi(1j * omega * design.line_h(name), end, end)]
+
+
+def drawn_line(layout, name, omega):
+    end = 1j * omega * layout.drawn.line_f[name] / 2
+    return [Pi(1j * omega * layout.drawn.h(name), end, end)]
+
+
+def stub(layout, name, omega):
+    """The drawn line from a shunt's node to its port, none in the planned layout."""
+    if layout.drawn is None:
+        return []
+    return drawn_line(layout, name, omega)
 
 
 def network(design, point, factor, layout, transmit, frequencies=FREQUENCIES_HZ, faults=()):
@@ -306,14 +430,15 @@ def network(design, point, factor, layout, transmit, frequencies=FREQUENCIES_HZ,
     bleed = Shunt(np.full_like(omega, 1 / design.bleed_ohm, dtype=complex))
 
     def shunt(role, on, grounded=True):
-        return stage(point, width[role], on, design.tanks[role], factor, layout, omega, grounded)
+        return stage(point, width[role], on, design.tanks[role], factor, layout, omega, grounded, role, width)
 
-    tx = [device(point, width["tx_series"], transmit, layout, omega), *line(design, layout, "tx", omega),
-          shunt("tx_shunt", not transmit), bleed]
-    rx = [device(point, width["rx_series"], not transmit, layout, omega), *line(design, layout, "rx", omega),
+    tx = [device(point, width["tx_series"], transmit, layout, omega, "tx_series"), *line(design, layout, "tx", omega),
+          shunt("tx_shunt", not transmit), *stub(layout, "tx_port", omega), bleed]
+    rx = [device(point, width["rx_series"], not transmit, layout, omega, "rx_series"), *line(design, layout, "rx", omega),
           shunt("rx_shunt1", transmit, "rx_shunt1_open" not in faults), *link(design.link, layout, omega),
-          shunt("rx_shunt2", transmit), bleed]
-    return Switch(tx=tuple(tx), rx=tuple(rx), feed=(bleed, *line(design, layout, "ant", omega)))
+          shunt("rx_shunt2", transmit), *stub(layout, "rx_port", omega), bleed]
+    ant = (Shunt(1j * omega * layout.drawn.node("ANT", width)),) if layout.drawn is not None else ()
+    return Switch(tx=tuple(tx), rx=tuple(rx), ant=ant, feed=(bleed, *line(design, layout, "ant", omega)))
 
 
 def point_figures(design, inputs, key, layout=None, frequencies=FREQUENCIES_HZ, faults=(), method=twoport.cascade_s):
@@ -406,30 +531,30 @@ def coils():
     return sorted(found, key=lambda spiral: (inductor.inductance_h(spiral), spiral.outer_um))
 
 
-def node_admittance(point, width_um, tank, layout, omega, cap_farad=None):
+def node_admittance(point, width_um, tank, layout, omega, cap_farad=None, role=None):
     """Admittance into the off shunt stage with its source grounded, at the tuning point."""
-    pi = device(point, width_um, False, layout, omega)
+    pi = device(point, width_um, False, layout, omega, role)
     capacitance = cap_f(tank.cap_um) if cap_farad is None else cap_farad
-    across = tank_admittance(tank.spiral, capacitance, layout, omega)
-    return pi.ya + 1 / pi.z + across + 1j * omega * (coil(tank.spiral)[2] + layout.resonator_wiring_f)
+    across = tank_admittance(tank.spiral, capacitance, layout, omega, role)
+    return pi.ya + 1 / pi.z + across + 1j * omega * (coil(tank.spiral)[2] + node_wiring_f(layout, role, {role: width_um}))
 
 
-def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ):
+def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ, role=None):
     """Ctune that zeroes the susceptance of the off stage at TUNE_HZ; Newton steps from the closed form."""
     tank = Tank(spiral, inductor.CMIM_MIN_UM)
     capacitance = 0.0
     for _ in range(6):
-        value = node_admittance(point, width_um, tank, layout, omega, capacitance).imag
-        slope = (node_admittance(point, width_um, tank, layout, omega, capacitance + 1e-16).imag - value) / 1e-16
+        value = node_admittance(point, width_um, tank, layout, omega, capacitance, role).imag
+        slope = (node_admittance(point, width_um, tank, layout, omega, capacitance + 1e-16, role).imag - value) / 1e-16
         capacitance -= value / slope
     return float(capacitance)
 
 
-def choose_tank(point, width_um, layout, candidates):
+def choose_tank(point, width_um, layout, candidates, role=None):
     """The largest coil whose Ctune stays drawable with room on both sides, and that Ctune."""
     chosen = None
     for spiral in candidates:
-        capacitance = tuning_f(point, width_um, spiral, layout)
+        capacitance = tuning_f(point, width_um, spiral, layout, role=role)
         if capacitance < TUNE_LEAST_F:
             break
         side = inductor.cmim_side_um(capacitance)
@@ -448,8 +573,9 @@ def choose_tank(point, width_um, layout, candidates):
 class Search:
     """Bounded coordinate descent over finger counts, link coil and line lengths."""
 
-    def __init__(self, inputs):
+    def __init__(self, inputs, start=None):
         self.inputs = inputs
+        self.start = start
         self.point = inputs.points[TUNE_POINT]
         self.candidates = coils()
         self.links = [spiral for spiral in self.candidates if spiral.turns == 1]
@@ -457,14 +583,31 @@ class Search:
         self.evaluations = 0
         self.trace = []
 
-    def tank(self, fingers):
-        if fingers not in self.tanks:
-            self.tanks[fingers] = choose_tank(self.point, fingers * FINGER_UM, self.inputs.layout, self.candidates)
-        return self.tanks[fingers]
+    def tank(self, fingers, role):
+        # The planned terms are the same at every shunt; the drawn ones are each node's own
+        key = (fingers, role if self.inputs.layout.drawn is not None else None)
+        if key not in self.tanks:
+            self.tanks[key] = (self.kept_tank(fingers, role)
+                               or choose_tank(self.point, fingers * FINGER_UM, self.inputs.layout, self.candidates, key[1]))
+        return self.tanks[key]
+
+    def kept_tank(self, fingers, role):
+        """On the drawn terms, a shunt that keeps its fingers keeps its coil, and its cap while it tunes within
+        SETTLE_TUNE; otherwise its cap is tuned again on the same coil. None where the coil cannot be kept."""
+        layout = self.inputs.layout
+        if layout.drawn is None or self.start is None or self.start.fingers.get(role) != fingers:
+            return None
+        tank, width = self.start.tanks[role], fingers * FINGER_UM
+        if abs(tuned_hz(self.point, width, tank, layout, role) / TUNE_HZ - 1) <= SETTLE_TUNE:
+            return tank
+        capacitance = tuning_f(self.point, width, tank.spiral, layout, role=role)
+        if capacitance < TUNE_LEAST_F or inductor.cmim_side_um(capacitance) > CAP_MOST_UM:
+            return None
+        return Tank(tank.spiral, inductor.cmim_side_um(capacitance))
 
     def design(self, state):
         fingers = dict(zip(ROLES, state[:len(ROLES)]))
-        tanks = {role: self.tank(fingers[role]) for role in SHUNTS}
+        tanks = {role: self.tank(fingers[role], role) for role in SHUNTS}
         lines = {name: state[len(ROLES) + 1 + index] * LINE_STEP_UM for index, name in enumerate(TUNED_LINES)}
         return Design(fingers, tanks, self.links[state[len(ROLES)]], lines)
 
@@ -505,6 +648,10 @@ class Search:
             return FINGERS
         if index == len(ROLES):
             return (0, len(self.links) - 1)
+        if self.inputs.layout.drawn is not None:
+            # The drawn lines are the floorplan's, so their planned lengths stay where they start
+            fixed = self.state_of(self.start)[index] if self.start is not None else round(LINE_FIRST_UM[TUNED_LINES[index - len(ROLES) - 1]] / LINE_STEP_UM)
+            return (fixed, fixed)
         return tuple(round(length / LINE_STEP_UM) for length in LINE_RANGE_UM)
 
     def moves(self, state, step):
@@ -517,8 +664,15 @@ class Search:
                  for one in (1, -1) for two in (1, -1)]
         return singles + pairs
 
+    def state_of(self, design):
+        """The search state of a design: its finger counts, its link coil and its line lengths."""
+        if design.link not in self.links:
+            raise SwitchError(f"the link coil {design.link} is none of the search's one-turn coils")
+        return ([design.fingers[role] for role in ROLES] + [self.links.index(design.link)]
+                + [round(design.lines[name] / LINE_STEP_UM) for name in TUNED_LINES])
+
     def run(self):
-        state = self.first_guess()
+        state = self.first_guess() if self.start is None else self.state_of(self.start)
         current, rows = self.evaluate(state)
         self.trace.append((list(state), current))
         for step in STEPS:
@@ -608,8 +762,8 @@ def bound_rows(design, inputs, rows):
     return found
 
 
-def size(inputs):
-    search = Search(inputs)
+def size(inputs, start=None):
+    search = Search(inputs, start)
     state, value, rows = search.run()
     design = search.design(state)
     return design, rows, search
@@ -634,7 +788,7 @@ def record(design, rows, search, inputs, generator):
     bounds = bound_rows(design, inputs, rows)
     table_ = {"frequency_hz": TUNE_HZ, "z0_ohm": twoport.Z0, "finger_um": FINGER_UM,
               "search_evaluations": search.evaluations, "bound_evaluations": 2 * len(ROLES), "fault_evaluations": 3,
-              "layout": "planned", "device": [], "resonator": [], "link": {}, "line": [], "row": [], "fault": []}
+              "layout": "planned" if layout.drawn is None else "drawn", "device": [], "resonator": [], "link": {}, "line": [], "row": [], "fault": []}
     for role in ROLES:
         width = design.width_um(role)
         chosen = resistors(inputs, width)
@@ -682,7 +836,7 @@ def record(design, rows, search, inputs, generator):
             "substrate_ff":  substrate * 1e15,
             "cap_ff":        cap_f(tank.cap_um) * 1e15,
             "bound":         f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune",
-            "tuned_ghz":     tuned_hz(search.point, design.width_um(role), tank, layout) / 1e9,
+            "tuned_ghz":     tuned_hz(search.point, design.width_um(role), tank, layout, role) / 1e9,
             "schematic_ghz": tuned_hz(search.point, design.width_um(role), tank, NO_LAYOUT) / 1e9,
         })
     inductance, resistance, substrate = coil(design.link)
@@ -719,11 +873,11 @@ def record(design, rows, search, inputs, generator):
     return table_, first
 
 
-def tuned_hz(point, width_um, tank, layout):
+def tuned_hz(point, width_um, tank, layout, role=None):
     """Where the susceptance of the off stage at the tuning point rises through zero, near TUNE_HZ."""
     low, high = 20e9, 80e9
     def susceptance(frequency):
-        return node_admittance(point, width_um, tank, layout, 2 * np.pi * frequency).imag
+        return node_admittance(point, width_um, tank, layout, 2 * np.pi * frequency, role=role).imag
     if not susceptance(low) < 0 <= susceptance(high):
         raise SwitchError(f"a {width_um:g} um stage has no resonance from {low / 1e9:g} to {high / 1e9:g} GHz")
     for _ in range(80):
@@ -742,8 +896,13 @@ def tuned_hz(point, width_um, tank, layout):
 def read(path):
     """The Design of a sizing.toml."""
     table_ = tomlfile.read(path, SwitchError)
-    devices = {entry.get("role"): entry for entry in table_.get("device", []) if isinstance(entry, dict)}
-    resonators = {entry.get("role"): entry for entry in table_.get("resonator", []) if isinstance(entry, dict)}
+
+    def tables(key):
+        found = table_.get(key, [])
+        return [entry for entry in found if isinstance(entry, dict)] if isinstance(found, list) else []
+
+    devices = {entry.get("role"): entry for entry in tables("device")}
+    resonators = {entry.get("role"): entry for entry in tables("resonator")}
     if set(devices) != set(ROLES) or set(resonators) != set(SHUNTS):
         raise SwitchError(f"{path}: needs a device of each role {', '.join(ROLES)} and a resonator of each shunt")
     fingers = {}
@@ -756,7 +915,7 @@ def read(path):
         fingers[role] = count
     tanks = {role: Tank(_spiral(entry, path), _number(entry, "cap_um", path)) for role, entry in resonators.items()}
     spiral = _spiral(table_.get("link"), path)
-    lines = {entry.get("name"): entry for entry in table_.get("line", []) if isinstance(entry, dict)}
+    lines = {entry.get("name"): entry for entry in tables("line")}
     if not set(TUNED_LINES) <= set(lines):
         raise SwitchError(f"{path}: needs a line of each name {', '.join(TUNED_LINES)}")
     lengths = {name: _number(lines[name], "length_um", path) for name in TUNED_LINES}

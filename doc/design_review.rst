@@ -582,10 +582,10 @@ numbers follow the 31 findings of the plan's reviews.
 8. Review of the second change
 ==============================
 
-The plan was changed again and read once more. Its finding that concerns
-the drawing of the whole switch is given in the table below; the others of
-that review, rows 27 to 30, concern the sizing closed against the drawn
-switch and are entered with it.
+The plan was changed again and read once more (the plan's design review,
+section 5, and the plan, sections 3.4, 4.3 and 10). Its five findings are
+given in the table below. Row 31 was entered with the drawing of the whole
+switch, rows 27 to 30 with the first part of the sizing closed against it.
 
 .. list-table::
    :header-rows: 1
@@ -596,6 +596,48 @@ switch and are entered with it.
      - Severity
      - Fix
      - Covered by
+   * - 27
+     - A loop that stops on a one-step move can commit a sizing that
+       ``bonpole size`` does not give again from its own layout, such as a
+       31/32-finger alternation.
+     - major
+     - Settling means reproduction: ``bonpole size`` starts from the
+       committed sizing on the committed ``parasitics.toml`` and moves a
+       finger count or the link coil only for more than 0.05 dB of
+       objective; ``make resize`` stops when a pass moves nothing and
+       records each pass in ``designs/tr_switch/resize.toml``.
+     - ``tests/test_switch.py`` (the committed sizing from a fresh
+       ``bonpole size`` on the committed parasitics),
+       ``tests/test_parasitics.py`` (the committed parasitics within 5 % of
+       CI's own extraction), ``tests/test_resize.py``.
+   * - 28
+     - A stop rule of one ``cap_cmim`` grid step never settles.
+     - major
+     - A shunt that keeps its fingers keeps its coil, and keeps its cap side
+       while its resonance on the drawn terms lies within 0.2 % of 39 GHz;
+       otherwise the cap is tuned again on the same coil. The drawn plate
+       capacitance of the cap is not scaled with a new side: it stays in the
+       node's wiring capacitance as extracted.
+     - ``make resize`` (``resize.toml``); the scaling of the plate is not
+       built. The resonance of each resonator after extraction is not yet
+       simulated.
+   * - 29
+     - One drawn coil of 300 pH cannot tune a shunt wider than about 69 µm.
+     - major
+     - The search chooses each resonator's coil with its Ctune (the largest
+       coil that leaves a drawable cap), and on the drawn terms against its
+       own node.
+     - ``tests/test_switch.py`` (a tank for shunts of 20 to 140 µm tuned to
+       39 GHz); the committed sizing's coils.
+   * - 30
+     - The drain-to-source coupling of the wiring was missing from the drawn
+       terms.
+     - major
+     - ``parasitics.toml`` holds it for each series device (2.9 and 3.2 fF in
+       the first measurement), and the drawn network puts it across the
+       device.
+     - ``tests/test_parasitics.py`` (the coupling across the device against
+       the hand value, and the reader on a small extraction).
    * - 31
      - A step that drew the switch and planted ``shunt_via_open_isolation``
        at once would give that fault a command that needs the extraction

@@ -212,3 +212,112 @@ The whole-switch comparison fits its point afresh with the code under test,
 so a fault of the fit reaches it. The three planted faults of the tool
 (``swapped_sense``, ``coff_doubled`` and ``shunt_off_square``) make these
 tests fail in ``signoff run``.
+
+
+4. Post-layout prediction
+=========================
+
+``bonpole parasitics tr_switch`` reads the own extraction of the whole
+switch and its lines file and writes ``designs/tr_switch/parasitics.toml``,
+every layout term of the network with its drawn value:
+
+- each line, lead and ground inductance of the lines file, with its length
+  and width;
+- the wiring resistance on each side of each device, from its fingers, all
+  joined, to the TopMetal2 of its RF net or the TopMetal1 of VSS, solved on
+  the extracted resistor network, with the device's drawn finger count;
+- the capacitance that the wiring adds across each series device, the sum
+  of the extracted capacitors between its two nets (2.9 and 3.2 fF in the
+  first measurement);
+- the resistance in series with each resonator's coil, from the coil's lead
+  piece to the rest of its nets (1.4 Ω, mostly the two TopVia2 cuts on each
+  side);
+- the wiring capacitance of each RF net to every net but the RF nets.
+
+With that file ``bonpole size`` uses the drawn terms in place of the planned
+ones. Each RF line, port stub and link lead is a pi section of its drawn
+inductance with its substrate capacitance (by the inductor model's area and
+edge values) half at each end, and the rest of its net's capacitance sits at
+the net's node. Each device carries its own drawn wiring resistance and
+coupling, scaled as 1/width and as width when it is sized to another width,
+and each net's capacitance moves by the cell's terminal wiring per µm for
+each width change. Each resonator is tuned against its node as drawn: the
+device, the net's capacitance, its own leads of the lines file and its coil
+resistance. The drawn lines are the floorplan's, so their planned lengths are
+not searched.
+
+``make resize`` repeats build, extraction, parasitics and sizing. A pass
+starts from the committed sizing, moves a finger count or the link coil only
+for more than 0.05 dB of objective, keeps a shunt's coil while its fingers
+stay, and keeps its cap side while the resonance on the drawn terms lies
+within 0.2 % of 39 GHz. Before ``make resize`` existed, two passes were run
+by hand from the planned sizing (``bonpole size`` with the drawn terms of
+the first drawing, then of the second); ``make resize`` then took three
+passes, recorded in ``designs/tr_switch/resize.toml``: the first moved two
+finger counts, two coils and three caps, the second one cap, and the third
+nothing. The settled pair is committed, and two tests in ``make test`` hold
+it: ``bonpole size`` on the committed fit and parasitics gives the committed
+``sizing.toml`` exactly, and the parasitics of CI's own extraction lie
+within 5 % of the committed file in every term.
+
+The table below compares, for the settled switch, the worst figure of each
+row after extraction (ngspice on the extraction with its lines, the
+``signoff run --only spec`` after ``make resize`` settled) with the tool on
+the committed drawn terms at the same point. Every worst point is ss and
+125 °C on both sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 36
+
+   * - Row
+     - Tool, dB
+     - Extracted, dB
+     - Difference, dB
+     - Over the nine points
+   * - insertion_loss_tx
+     - 2.737
+     - 3.144
+     - −0.41
+     - the tool lower by 0.30 to 0.41 dB
+   * - insertion_loss_rx
+     - 3.198
+     - 3.635
+     - −0.44
+     - the tool lower by 0.25 to 0.44 dB
+   * - isolation_tx
+     - 45.905
+     - 48.675
+     - −2.77
+     - the tool lower by 2.77 to 4.00 dB
+   * - return_loss_tx
+     - 11.372
+     - 11.755
+     - −0.38
+     - −0.38 to +0.16 dB
+   * - return_loss_rx
+     - 10.424
+     - 12.098
+     - −1.67
+     - the tool lower by 0.86 to 2.15 dB
+   * - off_tx (derived)
+     - 23.935
+     - 24.239
+     - −0.30
+     - the tool lower by 0.30 to 0.91 dB
+   * - off_rx (derived)
+     - 39.807
+     - 42.021
+     - −2.21
+     - the tool lower by 2.21 to 3.38 dB
+
+The insertion losses meet the 0.5 dB target. The tool is short of ngspice
+by about what the VDD wiring costs on the extraction (the document Switch
+layout, section 5): the device was fitted with its isolbox ring on an ideal
+VDD, so the network holds no loss in the deep well's return. Isolation and
+the receive return loss miss the target, both on the safe side: the tool
+gives 2.8 to 4.0 dB less isolation and up to 2.2 dB less return loss than
+ngspice. Their cause is not yet found and is a listed miss, as is the
+resonance of each resonator after extraction, which is not yet simulated.
+``tests/test_sparam_extracted.py`` runs the comparison at tt and 27 °C, the
+isolation case as a listed miss.

@@ -21,13 +21,26 @@ says otherwise.
 1. Floorplan
 ============
 
-The block is 566.5 µm by 205.5 µm (0.1164 mm²). A ground ring of Metal1 to
+The block is 535.5 µm by 204.5 µm (0.1095 mm²) as resized. A ground ring of Metal1 to
 TopMetal1, 10 µm wide, runs around it. The three resonators and the link coil
 stand in one row, ports down: the transmit resonator at the left, then the
 antenna gap, the first receive resonator, the link coil and the second
 receive resonator. Below them a band holds the five devices, the node pads
 and the RF lines on TopMetal2, and below the band a channel of three Metal2
 tracks (VDD, ``txen_b``, ``txen_t``) runs above the ring.
+
+Each isolbox ring is the return of its deep well's capacitance at 39 GHz,
+so VDD reaches it wide. The first drawing fed each ring through one Via1,
+0.4 µm drops and a 0.5 µm Metal2 track, which left the rings 57 to 98 Ω from
+the VDD pin in the extraction; in series with the well's capacitance that is
+a lossy shunt from every body, and an ngspice probe with the VDD resistors
+set to 0.1 mΩ gave 0.93 dB back in the receive loss at ss and 125 °C. The
+track is now 4 µm of Metal2, each ring takes a column of Via1 cuts 8 µm long
+on its Metal1 and a 1.5 µm Metal2 strap and Metal3 drop with via arrays at
+both ends, and the rings lie 7.3 to 12.2 Ω from the pin in the resized
+switch. That is still not small against the well's reactance: the same
+probe on the resized switch gives 0.35 dB back in transmit and 0.63 dB in
+receive (section 5).
 
 The ports are listed in the table below.
 
@@ -110,9 +123,9 @@ The entries of the lines file are given in the table below.
      - Terminals
    * - ant
      - TopMetal2
-     - 168.5
+     - 163.5
      - 10.0
-     - 127.1
+     - 122.4
      - ANT
    * - p_lead_tx_shunt
      - TopMetal1
@@ -122,9 +135,9 @@ The entries of the lines file are given in the table below.
      - XQT.P
    * - n_strap_tx_shunt
      - TopMetal1
-     - 35.1
+     - 39.1
      - 9.5
-     - 16.7
+     - 19.4
      - XQT.N
    * - cap_tx_shunt
      - TopMetal1
@@ -146,21 +159,21 @@ The entries of the lines file are given in the table below.
      - XQR1.P
    * - n_strap_rx_shunt1
      - TopMetal1
-     - 35.1
+     - 39.1
      - 9.5
-     - 16.7
+     - 19.4
      - XQR1.N
    * - cap_rx_shunt1
      - TopMetal1
-     - 5.5
+     - 5.7
      - 3.0
-     - 2.2
+     - 2.3
      - XQR1.XL1.la
    * - ports_rx_shunt1
      - TopMetal1
+     - 3.3
      - 3.0
-     - 3.0
-     - 0.9
+     - 1.0
      - XQR1.P
    * - p_lead_rx_shunt2
      - TopMetal1
@@ -170,15 +183,15 @@ The entries of the lines file are given in the table below.
      - XQR2.P
    * - n_strap_rx_shunt2
      - TopMetal1
-     - 35.1
+     - 39.1
      - 9.5
-     - 16.7
+     - 19.4
      - XQR2.N
    * - cap_rx_shunt2
      - TopMetal1
-     - 5.7
+     - 5.6
      - 3.0
-     - 2.3
+     - 2.2
      - XQR2.XL1.la
    * - ports_rx_shunt2
      - TopMetal1
@@ -188,57 +201,57 @@ The entries of the lines file are given in the table below.
      - XQR2.P
    * - link_la
      - TopMetal2
-     - 132.1
+     - 120.6
      - 10.0
-     - 93.4
+     - 83.1
      - XL1.la
    * - link_lb
      - TopMetal2
-     - 117.5
+     - 105.5
      - 10.0
-     - 80.4
+     - 69.9
      - XL1.lb
    * - tx
      - TopMetal2
-     - 56.1
+     - 54.6
      - 10.0
-     - 30.4
+     - 29.3
      - XTS.S
    * - rx
      - TopMetal2
-     - 52.0
+     - 48.0
      - 10.0
-     - 27.4
+     - 24.6
      - XRS.S
    * - ground_tx_shunt
      - TopMetal1
-     - 21.0
-     - 27.3
-     - 4.9
+     - 25.0
+     - 19.7
+     - 7.7
      - XTH.S
    * - ground_rx_shunt1
      - TopMetal1
-     - 21.0
-     - 25.3
-     - 5.1
+     - 25.0
+     - 21.2
+     - 7.4
      - XRH1.S
    * - ground_rx_shunt2
      - TopMetal1
-     - 21.0
-     - 35.5
-     - 4.3
+     - 25.0
+     - 37.5
+     - 5.4
      - XRH2.S
    * - tx_port
      - TopMetal2
-     - 86.3
+     - 85.8
      - 10.0
-     - 53.8
+     - 53.4
      - TX
    * - rx_port
      - TopMetal2
-     - 83.9
+     - 80.4
      - 10.0
-     - 51.9
+     - 49.1
      - RX
 
 The sparam bench inserts them into a copy of the extraction
@@ -301,95 +314,78 @@ source-stepping run of the same point, so the sp analysis took the checked
 operating point.
 
 signoff judged the five sparam rows on the extraction with its lines at all
-nine points, and every point gave its figures with all ten bodies held (the
-``signoff run --only spec`` after the inductor terminal change below, 94 s
-wall on eight cores, 6.6 core-minutes, about 44 core-seconds a point). The
-table gives each row's worst figure and point after extraction beside two
-figures of the tool for the same design at ss and 125 °C: the sizing's
-prediction on its planned terms (``sizing.toml``), and the tool's network
-with the drawn line, lead and strap inductances of the lines file put in
-place of the planned ones (a probe, not committed: the drawn ANT, TX and RX
-lengths, the two link leads as the link term, the mean drawn ground and N
-strap as the ground and tank lead terms, and the two port stubs in series at
-TX and RX). The two derived rows are printed by the bench and compared by
-hand.
+nine points, and every point gave its figures with all ten bodies held. The
+table gives each row's worst figure and point on the switch as resized
+against its own drawn parasitics (``signoff run --only spec`` after ``make
+resize`` settled, 58 s wall on eight cores, 3.05 core-minutes, 20
+core-seconds a point) beside the worst figure of the first drawing with the
+planned sizing (the run after the inductor terminal change below, section
+6). The tool's figures for the resized switch and their differences are in
+the document Sizing method, section 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 18 18 14 20
+   :widths: 18 12 20 18 32
 
    * - Row
      - Limit
-     - After extraction, worst
-     - Sizing, planned terms
-     - Tool, drawn inductances
+     - Resized, worst
+     - First drawing, worst
      - Result
    * - insertion_loss_tx
      - at most 3 dB
-     - 3.386 dB, ss 125 C
-     - 2.088 dB, ss 125 C
-     - 2.470 dB
-     - missed by 0.386 dB, the other eight points met
+     - 3.144 dB, ss 125 C
+     - 3.386 dB
+     - missed by 0.144 dB at ss 125 C, the other eight points met
    * - insertion_loss_rx
      - at most 3.5 dB
-     - 4.135 dB, ss 125 C
-     - 2.514 dB, ss 125 C
-     - 3.052 dB
-     - missed at seven points, 3.406 to 4.135 dB
+     - 3.635 dB, ss 125 C
+     - 4.135 dB
+     - missed by 0.135 dB at ss 125 C, the other eight points met
    * - isolation_tx
      - at least 25 dB
-     - 47.147 dB, ss 125 C
-     - 42.059 dB, ss 125 C
-     - 51.575 dB
+     - 48.675 dB, ss 125 C
+     - 47.147 dB
      - met, and the 35 dB stretch row too
    * - return_loss_tx
      - at least 10 dB
-     - 11.788 dB, ss 125 C
-     - 12.056 dB, ss 125 C
-     - 12.504 dB
+     - 11.755 dB, ss 125 C
+     - 11.788 dB
      - met
    * - return_loss_rx
      - at least 10 dB
-     - 10.622 dB, ss 125 C
-     - 11.622 dB, ss 125 C
-     - 7.383 dB
-     - met with 0.62 dB to spare
+     - 12.098 dB, ss 125 C
+     - 10.622 dB
+     - met
    * - off_tx (derived)
      - at least 23 dB
-     - 24.937 dB, ss 125 C
-     - 24.540 dB, ss 125 C
-     - 26.743 dB
-     - met; a figure of the sizing, which signoff does not judge
+     - 24.239 dB, ss 125 C
+     - 24.937 dB
+     - met; printed by the bench, which signoff does not judge
    * - off_rx (derived)
      - at least 23 dB
-     - 41.524 dB, ss 125 C
-     - 37.136 dB, ss 125 C
-     - 45.402 dB
-     - met; a figure of the sizing, which signoff does not judge
+     - 42.021 dB, ss 125 C
+     - 41.524 dB
+     - met; printed by the bench, which signoff does not judge
 
-By the tool, the drawn inductances cost 0.38 dB in transmit and 0.54 dB in
-receive. In transmit the lines cost 0.68 dB of it, because the TX line was
-drawn 56 µm long where the sizing asked for 220 µm, and the 54 pH TX port
-stub gives 0.34 dB back. In receive the two link leads of 93.4 and 80.4 pH,
-against a planned 12.8 pH, cost 0.38 dB, the lines 0.20 dB and the RX port
-stub 0.23 dB, while the N straps give 0.29 dB back.
+Both insertion losses miss at ss and 125 °C alone, by 0.14 dB each. ngspice
+probes on the copy of that point (not committed) set extracted resistors to
+0.1 mΩ: all of them gives 2.484 dB in transmit and 2.394 dB in receive, and
+those of VDD alone 2.794 and 3.005 dB, which meets both rows. The VDD wiring
+between the isolbox rings and the pin therefore costs 0.35 dB in transmit
+and 0.63 dB in receive. The tool's network holds no such path, because the
+device was fitted with its ring on an ideal VDD; the cost is of the size
+of what the tool falls short of ngspice in the two losses (0.41 and
+0.44 dB). A drawn fix would be a
+decoupling cap at each ring or a ring fed far more stiffly; neither is built,
+and ``signoff/pending`` holds the two missed rows with these figures.
 
-The rest lies in the drawn resistance. ngspice probes on the copy of the
-ss 125 °C point (not committed) set the extracted resistors to 0.1 mΩ, all
-of them or those of one group of nets. All of them gives 2.876 dB in
-transmit and 2.686 dB in receive, so the drawn resistance costs 0.51 and
-1.45 dB. Most of it is on VDD: the VDD track is 0.5 µm of Metal2 along the
-channel, which leaves each isolbox ring 57 to 98 Ω from the VDD pin, and in
-series with the deep well's capacitance that resistance is a lossy shunt
-from every body. It costs 0.18 dB in transmit and 0.93 dB in receive. The RF
-nets cost 0.27 and 0.41 dB, VSS 0.05 and 0.15 dB, and the gate nets nothing
-to two decimals. Each resonator's coil also reaches its TopMetal1 leads
-through two TopVia2 cuts on each side, 1.1 Ω per side in the extraction,
-which lowers the tank's Q. The receive return loss is met after extraction,
-but the tool's network with the drawn inductances alone gives 7.4 dB, so
-the network is not yet a post-layout prediction. Closing the sizing against
-the drawn switch (``bonpole parasitics`` and ``make resize``) is the next
-step, and ``signoff/pending`` holds the two missed rows with these figures.
+Before the closure the first drawing missed by more. The tool on its planned
+terms gave 2.088 and 2.514 dB there; the drawn lines, the link leads of
+93.4 and 80.4 pH against a planned 12.8 pH, the port stubs of about 52 pH,
+the wiring capacitance of the RF nets (35 to 58 fF) and the VDD wiring of 57
+to 98 Ω made up the difference. The closure put the drawn terms into the tool (the document Sizing
+method, section 4) and resized against them.
 
 
 6. Inductor terminals in the extraction

@@ -21,6 +21,7 @@ FIT         = ROOT / "designs/tr_switch/fit.toml"
 EXTRACTION  = ROOT / "designs/tr_switch/extraction.toml"
 RESONANCE   = ROOT / "designs/tr_switch/resonance.toml"
 SIZING      = ROOT / "designs/tr_switch/sizing.toml"
+PARASITICS  = ROOT / "designs/tr_switch/parasitics.toml"
 FREQUENCIES = switch.FREQUENCIES_HZ
 
 LOSS      = Row("insertion_loss_tx", "il_tx_db", most=3.0)
@@ -279,8 +280,15 @@ def test_series_devices_follow_mode(inputs, transmit):
 
 def test_committed_sizing_is_current(tmp_path, capsys):
     output = tmp_path / "sizing.toml"
+    # As make size: the committed parasitics of the drawn switch, from the committed sizing
     status = cli.main(["size", "tr_switch", "--limits", str(LIMITS), "--fit", str(FIT), "--extraction", str(EXTRACTION),
-                       "--resonance", str(RESONANCE), "--output", str(output)])
+                       "--resonance", str(RESONANCE), "--parasitics", str(PARASITICS), "--start", str(SIZING),
+                       "--output", str(output)])
     assert status == 0, capsys.readouterr().err
     fresh, kept = output.read_text().splitlines(), SIZING.read_text().splitlines()
     assert fresh[1:] == kept[1:], "designs/tr_switch/sizing.toml is stale against a fresh bonpole size"
+
+
+def test_committed_sizing_used_the_drawn_terms():
+    assert PARASITICS.is_file(), f"{PARASITICS} is missing"
+    assert tomlfile.read(SIZING)["layout"] == "drawn"

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -134,7 +135,9 @@ def test_missing_sizing_fails(tmp_path):
 
 def test_garbled_sizing_fails(tmp_path):
     garbled = tmp_path / "sizing.toml"
-    garbled.write_text(SIZING.read_text().replace("width_um          = 34.0", "width_um          = \"wide\""))
+    text = SIZING.read_text()
+    garbled.write_text(re.sub(r"(?m)^width_um(\s*)= [0-9.]+$", lambda match: f"width_um{match[1]}= \"wide\"", text, count=1))
+    assert garbled.read_text() != text
     done, _, lines = generate(tmp_path, garbled)
     assert done.returncode != 0
     assert "width_um" in done.stdout + done.stderr

@@ -30,9 +30,15 @@ RING_WIDTH   = 10.0    # ground ring, Metal1 to TopMetal1
 RING_PATCH   = 3.0     # via patches of the ring, one every RING_PITCH
 RING_PITCH   = 100.0
 CORE_GAP     = 4.0     # ring to the cells
-CHANNEL      = 9.0     # control tracks between the ring and the device row
+CHANNEL      = 13.0    # control tracks between the ring and the device row
 TRACK_WIDTH  = 0.5
 TRACK_PITCH  = 2.0
+# Each isolbox ring is the deep well's return at 39 GHz, so VDD reaches it
+# wide: a Metal2 track of VDD_WIDTH, a Via1 column along the ring, and a
+# Metal2 strap and Metal3 drop of FEED_WIDTH with via arrays at both ends
+VDD_WIDTH    = 4.0
+FEED_WIDTH   = 1.5
+RING_COLUMN  = 8.0     # length of the Via1 column on the ring's Metal1
 CELL_GAP     = 3.0     # between the inductor markers
 DEVICE_GAP   = 6.0     # shunt drain end to the resonator's P lead
 LINE_WIDTH   = 10.0    # RF lines on TopMetal2
@@ -251,7 +257,9 @@ def draw(devices, tanks, spiral, bleed_ohm):
     d_y = device_y + fets["tx_shunt"].labels["D"].y
     band = (d_y - LINE_WIDTH / 2, d_y + LINE_WIDTH / 2)
     resonator_bottom = band[1] + LINE_BELOW
-    tracks = {name: RING_WIDTH + 1.5 + number * TRACK_PITCH for number, name in enumerate(("VDD", "txen_b", "txen_t"))}
+    tracks = {"VDD": RING_WIDTH + 1.5 + VDD_WIDTH / 2}
+    tracks.update({name: RING_WIDTH + 1.5 + VDD_WIDTH + number * TRACK_PITCH for number, name in enumerate(("txen_b", "txen_t"), 1)})
+    widths = {"VDD": VDD_WIDTH, "txen_b": TRACK_WIDTH, "txen_t": TRACK_WIDTH}
 
     # Columns: XQT, antenna gap, XQR1, link, XQR2. The deck numbers the
     # inductor's terminals from the left, so the link's LA must face rx_mid.
@@ -441,7 +449,7 @@ def draw(devices, tanks, spiral, bleed_ohm):
     left = min(point.x for point in [*gates.values(), *powers.values()]) - 8.0
     right = max(point.x for point in [*gates.values(), *powers.values()]) + 8.0
     for name, y in tracks.items():
-        top.box(METAL2, left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        top.box(METAL2, left, y - widths[name] / 2, right, y + widths[name] / 2)
         top.label((10, 25), name, left + 1.0, y)
 
     def drop(x, y_from, y_to):
@@ -466,11 +474,17 @@ def draw(devices, tanks, spiral, bleed_ohm):
         power = powers[role]
         outward = -1 if power.x < (placed[role] * fets[role].box).center().x else 1
         outside = (placed[role] * fets[role].box).left - 1.0 if outward < 0 else (placed[role] * fets[role].box).right + 1.0
-        top.via(power.x, power.y)
-        top.box(METAL2, min(power.x, outside) - 0.2, power.y - 0.2, max(power.x, outside) + 0.2, power.y + 0.2)
-        via2(outside, power.y)
-        top.box(METAL3, outside - 0.2, tracks["VDD"] - 0.2, outside + 0.2, power.y + 0.2)
-        via2(outside, tracks["VDD"])
+        half, feed = VIA_SIZE / 2 + VIA_ENC + 0.005, FEED_WIDTH / 2
+        column = (power.x - half, power.y - RING_COLUMN / 2, power.x + half, power.y + RING_COLUMN / 2)
+        top.box(METAL1, *column)
+        top.box(METAL2, *column)
+        top.cuts_in(VIA1, VIA_SIZE, VIA_SPACE, VIA_ENC, column)
+        top.box(METAL2, min(power.x - half, outside - feed), power.y - feed, max(power.x + half, outside + feed), power.y + feed)
+        landing = (outside - feed, power.y - feed, outside + feed, power.y + feed)
+        top.box(METAL3, *landing)
+        top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, landing)
+        top.box(METAL3, outside - feed, tracks["VDD"] - VDD_WIDTH / 2, outside + feed, power.y + feed)
+        top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, (outside - feed, tracks["VDD"] - VDD_WIDTH / 2, outside + feed, tracks["VDD"] + VDD_WIDTH / 2))
 
         # Substrate ring of the cell to the ground ring on Metal3. On Metal1
         # the two rings would be one polygon holding every contact of both,
@@ -492,8 +506,10 @@ def draw(devices, tanks, spiral, bleed_ohm):
     for name, x in pads.items():
         top.box(TOPMET2, x - 1.5, 0, x + 1.5, RING_WIDTH + 5.0)
         top.stack((x - 1.5, RING_WIDTH + 2.0, x + 1.5, RING_WIDTH + 5.0), METAL3, TOPMET2)
-    top.box(METAL3, pads["VDD"] - 0.2, tracks["VDD"] - 0.2, pads["VDD"] + 0.2, RING_WIDTH + 3.0)
-    via2(pads["VDD"], tracks["VDD"])
+    # The VDD pad's Metal3 lies on the VDD track
+    track = (pads["VDD"] - 1.5, max(RING_WIDTH + 2.0, tracks["VDD"] - VDD_WIDTH / 2),
+             pads["VDD"] + 1.5, min(RING_WIDTH + 5.0, tracks["VDD"] + VDD_WIDTH / 2))
+    top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, track)
     top.via(txen[0] + 0.3, txen[1])
     top.box(METAL2, txen[0] + 0.1, txen[1] - 0.2, txen[0] + 0.5, txen[1] + 0.2)
     via2(txen[0] + 0.3, txen[1])

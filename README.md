@@ -56,7 +56,11 @@ line, lead and ground strap into `build/extract/tr_switch.lines.toml`. The
 sparam bench is a `command` bench, `benches/sparam/extracted.py`, that puts
 those inductances into a copy of the extraction before it simulates.
 `doc/switch_layout.rst` gives the floorplan, the lines, the checks and the
-rows after extraction.
+rows after extraction. `bonpole parasitics tr_switch` reads the extraction and
+the lines file and writes every layout term of the sizing network with its
+drawn value into `designs/tr_switch/parasitics.toml`, which `bonpole size`
+uses in place of its planned terms; `doc/sizing_method.rst` compares the
+tool on those terms with ngspice on the extraction.
 
 ## 1. Use
 
@@ -65,7 +69,8 @@ Two commands set up and run everything on a fresh machine.
 | command     | does |
 |-------------|------|
 | `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
-| `make size` | reruns `bonpole size tr_switch` and rewrites the committed `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
+| `make size` | reruns `bonpole size tr_switch` on the committed `designs/tr_switch/parasitics.toml`, from the committed sizing, and rewrites `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
+| `make resize` | closes the sizing against the drawn switch: in at most three passes it builds, runs `bonpole parasitics tr_switch` on the extraction, sizes again and stops once nothing moves, recording each pass in `designs/tr_switch/resize.toml` |
 | `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells and the whole switch, the substrate ring check on the switch device cells and the whole switch, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
