@@ -190,14 +190,25 @@ $(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(CELL_EXTRACTS) $(RESONATORS:%=bui
 # Layouts
 # ----------------------------------------------------------------------------
 
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them, so KLayout runs side by side
+# (signoff's fault copies) race on them; each run that loads the library
+# gets a temporary folder of its own. Outputs are removed first, so a run
+# that fails leaves none behind for the test after it.
+OWN_TMP = tmp=$$(mktemp -d) && export TMPDIR=$$tmp &&
+END_TMP = ; status=$$?; rm -rf $$tmp; exit $$status
+
 build/gds/switch_fet_%.gds: designs/tr_switch/switch_fet_layout.py designs/tr_switch/cells/switch_fet_%.toml bonpole/sizes.py bonpole/drawing.py
 	mkdir -p build/gds
-	klayout -zz -r $< -rd sizes=designs/tr_switch/cells/switch_fet_$*.toml -rd gds=$@
+	rm -f $@
+	$(OWN_TMP) klayout -zz -r $< -rd sizes=designs/tr_switch/cells/switch_fet_$*.toml -rd gds=$@ $(END_TMP)
 	test -s $@
 
 build/gds/resonator_%.gds: designs/tr_switch/resonator_layout.py $(TUNING) bonpole/tuning.py bonpole/inductor.py bonpole/drawing.py
 	mkdir -p build/gds
-	klayout -zz -r $< -rd tuning=$(TUNING) -rd cell=resonator_$* -rd gds=$@ -rd leads=build/gds/resonator_$*.leads.toml
+	rm -f $@ build/gds/resonator_$*.leads.toml
+	$(OWN_TMP) klayout -zz -r $< -rd tuning=$(TUNING) -rd cell=resonator_$* -rd gds=$@ \
+	  -rd leads=build/gds/resonator_$*.leads.toml $(END_TMP)
 	test -s $@ && test -s build/gds/resonator_$*.leads.toml
 
 # The whole switch from sizing.toml; the lines file holds the inductance of
@@ -206,7 +217,8 @@ build/gds/$(TOP).gds $(LINES) &: designs/tr_switch/tr_switch_layout.py $(SIZING)
                        designs/tr_switch/resonator_layout.py bonpole/drawing.py bonpole/inductor.py bonpole/tuning.py \
                        bonpole/sizes.py bonpole/annotate.py
 	mkdir -p build/gds build/extract
-	klayout -zz -r $< -rd sizing=$(SIZING) -rd gds=build/gds/$(TOP).gds -rd lines=$(LINES)
+	rm -f build/gds/$(TOP).gds $(LINES)
+	$(OWN_TMP) klayout -zz -r $< -rd sizing=$(SIZING) -rd gds=build/gds/$(TOP).gds -rd lines=$(LINES) $(END_TMP)
 	test -s build/gds/$(TOP).gds && test -s $(LINES)
 
 # ----------------------------------------------------------------------------
@@ -222,8 +234,8 @@ $(KPEX)/done: extract/kpex.toml
 
 $(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extract/pex.py extract/deck_lvs.py \
              bonpole/spice.py extract/kpex.toml $(KPEX)/done
-	$(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
-	  --folder build/extract/$* --output $@
+	$(OWN_TMP) $(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
+	  --folder build/extract/$* --output $@ $(END_TMP)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -236,10 +248,10 @@ unit: all $(VENV)/done
 
 # signoff 1.6c reads no isolbox in a schematic, so the kit's deck stands in
 lvs-deck: $(LAYOUTS) $(DRAWN:%=build/netlist/%.spice) build/netlist/$(TOP).spice $(VENV)/done
-	@status=0; for cell in $(DRAWN) $(TOP); do \
+	@tmp=$$(mktemp -d) && export TMPDIR=$$tmp; status=0; for cell in $(DRAWN) $(TOP); do \
 	  $(PY) extract/deck_lvs.py --gds build/gds/$$cell.gds --netlist build/netlist/$$cell.spice \
 	    --cell $$cell --folder build/lvs/$$cell || status=1; \
-	done; exit $$status
+	done; rm -rf $$tmp; exit $$status
 
 # every switch device sits in its own substrate ring, shunt or not
 rings: $(LAYOUTS) $(VENV)/done

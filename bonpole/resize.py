@@ -48,19 +48,28 @@ def read_record(path):
 
 
 def record_pass(path, number, before_path, after_path, parasitics_path):
-    """Add a pass to the record and return its moves; the first pass starts the record afresh."""
+    """Add a pass to the record and return its moves; pass 1 opens a new run of make resize after the earlier ones."""
     if not 1 <= number <= MOST_PASSES:
         raise ResizeError(f"pass {number} is outside 1 to {MOST_PASSES}")
     try:
         before, after = switch.read(before_path), switch.read(after_path)
     except switch.SwitchError as error:
         raise ResizeError(str(error)) from None
-    passes = [] if number == 1 else read_record(path)
-    if len(passes) != number - 1:
-        raise ResizeError(f"{path} holds {len(passes)} passes, so this one cannot be pass {number}")
+    passes = read_record(path)
+    runs = [entry.get("run") for entry in passes]
+    if any(isinstance(run, bool) or not isinstance(run, int) for run in runs):
+        raise ResizeError(f"{path}: every pass needs the whole number of its run")
+    last = max(runs, default=0)
+    if number == 1:
+        run = last + 1
+    else:
+        run = last
+        done = [entry for entry in passes if entry.get("run") == run]
+        if len(done) != number - 1:
+            raise ResizeError(f"{path} holds {len(done)} passes of run {run}, so this one cannot be pass {number}")
     found = moves(before, after)
     rows = tomllib.loads(Path(after_path).read_text()).get("row", [])
-    entry = {"number": number, "parasitics": str(parasitics_path), "settled": not found, "moves": found or ["none"]}
+    entry = {"run": run, "number": number, "parasitics": str(parasitics_path), "settled": not found, "moves": found or ["none"]}
     for row in rows:
         entry[f"{row['name']}_db"] = row["worst_db"]
     entry.update({name.replace(".", "_"): value for name, value in sizes(after).items()})

@@ -108,8 +108,11 @@ The nine faults of the plan's design review are listed in the table below.
        before netlisting. ``tests/test_annotate_top.py`` holds the netlist of
        the whole switch to ``sizing.toml`` device by device, and
        ``tests/test_switch.py`` holds the committed ``sizing.toml`` to a
-       fresh run of ``bonpole size``. The rx_shunt_half and tx_series_cut
-       entries wait for the extraction of the whole switch.
+       fresh run of ``bonpole size``. The ``tx_series_cut`` entry patches
+       ``sizing.toml``, builds with ``make`` and must fail
+       ``spec:insertion_loss_tx``; signoff plants it on every run, and the
+       faulted switch is annotated, drawn and extracted in the copy. The
+       rx_shunt_half entry is not planted yet.
    * - 5
      - signoff takes the project's own extraction only when it matches the
        schematic and otherwise stops with an error, which is no catch. The
@@ -489,7 +492,14 @@ table below. They were entered with the sizing of the whole switch.
        The two sides are not taken alike: the tool has one ground term for
        all three shunts and sets it to zero, while the copy keeps the
        transmit shunt's ground and also leaves out the receive N straps,
-       which the tool holds in no term of its own.
+       which the tool holds in no term of its own. On the sizing closed
+       against the drawn switch both comparisons fail and stand as listed
+       misses: leaving the four inductances out lowered isolation at tt and
+       27 °C by 0.480 dB (56.090 to 55.611 dB), where the tool raises it by
+       0.320 dB on its planned terms and by 1.04 dB on its drawn terms, like
+       for like with the copy. The copy still holds every listed inductance
+       (the first test), but the rise that should show them is not yet
+       understood.
    * - 16
      - ``shunt_via_open_lvs`` can never be caught by signoff's lvs, which
        already fails on every isolated cell, and a fault counts only when it
@@ -649,5 +659,6 @@ switch, rows 27 to 30 with the first part of the sizing closed against it.
        the sizing closure.
      - Layout half: the ``spacing_cut`` and ``shunt_via_open_lvs`` entries of
        ``signoff/tr_switch.toml``, each caught in ``signoff run`` (faults,
-       7 of 7). The isolation half is not built; its ``unbuilt:`` row stands.
+       7 of 7 in the run of that change). The isolation half is not built;
+       its ``unbuilt:`` row stands.
 

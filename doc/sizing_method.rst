@@ -253,17 +253,22 @@ stay, and keeps its cap side while the resonance on the drawn terms lies
 within 0.2 % of 39 GHz. Before ``make resize`` existed, two passes were run
 by hand from the planned sizing (``bonpole size`` with the drawn terms of
 the first drawing, then of the second); ``make resize`` then took three
-passes, recorded in ``designs/tr_switch/resize.toml``: the first moved two
-finger counts, two coils and three caps, the second one cap, and the third
-nothing. The settled pair is committed, and two tests in ``make test`` hold
+passes, recorded in the ``designs/tr_switch/resize.toml`` of the commit that
+built it: the first moved two finger counts, two coils and three caps, the
+second one cap, and the third nothing. The first stiffer VDD feed of the
+document Switch layout (section 1) was drawn before the two hand passes;
+each of the two later ones was followed by ``make resize``, which settled in
+one pass that moved nothing, and the committed ``resize.toml`` holds the
+last of them. The settled pair is committed, and two tests in ``make test`` hold
 it: ``bonpole size`` on the committed fit and parasitics gives the committed
 ``sizing.toml`` exactly, and the parasitics of CI's own extraction lie
 within 5 % of the committed file in every term.
 
-The table below compares, for the settled switch, the worst figure of each
-row after extraction (ngspice on the extraction with its lines, the
-``signoff run --only spec`` after ``make resize`` settled) with the tool on
-the committed drawn terms at the same point. Every worst point is ss and
+The table below compares, for the settled switch with the stiff VDD feed
+of the document Switch layout (section 1), the worst figure of each row
+after extraction (ngspice on the extraction with its lines, the ``signoff
+run --only spec`` after the last ``make resize``) with the tool on the
+committed drawn terms at the same point. Every worst point is ss and
 125 °C on both sides.
 
 .. list-table::
@@ -276,48 +281,47 @@ the committed drawn terms at the same point. Every worst point is ss and
      - Difference, dB
      - Over the nine points
    * - insertion_loss_tx
-     - 2.737
-     - 3.144
-     - −0.41
-     - the tool lower by 0.30 to 0.41 dB
+     - 2.739
+     - 2.982
+     - −0.24
+     - the tool lower by 0.18 to 0.24 dB
    * - insertion_loss_rx
-     - 3.198
-     - 3.635
-     - −0.44
-     - the tool lower by 0.25 to 0.44 dB
+     - 3.197
+     - 3.383
+     - −0.19
+     - the tool lower by 0.06 to 0.19 dB
    * - isolation_tx
-     - 45.905
-     - 48.675
-     - −2.77
-     - the tool lower by 2.77 to 4.00 dB
+     - 45.909
+     - 50.945
+     - −5.04
+     - the tool lower by 5.04 to 6.03 dB
    * - return_loss_tx
-     - 11.372
-     - 11.755
-     - −0.38
-     - −0.38 to +0.16 dB
+     - 11.368
+     - 11.261
+     - +0.11
+     - +0.11 to +0.55 dB
    * - return_loss_rx
-     - 10.424
-     - 12.098
-     - −1.67
-     - the tool lower by 0.86 to 2.15 dB
+     - 10.435
+     - 11.431
+     - −1.00
+     - the tool lower by 1.00 to 1.50 dB
    * - off_tx (derived)
-     - 23.935
-     - 24.239
-     - −0.30
-     - the tool lower by 0.30 to 0.91 dB
+     - 23.937
+     - 25.061
+     - −1.12
+     - the tool lower by 1.12 to 1.53 dB
    * - off_rx (derived)
-     - 39.807
-     - 42.021
-     - −2.21
-     - the tool lower by 2.21 to 3.38 dB
+     - 39.812
+     - 43.404
+     - −3.59
+     - the tool lower by 3.59 to 4.59 dB
 
-The insertion losses meet the 0.5 dB target. The tool is short of ngspice
-by about what the VDD wiring costs on the extraction (the document Switch
-layout, section 5): the device was fitted with its isolbox ring on an ideal
-VDD, so the network holds no loss in the deep well's return. Isolation and
-the receive return loss miss the target, both on the safe side: the tool
-gives 2.8 to 4.0 dB less isolation and up to 2.2 dB less return loss than
-ngspice. Their cause is not yet found and is a listed miss, as is the
-resonance of each resonator after extraction, which is not yet simulated.
+The insertion losses meet the 0.5 dB target. Isolation and the receive
+return loss miss it, both on the safe side: the tool gives 5.0 to 6.0 dB
+less isolation and up to 1.5 dB less return loss than ngspice. The
+isolation gap grew from 2.8 to 5.0 dB when the VDD feed was made stiffer,
+which the tool, with its ring on an ideal VDD, does not see; the cause of
+the gap is not yet found and it is a listed miss, as is the resonance of
+each resonator after extraction, which is not yet simulated.
 ``tests/test_sparam_extracted.py`` runs the comparison at tt and 27 °C, the
 isolation case as a listed miss.

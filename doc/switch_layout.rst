@@ -35,12 +35,14 @@ so VDD reaches it wide. The first drawing fed each ring through one Via1,
 the VDD pin in the extraction; in series with the well's capacitance that is
 a lossy shunt from every body, and an ngspice probe with the VDD resistors
 set to 0.1 mΩ gave 0.93 dB back in the receive loss at ss and 125 °C. The
-track is now 4 µm of Metal2, each ring takes a column of Via1 cuts 8 µm long
-on its Metal1 and a 1.5 µm Metal2 strap and Metal3 drop with via arrays at
-both ends, and the rings lie 7.3 to 12.2 Ω from the pin in the resized
-switch. That is still not small against the well's reactance: the same
-probe on the resized switch gives 0.35 dB back in transmit and 0.63 dB in
-receive (section 5).
+feed was made stiffer in three steps, each extracted and judged by signoff
+at nine points: a 4 µm Metal2 track with a Via1 column 8 µm long on each
+ring and 1.5 µm straps and drops (rings 7.3 to 12.2 Ω from the pin), then
+the same track doubled on Metal4 (6.8 to 8.5 Ω), then a 5 µm track on
+Metal2, Metal4 and Metal5 with the strap as tall as the column and the drop
+3 µm wide (3.8 to 4.7 Ω). The transmit loss at ss and 125 °C went from
+3.144 to 3.069 and 2.982 dB and the receive loss from 3.635 to 3.541 and
+3.383 dB, the last meeting both rows (section 5).
 
 The ports are listed in the table below.
 
@@ -316,12 +318,13 @@ operating point.
 signoff judged the five sparam rows on the extraction with its lines at all
 nine points, and every point gave its figures with all ten bodies held. The
 table gives each row's worst figure and point on the switch as resized
-against its own drawn parasitics (``signoff run --only spec`` after ``make
-resize`` settled, 58 s wall on eight cores, 3.05 core-minutes, 20
-core-seconds a point) beside the worst figure of the first drawing with the
-planned sizing (the run after the inductor terminal change below, section
-6). The tool's figures for the resized switch and their differences are in
-the document Sizing method, section 4.
+against its own drawn parasitics, with the stiff VDD feed above (the
+``signoff run --only spec`` after the last ``make resize``, 77 s wall on
+eight cores, 4.0 core-minutes, 27 core-seconds a point), beside the worst
+figure of the first drawing with the planned sizing (the run after the
+inductor terminal change below, section 6). The tool's figures for the
+resized switch and their differences are in the document Sizing method,
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -334,58 +337,55 @@ the document Sizing method, section 4.
      - Result
    * - insertion_loss_tx
      - at most 3 dB
-     - 3.144 dB, ss 125 C
+     - 2.982 dB, ss 125 C
      - 3.386 dB
-     - missed by 0.144 dB at ss 125 C, the other eight points met
+     - met, by 0.018 dB
    * - insertion_loss_rx
      - at most 3.5 dB
-     - 3.635 dB, ss 125 C
+     - 3.383 dB, ss 125 C
      - 4.135 dB
-     - missed by 0.135 dB at ss 125 C, the other eight points met
+     - met
    * - isolation_tx
      - at least 25 dB
-     - 48.675 dB, ss 125 C
+     - 50.945 dB, ss 125 C
      - 47.147 dB
      - met, and the 35 dB stretch row too
    * - return_loss_tx
      - at least 10 dB
-     - 11.755 dB, ss 125 C
+     - 11.261 dB, ss 125 C
      - 11.788 dB
      - met
    * - return_loss_rx
      - at least 10 dB
-     - 12.098 dB, ss 125 C
+     - 11.431 dB, ss 125 C
      - 10.622 dB
      - met
    * - off_tx (derived)
      - at least 23 dB
-     - 24.239 dB, ss 125 C
+     - 25.061 dB, ss 125 C
      - 24.937 dB
      - met; printed by the bench, which signoff does not judge
    * - off_rx (derived)
      - at least 23 dB
-     - 42.021 dB, ss 125 C
+     - 43.404 dB, ss 125 C
      - 41.524 dB
      - met; printed by the bench, which signoff does not judge
 
-Both insertion losses miss at ss and 125 °C alone, by 0.14 dB each. ngspice
-probes on the copy of that point (not committed) set extracted resistors to
-0.1 mΩ: all of them gives 2.484 dB in transmit and 2.394 dB in receive, and
-those of VDD alone 2.794 and 3.005 dB, which meets both rows. The VDD wiring
-between the isolbox rings and the pin therefore costs 0.35 dB in transmit
-and 0.63 dB in receive. The tool's network holds no such path, because the
-device was fitted with its ring on an ideal VDD; the cost is of the size
-of what the tool falls short of ngspice in the two losses (0.41 and
-0.44 dB). A drawn fix would be a
-decoupling cap at each ring or a ring fed far more stiffly; neither is built,
-and ``signoff/pending`` holds the two missed rows with these figures.
+Every row is met, the transmit loss by 0.018 dB at ss and 125 °C, where the
+sizing promised 0.26 dB of margin on the drawn terms; the tool is 0.24 dB
+short of ngspice there. Before the stiff VDD feed, probes on the copy of
+that point (not committed) set the VDD resistors to 0.1 mΩ and gave 0.35 dB
+back in transmit and 0.63 dB in receive: the device was fitted with its ring
+on an ideal VDD, so the tool's network holds no loss in the deep well's
+return, and the feed has to keep that loss small. A decoupling cap at each
+ring is not built.
 
 Before the closure the first drawing missed by more. The tool on its planned
 terms gave 2.088 and 2.514 dB there; the drawn lines, the link leads of
 93.4 and 80.4 pH against a planned 12.8 pH, the port stubs of about 52 pH,
 the wiring capacitance of the RF nets (35 to 58 fF) and the VDD wiring of 57
-to 98 Ω made up the difference. The closure put the drawn terms into the tool (the document Sizing
-method, section 4) and resized against them.
+to 98 Ω made up the difference. The closure put the drawn terms into the
+tool (the document Sizing method, section 4) and resized against them.
 
 
 6. Inductor terminals in the extraction

@@ -54,9 +54,11 @@ def test_passes_are_numbered_in_turn(tmp_path):
     record = tmp_path / "resize.toml"
     resize.record_pass(record, 1, SIZING, SIZING, "p.toml")
     resize.record_pass(record, 2, SIZING, SIZING, "p.toml")
-    assert [entry["number"] for entry in tomlfile.read(record)["pass"]] == [1, 2]
-    with pytest.raises(resize.ResizeError, match="holds 2 passes, so this one cannot be pass 2"):
-        resize.record_pass(record, 2, SIZING, SIZING, "p.toml")
+    resize.record_pass(record, 1, SIZING, SIZING, "p.toml")
+    passes = tomlfile.read(record)["pass"]
+    assert [(entry["run"], entry["number"]) for entry in passes] == [(1, 1), (1, 2), (2, 1)]
+    with pytest.raises(resize.ResizeError, match="holds 1 passes of run 2, so this one cannot be pass 3"):
+        resize.record_pass(record, 3, SIZING, SIZING, "p.toml")
     with pytest.raises(resize.ResizeError, match="pass 4 is outside 1 to 3"):
         resize.record_pass(record, 4, SIZING, SIZING, "p.toml")
 
@@ -66,6 +68,9 @@ def test_garbled_record_and_sizing_fail(tmp_path):
     record.write_text("[[pass]\n")
     with pytest.raises(resize.ResizeError, match="does not read"):
         resize.record_pass(record, 2, SIZING, SIZING, "p.toml")
+    record.write_text("[[pass]]\nnumber = 1\n")
+    with pytest.raises(resize.ResizeError, match="needs the whole number of its run"):
+        resize.record_pass(record, 1, SIZING, SIZING, "p.toml")
     garbled = tmp_path / "sizing.toml"
     garbled.write_text("device = 1\n")
     with pytest.raises(resize.ResizeError, match="needs a device of each role"):

@@ -69,8 +69,8 @@ def test_copy_holds_every_line(tmp_path):
 
 
 GROUNDS_MISS = ("listed miss: on the sizing closed against the drawn switch, leaving the receive grounds out of the "
-                "copy lowered isolation at tt and 27 C by 0.285 dB, where the tool on its planned terms raises it by "
-                "0.320 dB and on the drawn terms by 1.04 dB; the cause is not yet found")
+                "copy lowered isolation at tt and 27 C (by 0.480 dB in the run of that change), where the tool raises "
+                "it on its planned terms (0.320 dB) and on its drawn terms; the cause is not yet found")
 
 
 @pytest.mark.xfail(reason=GROUNDS_MISS, strict=False)
@@ -102,8 +102,8 @@ def test_receive_grounds_raise_isolation_as_predicted(runs):
 # ----------------------------------------------------------------------------
 
 TOOL_BAR_DB = 0.5
-ISOLATION_MISS = ("listed miss: on the drawn terms the tool gives 3 to 4 dB less isolation than ngspice on the "
-                  "extraction at tt and 27 C; the cause is not yet found")
+ISOLATION_MISS = ("listed miss: on the drawn terms the tool gives 5 to 6 dB less isolation than ngspice on the "
+                  "extraction at tt and 27 C (50.4 against 56.1 dB in the run of the sizing closure); the cause is not yet found")
 
 
 @pytest.mark.parametrize("figure", ["il_tx_db", "il_rx_db",

@@ -34,11 +34,13 @@ CHANNEL      = 13.0    # control tracks between the ring and the device row
 TRACK_WIDTH  = 0.5
 TRACK_PITCH  = 2.0
 # Each isolbox ring is the deep well's return at 39 GHz, so VDD reaches it
-# wide: a Metal2 track of VDD_WIDTH, a Via1 column along the ring, and a
-# Metal2 strap and Metal3 drop of FEED_WIDTH with via arrays at both ends
-VDD_WIDTH    = 4.0
+# wide: Metal2, Metal4 and Metal5 tracks of VDD_WIDTH, a Via1 column along
+# the ring, and a Metal2 strap and Metal3 drop of twice FEED_WIDTH with via
+# arrays at both ends
+VDD_WIDTH    = 5.0
 FEED_WIDTH   = 1.5
 RING_COLUMN  = 8.0     # length of the Via1 column on the ring's Metal1
+TRACK_GAP_M4 = 1.0     # the Metal4 VDD track to the TXEN pad's stack
 CELL_GAP     = 3.0     # between the inductor markers
 DEVICE_GAP   = 6.0     # shunt drain end to the resonator's P lead
 LINE_WIDTH   = 10.0    # RF lines on TopMetal2
@@ -479,12 +481,18 @@ def draw(devices, tanks, spiral, bleed_ohm):
         top.box(METAL1, *column)
         top.box(METAL2, *column)
         top.cuts_in(VIA1, VIA_SIZE, VIA_SPACE, VIA_ENC, column)
-        top.box(METAL2, min(power.x - half, outside - feed), power.y - feed, max(power.x + half, outside + feed), power.y + feed)
-        landing = (outside - feed, power.y - feed, outside + feed, power.y + feed)
+        # The strap takes the column's height, and the drop widens away from the cell
+        strap = RING_COLUMN / 2
+        far = outside + outward * feed * 3
+        drop_x = (min(outside - feed, far), max(outside + feed, far))
+        top.box(METAL2, min(power.x - half, drop_x[0]), power.y - strap, max(power.x + half, drop_x[1]), power.y + strap)
+        landing = (drop_x[0], power.y - strap, drop_x[1], power.y + strap)
         top.box(METAL3, *landing)
         top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, landing)
-        top.box(METAL3, outside - feed, tracks["VDD"] - VDD_WIDTH / 2, outside + feed, power.y + feed)
-        top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, (outside - feed, tracks["VDD"] - VDD_WIDTH / 2, outside + feed, tracks["VDD"] + VDD_WIDTH / 2))
+        top.box(METAL3, drop_x[0], tracks["VDD"] - VDD_WIDTH / 2, drop_x[1], power.y + strap)
+        on_track = (drop_x[0], tracks["VDD"] - VDD_WIDTH / 2, drop_x[1], tracks["VDD"] + VDD_WIDTH / 2)
+        top.cuts_in(VIA2, VIA_SIZE, VIA_SPACE, VIA_ENC, on_track)
+        top.cuts_in(VIA3, VIA_SIZE, VIA_SPACE, VIA_ENC, on_track)
 
         # Substrate ring of the cell to the ground ring on Metal3. On Metal1
         # the two rings would be one polygon holding every contact of both,
@@ -503,6 +511,18 @@ def draw(devices, tanks, spiral, bleed_ohm):
     supply = (first - 0.2 + 0.3, pmos_y + 3.95)
     drop(*supply, tracks["VDD"])
     pads = {"TXEN": first - 5.0, "VDD": first - 13.0}
+
+    # Two more VDD tracks on Metal4 and Metal5 over the first, joined at every
+    # drop and by the VDD pad's stack, and broken around the TXEN pad's stack
+    y1, y2 = tracks["VDD"] - VDD_WIDTH / 2, tracks["VDD"] + VDD_WIDTH / 2
+    gap = (pads["TXEN"] - 1.5 - TRACK_GAP_M4, pads["TXEN"] + 1.5 + TRACK_GAP_M4)
+    own = (pads["VDD"] - 1.5 - TRACK_GAP_M4, pads["VDD"] + 1.5 + TRACK_GAP_M4)    # the pad's stack has its own cuts
+    for x1, x2 in ((left, gap[0]), (gap[1], right)):
+        top.box(METAL4, x1, y1, x2, y2)
+        top.box(METAL5, x1, y1, x2, y2)
+        for c1, c2 in ((x1, min(x2, own[0])), (max(x1, own[1]), x2)):
+            if c2 - c1 > 1.0:
+                top.cuts_in(VIA4, VIA_SIZE, VIA_SPACE, VIA_ENC, (c1, y1, c2, y2))
     for name, x in pads.items():
         top.box(TOPMET2, x - 1.5, 0, x + 1.5, RING_WIDTH + 5.0)
         top.stack((x - 1.5, RING_WIDTH + 2.0, x + 1.5, RING_WIDTH + 5.0), METAL3, TOPMET2)
