@@ -282,6 +282,21 @@ def technology(config, folder):
     return path
 
 
+def read_layout(gds, cell):
+    """(layout, cell) of a GDS file, or the reason it cannot serve."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PexError(f"{gds} does not read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} holds no cell {cell}")
+    return layout, top
+
+
 def layout_for_kpex(gds, cell, folder):
     """The layout, or a copy without the TopVia2 cuts inside inductor markers.
 
@@ -291,13 +306,7 @@ def layout_for_kpex(gds, cell, folder):
     """
     import klayout.db as db
 
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PexError(f"{gds} does not read: {error}") from None
-    if layout.cell(cell) is None:
-        raise PexError(f"{gds} holds no cell {cell}")
+    layout, _ = read_layout(gds, cell)
     marker, cuts, removed = layout.find_layer(*IND_MARK), layout.find_layer(*TOPVIA2), 0
     if marker is None or cuts is None:
         return gds, 0
@@ -349,14 +358,7 @@ def coil_pins(gds, cell):
     """
     import klayout.db as db
 
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PexError(f"{gds} does not read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PexError(f"{gds} holds no cell {cell}")
+    layout, top = read_layout(gds, cell)
     marker, pin = layout.find_layer(*IND_MARK), layout.find_layer(*IND_PIN)
     if marker is None:
         return []
