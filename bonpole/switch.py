@@ -129,25 +129,21 @@ class Drawn:
     line_h: dict          # {lines file entry: inductance}
     line_f: dict          # {RF line: its capacitance to the substrate, half at each end}
     coil_ohm: dict        # {shunt role: wiring resistance in series with its coil}
-    width_um: dict = None # {role: drawn width}; a device sized to another width scales its own terms
-    wiring_f_um: float = 0.0
+    width_um: dict        # {role: drawn width}; a device sized to another width scales its own terms
+    wiring_f_um: float    # terminal wiring of the device cell per um of width
 
     def ohm(self, role, width_um):
         """The drawn bus resistance of a device, scaled from its drawn width as 1/width."""
-        drawn = self.width_um[role] if self.width_um else width_um
-        return self.device_ohm[role] * drawn / width_um
+        return self.device_ohm[role] * self.width_um[role] / width_um
 
     def coupling(self, role, width_um):
-        drawn = self.width_um[role] if self.width_um else width_um
-        return self.coupling_f[role] * width_um / drawn
+        return self.coupling_f[role] * width_um / self.width_um[role]
 
     def node(self, net, widths):
         """The drawn wiring capacitance of an RF net, with each device's terminal wiring moved to its width."""
         found = self.node_f[net]
-        if self.width_um and widths:
-            for role, sides in DEVICE_NETS.items():
-                if role in widths:
-                    found += self.wiring_f_um * (widths[role] - self.width_um[role]) * sides.count(net)
+        for role, width in widths.items():
+            found += self.wiring_f_um * (width - self.width_um[role]) * DEVICE_NETS[role].count(net)
         return max(found, 0.0)
 
     def h(self, name):
@@ -358,7 +354,7 @@ def tank_admittance(spiral, capacitance, layout, omega, role=None):
     return 1 / (1j * omega * tank_h + 1 / inner) if tank_h else inner
 
 
-def node_wiring_f(layout, role, widths=None):
+def node_wiring_f(layout, role, widths):
     """Wiring capacitance at a shunt's node: the resonator's planned wiring, or the whole drawn RF net."""
     if layout.drawn is not None and role is not None:
         return layout.drawn.node(NODE_NETS[role], widths)
@@ -843,23 +839,41 @@ def record(design, rows, search, inputs, generator):
     table_["link"] = {"instance": "XL1", "w_um": design.link.w_um, "s_um": design.link.s_um, "d_um": design.link.d_um,
                       "nr_r": design.link.turns, "inductance_ph": inductance * 1e12, "series_ohm": resistance,
                       "bound": "search"}
-    for name in TUNED_LINES:
-        table_["line"].append({"name": name, "metal": LINE_METAL, "length_um": design.lines[name],
-                               "width_um": LINE_WIDTH_UM, "inductance_ph": design.line_h(name) * 1e12,
-                               "capacitance_ff": line_capacitance_f(design.lines[name]) * 1e15, "bound": "search"})
-    for name, (metal, length, width) in FIXED_LINES.items():
-        henry = layout.ground_h if name == "ground" else layout.link_h
-        table_["line"].append({"name": name, "metal": metal, "length_um": length, "width_um": width,
-                               "inductance_ph": henry * 1e12, "bound": "planned"})
-    table_["assumption"] = {
-        "wiring_ohm_um":      layout.wiring_ohm_um,
-        "wiring_ff_um":       layout.wiring_f_um * 1e15,
-        "coupling_ff_um":     layout.coupling_f_um * 1e15,
-        "resonator_wiring_ff": layout.resonator_wiring_f * 1e15,
-        "lead_branch_ph":     layout.branch_h * 1e12,
-        "lead_tank_ph":       layout.tank_h * 1e12,
-        "bleed_ohm":          design.bleed_ohm,
-    }
+    if layout.drawn is None:
+        for name in TUNED_LINES:
+            table_["line"].append({"name": name, "metal": LINE_METAL, "length_um": design.lines[name],
+                                   "width_um": LINE_WIDTH_UM, "inductance_ph": design.line_h(name) * 1e12,
+                                   "capacitance_ff": line_capacitance_f(design.lines[name]) * 1e15, "bound": "search"})
+        for name, (metal, length, width) in FIXED_LINES.items():
+            henry = layout.ground_h if name == "ground" else layout.link_h
+            table_["line"].append({"name": name, "metal": metal, "length_um": length, "width_um": width,
+                                   "inductance_ph": henry * 1e12, "bound": "planned"})
+        table_["assumption"] = {
+            "wiring_ohm_um":      layout.wiring_ohm_um,
+            "wiring_ff_um":       layout.wiring_f_um * 1e15,
+            "coupling_ff_um":     layout.coupling_f_um * 1e15,
+            "resonator_wiring_ff": layout.resonator_wiring_f * 1e15,
+            "lead_branch_ph":     layout.branch_h * 1e12,
+            "lead_tank_ph":       layout.tank_h * 1e12,
+            "bleed_ohm":          design.bleed_ohm,
+        }
+    else:
+        # The planned lengths are carried for the search state only; the network used the drawn lines
+        for name in TUNED_LINES:
+            table_["line"].append({"name": name, "metal": LINE_METAL, "length_um": design.lines[name],
+                                   "width_um": LINE_WIDTH_UM, "inductance_ph": layout.drawn.h(name) * 1e12,
+                                   "capacitance_ff": layout.drawn.line_f[name] * 1e15,
+                                   "bound": "drawn: the inductance and capacitance of parasitics.toml; the planned "
+                                            "length is carried, not used"})
+        for name in LINE_NETS:
+            if name not in TUNED_LINES:
+                table_["line"].append({"name": name, "metal": LINE_METAL, "inductance_ph": layout.drawn.h(name) * 1e12,
+                                       "capacitance_ff": layout.drawn.line_f[name] * 1e15, "bound": "drawn"})
+        table_["assumption"] = {
+            "wiring_ff_um":       layout.wiring_f_um * 1e15,
+            "bleed_ohm":          design.bleed_ohm,
+            "drawn_terms":        "parasitics.toml; wiring_ff_um moves a net's capacitance with a device's width",
+        }
     for worst in rows.values():
         limit = worst.row.least if worst.row.least is not None else worst.row.most
         table_["row"].append({"name": worst.row.name, "figure": worst.row.figure,
