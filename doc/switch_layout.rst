@@ -279,7 +279,9 @@ devices in five substrate rings on VSS.
 The own extraction is kpex in RC mode on the same layout. It took 190, 239
 and 232 core-seconds in three runs of this change, against a share of 3
 core-minutes (180 core-seconds), so it overruns its share by up to a third,
-which is a listed miss. kpex spends most of that in the capacitance distribution over
+which is a listed miss. With the VDD tracks on Metal4 and Metal5 the
+extraction holds 37148 capacitors and 14021 resistors and took 243 to 274
+core-seconds in the runs of that change, up to 52 % over the share. kpex spends most of that in the capacitance distribution over
 the resistor network of VSS, which holds every shunt source. At its default
 log level kpex formats every element for the console, and it summarizes its
 results three times, so ``extract/pex.py`` asks for the ``info`` level and
