@@ -48,7 +48,7 @@ RESONANCE:= designs/tr_switch/resonance.toml
 MODEL    := models/inductor2.lib
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
-.PHONY: all test unit lvs-deck rings signoff size resize clean
+.PHONY: all test unit lvs-deck rings signoff size resize isolation clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -180,11 +180,15 @@ $(WIRING): $(CELL_EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_s
 # Resonance of the extracted resonators
 # ----------------------------------------------------------------------------
 
+# The resonator cell, and each shunt node of the extracted whole switch
 $(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(CELL_EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
-              benches/resonator/resonance.spice bonpole/resonance.py bonpole/inductor.py bonpole/tuning.py bonpole/wiring.py \
-              bonpole/ngspice.py $(VENV)/done
+              $(SIZING) build/extract/$(TOP).spice $(LINES) build/netlist/$(TOP).spice \
+              benches/resonator/resonance.spice benches/resonator/top.spice bonpole/resonance.py bonpole/inductor.py \
+              bonpole/tuning.py bonpole/wiring.py bonpole/lines.py bonpole/ngspice.py $(VENV)/done
 	$(PY) -m bonpole resonance --tuning $(TUNING) --limits signoff/tr_switch.limits.toml \
-	  --schematics build/netlist --extracted build/extract --leads build/gds --runs build/resonance --output $@
+	  --schematics build/netlist --extracted build/extract --leads build/gds --runs build/resonance \
+	  --sizing $(SIZING) --top build/extract/$(TOP).spice --lines $(LINES) --top-schematic build/netlist/$(TOP).spice \
+	  --output $@
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -236,6 +240,27 @@ $(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extrac
              bonpole/spice.py extract/kpex.toml $(KPEX)/done
 	$(OWN_TMP) $(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
 	  --folder build/extract/$* --output $@ $(END_TMP)
+
+# ----------------------------------------------------------------------------
+# Isolation of the switch as drawn
+# ----------------------------------------------------------------------------
+
+# signoff takes only an extraction that matches the schematic, so a layout
+# open never reaches its isolation row there. This check extracts the layout
+# as drawn into a netlist of its own, which leaves build/extract/$(TOP).spice
+# to signoff, and runs the sparam bench on it at the slow corner and 125 C.
+ISOLATION := build/isolation
+
+$(ISOLATION)/$(TOP).spice: build/gds/$(TOP).gds build/netlist/$(TOP).spice extract/pex.py extract/deck_lvs.py \
+                           bonpole/spice.py extract/kpex.toml $(KPEX)/done
+	$(OWN_TMP) $(KPEX_PY) extract/pex.py --as-drawn --gds build/gds/$(TOP).gds --netlist build/netlist/$(TOP).spice \
+	  --cell $(TOP) --folder $(ISOLATION)/pex --output $@ $(END_TMP)
+
+isolation: $(ISOLATION)/$(TOP).spice $(LINES) $(BENCHES) $(MODEL) build/netlist/$(TOP).spice signoff/tr_switch.limits.toml \
+           benches/sparam/isolation.py bonpole/lines.py bonpole/ngspice.py $(VENV)/done
+	$(PY) benches/sparam/isolation.py --netlist $(ISOLATION)/$(TOP).spice --deck build/benches/sparam.spice \
+	  --lines $(LINES) --schematic build/netlist/$(TOP).spice --model $(MODEL) --limits signoff/tr_switch.limits.toml \
+	  --corner ss --temp 125 --folder $(ISOLATION)/run
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -44,9 +44,20 @@ def run_tune(args):
 
 def run_resonance(args):
     rows = resonance.study_all(args.tuning, args.schematics, args.extracted, args.leads, args.limits, args.runs)
-    resonance.write(args.output, rows, args.tuning)
+    top = ()
+    given = [args.sizing, args.top, args.lines, args.top_schematic]
+    if any(given) and not all(given):
+        raise resonance.ResonanceError("--sizing, --top, --lines and --top-schematic go together")
+    if all(given):
+        top = resonance.study_top(args.sizing, args.top, args.lines, args.top_schematic, args.limits, args.runs)
+    resonance.write(args.output, rows, args.tuning, top, (args.sizing, args.top, args.lines))
     print(resonance.table_text(rows))
-    print(f"bonpole: resonance of {len(rows)} resonator cells into {args.output}")
+    if top:
+        print(resonance.top_table_text(top))
+    print(f"bonpole: resonance of {len(rows)} resonator cells and {len(top)} shunt nodes of the switch into {args.output}")
+    misses = resonance.off_target(top)
+    for miss in misses:
+        print(f"bonpole: {miss}")
 
 
 def run_parasitics(args):
@@ -133,6 +144,10 @@ def main(argv=None):
     resonating.add_argument("--extracted", required=True, help="folder of the extracted netlists")
     resonating.add_argument("--leads", required=True, help="folder of the generators' lead files")
     resonating.add_argument("--runs", required=True, help="folder for the ngspice runs, each cell's folder emptied first")
+    resonating.add_argument("--sizing", help="sizing.toml of the whole switch")
+    resonating.add_argument("--top", help="extracted netlist of the whole switch")
+    resonating.add_argument("--lines", help="lines file of the whole switch")
+    resonating.add_argument("--top-schematic", help="xschem netlist of the whole switch")
     resonating.add_argument("--output", required=True)
     sizing = commands.add_parser("size", help="size the whole switch from the fit and the locked rows")
     sizing.add_argument("block", choices=["tr_switch"])

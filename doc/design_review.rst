@@ -123,8 +123,12 @@ The nine faults of the plan's design review are listed in the table below.
        check. It runs the sparam deck under ngspice on the faulted extraction
        at ss and 125 °C and fails below 25 dB. A ``tool:`` pending row records
        the reason (the plan, section 7.2).
-     - The shunt_via_open_isolation fault as a command, in the switch
-       faults. Not yet built.
+     - The shunt_via_open_isolation fault, whose command ``make isolation``
+       extracts the layout as drawn and runs the sparam deck at ss and
+       125 °C (``benches/sparam/isolation.py``, ``tests/test_isolation.py``).
+       With the open the switch keeps 27.17 dB, so the fault is not caught
+       and stands in ``signoff/pending`` with a ``tool:`` reason and that
+       figure.
    * - 6
      - One via removed from a ground strap opens nothing. A strap needs tens
        of vias per level against a shunt device of 5 to 11 Ω, and one via
@@ -154,11 +158,11 @@ The nine faults of the plan's design review are listed in the table below.
        catches the halving as rx_shunt_half_datasheet. The release conflict
        belongs to the owner of the specification (the plan, sections 3.4
        and 7.2).
-     - ``sizing.toml`` records 33.95 dB of isolation with both receive
-       shunts halved (ss, 125 °C, 41 GHz), so the 25 dB row cannot catch
-       the fault. The search never reached the 1 dB of margin at which it
-       turns to isolation (least margin 0.91 dB), and isolation stands at
-       42.06 dB. Both fault entries are not yet built.
+     - The rx_shunt_half entry of the switch faults. With the shunts cut
+       to 19 and 37 fingers the extracted switch keeps 39.87 dB at ss and
+       125 °C (``signoff run --only spec`` on a copy with the patch), so
+       the row does not catch it and it stands in ``signoff/pending`` with
+       that figure. The datasheet entry is not yet built.
    * - 8
      - signoff fails a pending row under which nothing fails, also under a
        check that has nothing to judge. Copying the locked list whole gave
@@ -629,8 +633,8 @@ switch, rows 27 to 30 with the first part of the sizing closed against it.
        capacitance of the cap is not scaled with a new side: it stays in the
        node's wiring capacitance as extracted.
      - ``make resize`` (``resize.toml``); the scaling of the plate is not
-       built. The resonance of each resonator after extraction is not yet
-       simulated.
+       built. The resonance of each shunt node after extraction is
+       simulated and misses the 2 % (row 34).
    * - 29
      - One drawn coil of 300 pH cannot tune a shunt wider than about 69 µm.
      - major
@@ -659,6 +663,44 @@ switch, rows 27 to 30 with the first part of the sizing closed against it.
        the sizing closure.
      - Layout half: the ``spacing_cut`` and ``shunt_via_open_lvs`` entries of
        ``signoff/tr_switch.toml``, each caught in ``signoff run`` (faults,
-       7 of 7 in the run of that change). The isolation half is not built;
-       its ``unbuilt:`` row stands.
+       7 of 7 in the run of that change). Isolation half: the
+       ``shunt_via_open_isolation`` entry of the sizing closure, not caught
+       at 27.17 dB (row 5).
 
+
+
+9. Found in the resonance after extraction
+==========================================
+
+The case below was found when each shunt node of the extracted switch was
+simulated at tt and 27 °C (``bonpole resonance``, the run of the sizing
+closure). Its number follows row 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - After extraction the three shunt nodes resonate at 35.92, 35.29 and
+       35.00 GHz, 7.9 to 10.3 % below 39 GHz, against the 2 % of the
+       sizing closure. The sizing tunes each node without the capacitance
+       of its RF lines (13.3, 16.0 and 17.6 fF), which its own network and
+       the extracted bench both hold. With that capacitance at the node the
+       tool gives 35.98, 35.52 and 36.30 GHz.
+     - major
+     - None adopted. Three attempts were run. Tuned against the whole line
+       capacitance, the search met no design (insertion_loss_rx 3.956 dB,
+       return_loss_rx 9.08 dB). With the lines also lumped as the bench
+       lumps them, it met none either (return_loss_rx 9.64 dB). Tuned
+       against half of it, the pi section's share, ``make resize`` settled
+       in three passes and the nodes came to −4.2, −5.7 and −7.5 %, but
+       insertion_loss_tx failed after extraction (3.036 dB at ss and
+       125 °C). The committed sizing, which meets every row, is kept.
+     - ``tests/test_resonance_top.py`` (the extracted nodes against the
+       tool with the line capacitance, within 5 %; the 2 % case as a
+       listed miss); ``signoff/pending``.

@@ -38,6 +38,13 @@ form, and it takes 14 to 27 core-seconds a cell. kpex needs Python 3.12, so
    schematic's port order. Labelled nets that are no port, such as
    ``body``, stay inside under their own names.
 
+``make isolation`` runs the same steps with ``--as-drawn`` into
+``build/isolation/``. A layout that kpex's LVS finds unlike its schematic is
+then written all the same, with the verdict and the differences in the
+netlist's header, and the sparam deck is run on it at ss and 125 °C. signoff
+takes only an extraction that matches, so this is how the isolation of a
+layout open (the fault ``shunt_via_open_isolation``) is judged.
+
 The technology file is kpex's own for the kit. The values that set the
 wiring resistance are listed in the table below.
 

@@ -321,7 +321,80 @@ return loss miss it, both on the safe side: the tool gives 5.0 to 6.0 dB
 less isolation and up to 1.5 dB less return loss than ngspice. The
 isolation gap grew from 2.8 to 5.0 dB when the VDD feed was made stiffer,
 which the tool, with its ring on an ideal VDD, does not see; the cause of
-the gap is not yet found and it is a listed miss, as is the resonance of
-each resonator after extraction, which is not yet simulated.
+the gap is not yet found and it is a listed miss.
 ``tests/test_sparam_extracted.py`` runs the comparison at tt and 27 °C, the
 isolation case as a listed miss.
+
+5. Resonance after extraction
+=============================
+
+``bonpole resonance`` simulates each shunt node of the extracted switch, with
+its lines file, at tt and 27 °C (``benches/resonator/top.spice``), and writes
+the figures as the ``extracted_top`` tables of
+``designs/tr_switch/resonance.toml``. One switch is driven at ANT in each
+mode, so that each shunt device is off. The node's admittance is the current
+that its RF lines carry into the node over the node's voltage, which leaves
+the series devices and the rest of the switch outside and keeps the device,
+the resonator with its leads and straps, and the node's wiring inside. The
+node resonates where its susceptance rises through zero.
+
+The table below gives the nodes of the committed sizing (the ``make`` run of
+the sizing closure, before its ``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Resonator
+     - Node
+     - Tool, GHz
+     - Extracted, GHz
+     - Error
+     - Tool with line C, GHz
+   * - XQT
+     - TX
+     - 38.933
+     - 35.918
+     - −7.90 %
+     - 35.98
+   * - XQR1
+     - rx_mid
+     - 38.948
+     - 35.291
+     - −9.51 %
+     - 35.52
+   * - XQR2
+     - RX
+     - 39.007
+     - 35.004
+     - −10.25 %
+     - 36.30
+
+Every node misses the 2 % of the sizing closure. The tool tunes each node
+without the capacitance of its RF lines (13.3, 16.0 and 17.6 fF), which the
+extracted bench puts on the node whole, because the lines file puts each
+line's inductance at its far terminal. Added to the tool's node, that
+capacitance gives the last column, within 0.2 to 3.7 % of the extraction.
+``tests/test_resonance_top.py`` holds the extracted nodes within 5 % of this
+closed form and keeps the 2 % case as a listed miss.
+
+Three changes of the tuning were run against it, and none was adopted:
+
+1. Tuned against the whole line capacitance, ``bonpole size`` found no
+   design that meets every row (insertion_loss_rx 3.956 dB and
+   return_loss_rx 9.08 dB at ss and 125 °C in the tool).
+2. With each drawn line also lumped as the bench lumps it, the search met
+   no design either (return_loss_rx 9.64 dB at ff and −40 °C). For the
+   committed sizing this network gave 9.90 and 9.48 dB of return loss
+   against 11.26 and 11.43 dB after extraction, further off than the pi
+   sections.
+3. Tuned against half of it, the share that a pi section puts at the node,
+   ``make resize`` settled in three passes at 21, 44, 22, 22 and 74
+   fingers with coils of 55.59, 76.59 and 42.59 µm. The nodes then came to
+   37.35, 36.78 and 36.07 GHz (−4.2, −5.7 and −7.5 %), and
+   ``signoff run --only spec`` failed insertion_loss_tx at 3.036 dB (ss,
+   125 °C), where the tool had promised 2.725 dB.
+
+The committed sizing meets every sparam row after extraction at the nine
+points, so it is kept, and the resonance stands in ``signoff/pending`` as
+unmet.

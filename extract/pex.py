@@ -36,6 +36,7 @@ LOG_COLUMNS  = 240
 
 LVS_MATCH    = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
+AS_DRAWN     = "* as drawn, kpex LVS"
 
 # Terminals that kpex leaves on the bare net name, by position in the kit's
 # subcircuit (d g s b; 1 2 bn; isosub NWell bn; la lb sub): those in a well
@@ -602,10 +603,11 @@ def slices(lines, source):
     return lines
 
 
-def written(text, cell, ports, version, source="kpex netlist", coils=None):
+def written(text, cell, ports, version, source="kpex netlist", coils=None, drawn=None):
     """kpex's netlist with the schematic's ports in its order and each finger as a share of its device.
 
     coils: (pins, nodes) of the inductors, whose terminals then move to the wire nodes at their pins.
+    drawn: (verdict, differences) of kpex's LVS, written into the header of an extraction as drawn.
     """
     lines = [line for _, line in spice.logical_lines(text, source, PexError)]
     if coils is not None:
@@ -615,6 +617,10 @@ def written(text, cell, ports, version, source="kpex netlist", coils=None):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             lines[index] = " ".join([".subckt", words[1], *ports])
     header = [f"* {cell}, extracted by kpex {version} through extract/pex.py"]
+    if drawn is not None:
+        verdict, differences = drawn
+        header.append(f"{AS_DRAWN} {verdict}")
+        header += [f"* {line}" for line in differences]
     return "\n".join(header + grounded_floats(slices(lines, source), cell)) + "\n"
 
 
@@ -657,7 +663,12 @@ def empty_folder(folder):
     (folder / FOLDER_MARK).write_text("run folder of extract/pex.py, emptied by each run\n")
 
 
-def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
+def extract(gds, netlist, cell, folder, output, config_path=CONFIG, as_drawn=False):
+    """(refusals, summary) of one extraction.
+
+    as_drawn: a layout that kpex's LVS finds unlike its schematic is written
+    all the same, with the verdict in the netlist's header and the summary.
+    """
     gds, netlist, folder, output = Path(gds).resolve(), Path(netlist).resolve(), Path(folder).resolve(), Path(output)
     output.unlink(missing_ok=True)
     config = read_config(config_path)
@@ -680,8 +691,9 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
     drawn, _ = layout_for_kpex(labelled, cell, folder)
     raw, seconds = run_kpex(config, drawn, schematic, cell, folder)
     verdict, log = lvs_verdict(folder, cell)
-    if verdict != "match":
-        return mismatch_lines(log, cell), None
+    differences = [] if verdict == "match" else mismatch_lines(log, cell)
+    if differences and not as_drawn:
+        return differences, None
 
     # Ports
     text = raw.read_text()
@@ -699,11 +711,13 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG):
     pins = coil_pins(drawn, cell)
     coils = (pins, rdb_nodes(report(folder, cell))) if pins or "inductor2" in text.lower() else None
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw), coils))
+    lvs = (verdict, differences) if as_drawn else None
+    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw), coils, lvs))
     capacitors = [element.value for element in circuit.elements if element.name[0] in "Cc"]
     resistors = [element for element in circuit.elements if element.name[0] in "Rr"]
-    return [], (f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and {len(resistors)} R, "
-                f"kpex LVS {verdict}, {seconds:.1f} core-s")
+    notes = [f"pex: written as drawn, {line}" for line in differences]
+    return [], "\n".join([*notes, f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and "
+                                   f"{len(resistors)} R, kpex LVS {verdict}, {seconds:.1f} core-s"])
 
 
 def main(argv=None):
@@ -718,9 +732,10 @@ def main(argv=None):
     parser.add_argument("--folder", required=True, help="run folder, emptied first")
     parser.add_argument("--output", required=True, help="netlist written")
     parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--as-drawn", action="store_true", help="write the netlist when kpex's LVS finds a mismatch")
     args = parser.parse_args(argv)
     try:
-        lines, summary = extract(args.gds, args.netlist, args.cell, args.folder, args.output, args.config)
+        lines, summary = extract(args.gds, args.netlist, args.cell, args.folder, args.output, args.config, args.as_drawn)
     except PexError as error:
         lines, summary = [str(error)], None
     for line in lines:

@@ -48,10 +48,10 @@ def config(folder, **changes):
     return path
 
 
-def run(folder, config_path=None, gds=GDS, netlist=NETLIST):
+def run(folder, config_path=None, gds=GDS, netlist=NETLIST, *extra):
     built()
     command = [KPEX_PY, ROOT / "extract/pex.py", "--gds", gds, "--netlist", netlist, "--cell", CELL,
-               "--folder", folder / "run", "--output", folder / f"{CELL}.spice"]
+               "--folder", folder / "run", "--output", folder / f"{CELL}.spice", *extra]
     if config_path:
         command += ["--config", config_path]
     return subprocess.run(command, capture_output=True, text=True, timeout=pex.KPEX_MINUTES * 60, cwd=ROOT)
@@ -282,6 +282,45 @@ def test_drawn_cell_extracts(extracted):
     assert lines[0] == f"* {CELL}, extracted by kpex 0.6.12 through extract/pex.py"
     assert f".subckt {CELL} {' '.join(PORTS)}" in lines
     assert any(" body " in line for line in lines if line.startswith("X"))
+
+
+# ----------------------------------------------------------------------------
+# Layout unlike its schematic
+# ----------------------------------------------------------------------------
+
+def fewer_fingers(folder):
+    """The cell's schematic with one finger of 2 um fewer than the layout draws."""
+    path = folder / "fewer_fingers.spice"
+    text = NETLIST.read_text() if NETLIST.is_file() else ""
+    changed = text.replace("w=20u l=0.13u ng=10", "w=18u l=0.13u ng=9")
+    if changed == text:
+        pytest.fail(f"{NETLIST} holds no device of w=20u and ng=10; run make first")
+    path.write_text(changed)
+    return path
+
+
+def test_mismatch_refused(tmp_path):
+    done = run(tmp_path, None, GDS, fewer_fingers(tmp_path))
+    assert done.returncode == 1
+    assert done.stdout.startswith(f"pex: kpex's LVS finds that {CELL} does not match its schematic"), done.stdout
+    assert not (tmp_path / f"{CELL}.spice").exists()
+
+
+def test_mismatch_written_as_drawn(tmp_path):
+    done = run(tmp_path, None, GDS, fewer_fingers(tmp_path), "--as-drawn")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert f"pex: written as drawn, kpex's LVS finds that {CELL} does not match its schematic" in done.stdout
+    assert re.search(rf"^pex {CELL}: .*, kpex LVS mismatch, [\d.]+ core-s$", done.stdout, re.M), done.stdout
+    lines = (tmp_path / f"{CELL}.spice").read_text().splitlines()
+    assert lines[1] == "* as drawn, kpex LVS mismatch"
+    assert sum(line.split()[-1] == "m=0.1" for line in lines if " sg13_lv_nmos " in line) == 10
+
+
+def test_match_written_as_drawn(tmp_path):
+    done = run(tmp_path, None, GDS, NETLIST, "--as-drawn")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert SUMMARY.search(done.stdout) and "written as drawn" not in done.stdout, done.stdout
+    assert (tmp_path / f"{CELL}.spice").read_text().splitlines()[1] == "* as drawn, kpex LVS match"
 
 
 def test_extraction_simulates(extracted, tmp_path):

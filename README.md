@@ -71,6 +71,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
 | `make size` | reruns `bonpole size tr_switch` on the committed `designs/tr_switch/parasitics.toml`, from the committed sizing, and rewrites `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
 | `make resize` | closes the sizing against the drawn switch: in at most three passes it builds, runs `bonpole parasitics tr_switch` on the extraction, sizes again and stops once nothing moves, recording each pass in `designs/tr_switch/resize.toml` |
+| `make isolation` | extracts the whole switch as drawn, even where kpex's LVS finds it unlike its schematic, and runs the sparam deck on it at ss and 125 °C; it fails below the isolation_tx row and stands in for signoff on a layout open |
 | `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells and the whole switch, the substrate ring check on the switch device cells and the whole switch, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
 Sizes live in `designs/tr_switch/cells/*.toml`. `bonpole annotate` writes them
