@@ -32,7 +32,7 @@ TOP_PARTS    := $(TOP_FETS:%=%.sch) $(TOP_FETS:%=%.sym) $(TOP_TANKS:%=%.sch) $(T
 SIZING       := designs/tr_switch/sizing.toml
 PARASITICS   := designs/tr_switch/parasitics.toml
 RESIZE       := designs/tr_switch/resize.toml
-BENCHES      := build/benches/sparam.spice
+BENCHES      := build/benches/sparam.spice build/benches/control.spice
 XSCHEM_TOP   = HOME=$(CURDIR)/build/xschem-home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem:$(CURDIR)/designs/tr_switch \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
@@ -113,9 +113,9 @@ build/netlist/tr_switch.spice: build/xschem/tr_switch.sch build/xschem/tr_switch
 	grep -q '^\.subckt tr_switch ANT TX RX TXEN VDD VSS$$' $@
 
 # testbenches are decks, not subcircuits
-build/benches/sparam.spice: benches/sparam/sparam.sch build/netlist/tr_switch.spice
+build/benches/%.spice: benches/*/%.sch build/netlist/tr_switch.spice
 	mkdir -p build/benches build/xschem-home/.xschem
-	$(XSCHEM_TOP) --tcl 'set undo_type memory' -o build/benches $< > build/benches/sparam.out 2>&1
+	$(XSCHEM_TOP) --tcl 'set undo_type memory' -o build/benches $< > build/benches/$*.out 2>&1
 	grep -q '^xtransmit ' $@ && grep -q '^xreceive ' $@
 
 # ----------------------------------------------------------------------------

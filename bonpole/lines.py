@@ -715,6 +715,13 @@ def figures(output, deck_text, path, log):
 def bench(deck_path, lines_path, schematic_path, environment=None, leave_out=()):
     """Run a testbench on the netlist that signoff gives, with the lines inserted."""
     environment = dict(os.environ if environment is None else environment)
+    deck_text, path = prepare(deck_path, lines_path, schematic_path, environment, leave_out)
+    output = simulate(path, environment)
+    return figures(output, deck_text, path, path.with_suffix(".log"))
+
+
+def prepare(deck_path, lines_path, schematic_path, environment, leave_out=()):
+    """(deck text, path of the deck written) of a testbench on signoff's netlist with the lines inserted."""
     given = {}
     for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
         if not environment.get(key):
@@ -735,5 +742,4 @@ def bench(deck_path, lines_path, schematic_path, environment=None, leave_out=())
     deck_text = read_text(deck_path, "deck")
     path = folder / f"{deck_path.stem}_lines.spice"
     path.write_text(deck(deck_text, header, copy, lines.cell, deck_path))
-    output = simulate(path, environment)
-    return figures(output, deck_text, path, path.with_suffix(".log"))
+    return deck_text, path

@@ -91,8 +91,11 @@ The nine faults of the plan's design review are listed in the table below.
        and 41 GHz (1.54 dB of margin) and off_rx 37.14 dB.
        ``tests/test_switch.py`` holds the tool's rows to a missed limit
        and its worst point to unequal values in both orders. The sparam
-       testbench prints off_tx_db and off_rx_db. The switching bench is not
-       yet built.
+       testbench prints off_tx_db and off_rx_db, which after extraction
+       keep 25.06 and 43.40 dB at ss and 125 °C. The switching bench watches
+       each arm on its own path across both edges (``benches/switching``,
+       ``tests/test_rf_benches.py``), and signoff does not yet run it (row
+       35).
    * - 4
      - Sizes reached the layout and extraction, but the schematic only
        through a hand run of ``bonpole annotate``. A sizing fault then gives
@@ -186,7 +189,9 @@ The nine faults of the plan's design review are listed in the table below.
        run pinned to 2 cores confirms the total at every third step (the
        plan, section 11).
      - Each closing note reports the core-minutes of ``make test`` and the
-       part that its step added. The pinned 2-core run is not yet built.
+       part that its step added, with a ``.ci/run`` pinned to 2 cores. A p1db
+       run on the extracted switch takes 2.9 to 3.3 core-minutes and a
+       switching run 11.9, both past their shares (row 35).
 
 
 2. Second review of the plan
@@ -651,7 +656,9 @@ switch, rows 27 to 30 with the first part of the sizing closed against it.
        the first measurement), and the drawn network puts it across the
        device.
      - ``tests/test_parasitics.py`` (the coupling across the device against
-       the hand value, and the reader on a small extraction).
+       the hand value, and the reader on a small extraction). After
+       extraction off_tx keeps 25.06 dB at ss and 125 °C; the switching
+       bench is written and not yet run by signoff (row 35).
    * - 31
      - A step that drew the switch and planted ``shunt_via_open_isolation``
        at once would give that fault a command that needs the extraction
@@ -704,3 +711,36 @@ closure). Its number follows row 33.
      - ``tests/test_resonance_top.py`` (the extracted nodes against the
        tool with the line capacitance, within 5 %; the 2 % case as a
        listed miss); ``signoff/pending``.
+
+
+10. Found in the large-signal benches
+=====================================
+
+The case below was found when the p1db and switching benches first ran on
+the extracted switch. Its number follows row 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - A transient of the extracted switch takes about 40 ms for each time
+       point (9502 equations, 265 000 nonzeros after fill-in, 3.4 Newton
+       iterations a point with KLU), and a 39 GHz carrier needs 8 points a
+       cycle or more, so one switch costs about 17 core-seconds for each ns.
+       The p1db ramp then costs 2.9 to 3.3 core-minutes against 1, and the
+       switching bench, two switches for 31 ns, 11.9 against 1.5 (tt and
+       27 °C). Nine switching runs would take some 107 core-minutes, more
+       than the cap of ``make test``.
+     - critical
+     - None yet. The p1db bench runs at all nine points as a listed cost
+       miss. The switching bench is written and tested, and stays out of
+       signoff until a cheaper transient of the extracted switch is found
+       and checked against the full one.
+     - ``signoff/pending`` (switching_time); the document Switch benches,
+       sections 1 and 3.
