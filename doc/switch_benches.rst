@@ -89,15 +89,16 @@ at tt 27 °C and ff −40 °C gave the same figures to the fourth decimal.
 
 The row's 8 dBm is met at every point, with 2.39 dB left at ss and 125 °C.
 
-Two other estimates were made at tt and 27 °C (probe runs of the same
-change, not part of ``make test``):
+Two other estimates were made at tt and 27 °C, outside ``make test``:
 
-- Fixed-amplitude transients of 4 ns at 0, 9, 10, 11, 12 and 13 dBm, with
-  the fundamental taken over the last ns, where it had held within 0.01 dB
-  for a further ns. The gain fell from −2.293 dB at 0 dBm by 0.79 dB at
-  11 dBm and 1.07 dB at 12 dBm, so P1dB lies at 11.75 dBm, 0.14 dB below
-  the ramp's 11.89 dBm. The ramp is therefore slow enough for the gates and
-  bodies, which pump down to about −0.3 V at the 1 dB point.
+- ``benches/p1db/fixed.py`` runs 4 ns carriers of fixed level
+  (``benches/p1db/fixed.spice``) at 0, 9, 10, 11, 12 and 13 dBm and reads
+  the fundamental over the last ns, which must hold within 0.02 dB of the
+  ns before. Its run of this change (21.8 core-minutes) gave a gain of
+  −2.299 dB at 0 dBm that fell by 0.78 dB at 11 dBm and by 1.06 dB at
+  12 dBm, so P1dB lies at 11.78 dBm, 0.10 dB below the ramp's 11.89 dBm.
+  The ramp is therefore slow enough for the gates and bodies, which a
+  probe ramp showed pumping down to about −0.3 V near the 1 dB point.
 - By hand, the gate of the off transmit shunt follows half of its drain
   swing, so the device conducts once half the swing at TX reaches its
   threshold. The threshold of one 2 µm finger at tt and 27 °C is 0.451 V (an

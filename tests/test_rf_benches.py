@@ -117,3 +117,40 @@ def test_slow_arm_gives_no_figure(tmp_path):
 def test_short_waveform_fails(tmp_path):
     with pytest.raises(WaveformError, match="inside the window"):
         envelope.measure(switched(tmp_path, 1e-9, 0.5e-9, stop=20e-9))
+
+
+# ----------------------------------------------------------------------------
+# Fixed levels
+# ----------------------------------------------------------------------------
+
+fixed = load("benches/p1db/fixed.py", "fixed")
+
+LEVELS = [(0.0, -2.3), (9.0, -2.66), (10.0, -2.85), (11.0, -3.08), (12.0, -3.36), (13.0, -3.67)]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_fixed_levels_in_both_orders(order):
+    assert fixed.compression_dbm(LEVELS[::order]) == pytest.approx(11 + 0.22 / 0.28)
+
+
+def test_fixed_levels_that_never_compress():
+    assert fixed.compression_dbm([(0.0, -2.3), (13.0, -3.29)]) is None
+
+
+def carrier(tmp_path, drift_db):
+    """4 ns of a 10 dBm carrier through 2 dB of loss that drifts by drift_db over the last 2 ns."""
+    time = time_points(4e-9)
+    open_circuit = math.sqrt(8 * 50 * 1e-2) * np.sin(2 * np.pi * FREQUENCY * time)
+    loss_db = 2 + drift_db * np.clip((time - 2e-9) / 2e-9, 0, None)
+    write(tmp_path / "fixed.wave", time, open_circuit, 0.5 * 10 ** (-loss_db / 20) * open_circuit)
+    return tmp_path / "fixed.wave"
+
+
+def test_fixed_gain_by_hand(tmp_path):
+    available, found = fixed.gain(carrier(tmp_path, 0.0))
+    assert available == pytest.approx(10.0, abs=0.05) and found == pytest.approx(-2.0, abs=0.02)
+
+
+def test_fixed_gain_that_still_moves_fails(tmp_path):
+    with pytest.raises(WaveformError, match="moves"):
+        fixed.gain(carrier(tmp_path, 0.1))
