@@ -720,6 +720,28 @@ def bench(deck_path, lines_path, schematic_path, environment=None, leave_out=())
     return figures(output, deck_text, path, path.with_suffix(".log"))
 
 
+def waveform_run(deck_path, lines_path, schematic_path, environment):
+    """Run folder of a deck that writes its waveform there; figures withheld by the deck fail."""
+    _, path = prepare(deck_path, lines_path, schematic_path, environment)
+    output = simulate(path, environment)
+    withheld = WITHHELD.search(output)
+    if withheld:
+        raise LinesError(f"{withheld[1]} (see {path.with_suffix('.log')})")
+    return path.parent
+
+
+def own_environment(folder, netlist, corner, temp, model):
+    """The environment that signoff would give a bench, for a run of the project's own in folder.
+
+    The kit's start-up file is taken, as a folder given from outside may lack the model path."""
+    header = Path(folder) / "header.spice"
+    header.write_text(ngspice.header(corner, temp) + ".options klu\n" + f'.include "{Path(model).resolve()}"\n')
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "SPICE_USERINIT_DIR" and not key.startswith("SIGNOFF_")}
+    return environment | {"SIGNOFF_NETLIST": str(Path(netlist).resolve()), "SIGNOFF_HEADER": str(header),
+                          "SIGNOFF_DIR": str(Path(folder).resolve())}
+
+
 def prepare(deck_path, lines_path, schematic_path, environment, leave_out=()):
     """(deck text, path of the deck written) of a testbench on signoff's netlist with the lines inserted."""
     given = {}

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,17 +48,8 @@ def run(level, corner, temp, netlist, lines_file, schematic, folder):
     folder.mkdir(parents=True)
     deck = folder / "fixed.spice"
     deck.write_text(DECK.read_text().replace("@LEVEL_DBM@", f"{level:g}"))
-    header = folder / "header.spice"
-    header.write_text(ngspice.header(corner, temp) + f'.options klu\n.include "{MODEL}"\n')
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment |= {"SIGNOFF_NETLIST": str(Path(netlist).resolve()), "SIGNOFF_HEADER": str(header),
-                    "SIGNOFF_DIR": str(folder)}
-    _, path = lines.prepare(deck, lines_file, schematic, environment)
-    output = lines.simulate(path, environment)
-    withheld = lines.WITHHELD.search(output)
-    if withheld:
-        raise waveform.WaveformError(f"{withheld[1]} (see {path.with_suffix('.log')})")
-    return gain(folder / "fixed.wave")
+    environment = lines.own_environment(folder, netlist, corner, temp, MODEL)
+    return gain(lines.waveform_run(deck, lines_file, schematic, environment) / "fixed.wave")
 
 
 def main(argv=None):

@@ -5,7 +5,6 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 from bonpole import lines, waveform
 
@@ -28,16 +27,9 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, help="xschem netlist of the cell")
     args = parser.parse_args(argv)
 
-    environment = dict(os.environ)
     try:
-        _, path = lines.prepare(args.deck, args.lines, args.schematic, environment)
-        output = lines.simulate(path, environment)
-        withheld = lines.WITHHELD.search(output)
-        if withheld:
-            print(withheld[1])
-            print(f"ramp: {withheld[1]} (see {path.with_suffix('.log')})", file=sys.stderr)
-            return 1
-        found, small, last = measure(Path(path).parent / WAVE)
+        folder = lines.waveform_run(args.deck, args.lines, args.schematic, dict(os.environ))
+        found, small, last = measure(folder / WAVE)
     except (lines.LinesError, waveform.WaveformError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

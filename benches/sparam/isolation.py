@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import sys
@@ -102,12 +101,7 @@ def own_folder(folder):
 def simulate(deck, netlist, lines_file, schematic, model, corner, temp, folder):
     """The sparam bench's result on the netlist with its lines, at one corner and temperature."""
     folder = own_folder(folder)
-    header = folder / "header.spice"
-    header.write_text(ngspice.header(corner, temp) + ".options klu\n" + f'.include "{Path(model).resolve()}"\n')
-
-    # The kit's start-up file is taken, as a folder given from outside may lack the model path
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR" and not key.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_NETLIST": str(Path(netlist).resolve()), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder)}
+    environment = lines.own_environment(folder, netlist, corner, temp, model)
     return lines.bench(deck, lines_file, schematic, environment)
 
 
