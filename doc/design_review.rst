@@ -190,7 +190,7 @@ The nine faults of the plan's design review are listed in the table below.
        plan, section 11).
      - Each closing note reports the core-minutes of ``make test`` and the
        part that its step added, with a ``.ci/run`` pinned to 2 cores. A p1db
-       run on the extracted switch takes 2.9 to 3.3 core-minutes and a
+       run on the extracted switch takes 2.9 to 3.6 core-minutes and a
        switching run 11.9, both past their shares (row 35).
 
 
@@ -733,7 +733,7 @@ the extracted switch. Its number follows row 34.
        point (9502 equations, 265 000 nonzeros after fill-in, 3.4 Newton
        iterations a point with KLU), and a 39 GHz carrier needs 8 points a
        cycle or more, so one switch costs about 17 core-seconds for each ns.
-       The p1db ramp then costs 2.9 to 3.3 core-minutes against 1, and the
+       The p1db ramp then costs 2.9 to 3.6 core-minutes against 1, and the
        switching bench, two switches for 31 ns, 11.9 against 1.5 (tt and
        27 °C). Nine switching runs would take some 107 core-minutes, more
        than the cap of ``make test``.

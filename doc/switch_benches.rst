@@ -108,8 +108,10 @@ Two other estimates were made at tt and 27 °C, outside ``make test``:
   leaves out the body's pumping, so it lies 2.8 dB below the ramp's 1 dB
   point.
 
-A run of the bench costs 2.9 to 3.3 core-minutes (172 and 197 s at tt 27 °C
-and ff −40 °C), against a share of 1 core-minute, which is a listed miss.
+A run of the bench costs 2.9 to 3.6 core-minutes (172 and 197 s at tt 27 °C
+and ff −40 °C in the runs of the 16 dBm ramp, and 215 s at tt 27 °C in a
+later run beside CI on the same machine), against a share of 1 core-minute,
+which is a listed miss.
 A transient of the extracted switch takes about 40 ms for each time point,
 mostly in factoring its 9502 equations, and the steps shorten as the devices
 start to conduct.

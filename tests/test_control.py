@@ -2,7 +2,6 @@
 # test_control.py    static current bench on the extracted switch
 # ============================================================================
 
-import os
 from pathlib import Path
 
 import pytest
@@ -29,12 +28,9 @@ def built(path):
 def run(tmp_path, corner_name, temp):
     corners, _ = ngspice.read_limits(LIMITS)
     corner = next(corner for corner in corners if corner.name == corner_name)
-    header = tmp_path / "header.spice"
-    header.write_text(ngspice.header(corner, temp) + f'.options klu\n.include "{MODEL}"\n')
     deck = tmp_path / "control.spice"
     deck.write_text(built(DECK).read_text().replace(".endc", RAW + "\n.endc"))
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment |= {"SIGNOFF_NETLIST": str(built(EXTRACTED)), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path)}
+    environment = lines.own_environment(tmp_path, built(EXTRACTED), corner, temp, MODEL)
     result = lines.bench(deck, built(LINES), built(SCHEMATIC), environment)
     assert result.withheld is None
     return {name: float(value) for name, value in result.values}
