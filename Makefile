@@ -40,6 +40,9 @@ NETLISTS := $(DRAWN:%=build/netlist/%.spice) $(FIT_CELLS:%=build/netlist/%.spice
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds) build/gds/$(TOP).gds
 CELL_EXTRACTS := $(DRAWN:%=build/extract/%.spice)
 EXTRACTS := $(CELL_EXTRACTS) build/extract/$(TOP).spice
+# The whole switch as kpex wrote it; benches and signoff take its reduction
+FULL     := build/extract/$(TOP)_full.spice
+ISOLATION:= build/isolation
 LINES    := build/extract/$(TOP).lines.toml
 FIT      := designs/tr_switch/fit.toml
 WIRING   := designs/tr_switch/extraction.toml
@@ -48,7 +51,7 @@ RESONANCE:= designs/tr_switch/resonance.toml
 MODEL    := models/inductor2.lib
 FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 
-.PHONY: all test unit lvs-deck rings signoff size resize isolation clean
+.PHONY: all test unit lvs-deck rings signoff size resize rescaled isolation clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -135,7 +138,7 @@ size: $(FIT) $(WIRING) $(RESONANCE) $(VENV)/done
 resize: $(VENV)/done
 	@mkdir -p build/resize; status=3; for pass in 1 2 3; do \
 	  $(MAKE) all || exit 1; \
-	  $(PY) -m bonpole parasitics tr_switch --extracted build/extract/$(TOP).spice --lines $(LINES) \
+	  $(PY) -m bonpole parasitics tr_switch --extracted $(FULL) --lines $(LINES) \
 	    --output $(PARASITICS) || exit 1; \
 	  cp $(SIZING) build/resize/before.toml; \
 	  $(MAKE) size || exit 1; \
@@ -146,6 +149,14 @@ resize: $(VENV)/done
 	done; \
 	if [ $$status -ne 0 ]; then echo "resize: not settled in three passes, see $(RESIZE)"; exit 1; fi; \
 	$(MAKE) all
+
+# A what-if of a changed sizing.toml on the drawn wiring: the schematic is
+# annotated again and the switch devices of the built extraction take the new
+# sizes, with nothing redrawn. The sizing faults build with it, which spares
+# each a kpex run.
+rescaled: build/netlist/$(TOP).spice $(BENCHES) $(VENV)/done
+	@test -s build/extract/$(TOP).spice && test -s $(FULL) || { echo "rescaled: no extraction of $(TOP); run make first"; exit 1; }
+	$(PY) -m bonpole rescale --sizing $(SIZING) build/extract/$(TOP).spice $(FULL)
 
 # ----------------------------------------------------------------------------
 # Device fit
@@ -182,12 +193,12 @@ $(WIRING): $(CELL_EXTRACTS) $(SWITCH_CELLS:%=build/netlist/%.spice) signoff/tr_s
 
 # The resonator cell, and each shunt node of the extracted whole switch
 $(RESONANCE): $(TUNING) $(MODEL) $(NETLISTS) $(CELL_EXTRACTS) $(RESONATORS:%=build/gds/%.gds) signoff/tr_switch.limits.toml \
-              $(SIZING) build/extract/$(TOP).spice $(LINES) build/netlist/$(TOP).spice \
+              $(SIZING) $(FULL) $(LINES) build/netlist/$(TOP).spice \
               benches/resonator/resonance.spice benches/resonator/top.spice bonpole/resonance.py bonpole/inductor.py \
               bonpole/tuning.py bonpole/wiring.py bonpole/lines.py bonpole/ngspice.py $(VENV)/done
 	$(PY) -m bonpole resonance --tuning $(TUNING) --limits signoff/tr_switch.limits.toml \
 	  --schematics build/netlist --extracted build/extract --leads build/gds --runs build/resonance \
-	  --sizing $(SIZING) --top build/extract/$(TOP).spice --lines $(LINES) --top-schematic build/netlist/$(TOP).spice \
+	  --sizing $(SIZING) --top $(FULL) --lines $(LINES) --top-schematic build/netlist/$(TOP).spice \
 	  --output $@
 
 # ----------------------------------------------------------------------------
@@ -236,10 +247,20 @@ $(KPEX)/done: extract/kpex.toml
 	  "klayout-pex==$$($(KPEX_PY) -c 'import tomllib; print(tomllib.load(open("extract/kpex.toml", "rb"))["version"])')"
 	touch $@
 
-$(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extract/pex.py extract/deck_lvs.py \
-             bonpole/spice.py extract/kpex.toml $(KPEX)/done
+$(CELL_EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extract/pex.py extract/deck_lvs.py \
+                  bonpole/spice.py extract/kpex.toml $(KPEX)/done
 	$(OWN_TMP) $(KPEX_PY) extract/pex.py --gds build/gds/$*.gds --netlist build/netlist/$*.spice --cell $* \
 	  --folder build/extract/$* --output $@ $(END_TMP)
+
+# The whole switch is reduced by TICER, and the full netlist kept for the
+# wire nodes that bonpole parasitics reads. A matched layout's netlist is also
+# written as the extraction as drawn, so the isolation check of a clean copy
+# needs no kpex run of its own.
+build/extract/$(TOP).spice $(FULL) &: build/gds/$(TOP).gds build/netlist/$(TOP).spice extract/pex.py extract/deck_lvs.py \
+                                     bonpole/spice.py extract/kpex.toml $(KPEX)/done
+	$(OWN_TMP) $(KPEX_PY) extract/pex.py --gds build/gds/$(TOP).gds --netlist build/netlist/$(TOP).spice --cell $(TOP) \
+	  --folder build/extract/$(TOP) --full $(FULL) --output build/extract/$(TOP).spice \
+	  --drawn-output $(ISOLATION)/$(TOP).spice $(END_TMP)
 
 # ----------------------------------------------------------------------------
 # Isolation of the switch as drawn
@@ -249,12 +270,10 @@ $(EXTRACTS): build/extract/%.spice: build/gds/%.gds build/netlist/%.spice extrac
 # open never reaches its isolation row there. This check extracts the layout
 # as drawn into a netlist of its own, which leaves build/extract/$(TOP).spice
 # to signoff, and runs the sparam bench on it at the slow corner and 125 C.
-ISOLATION := build/isolation
-
 $(ISOLATION)/$(TOP).spice: build/gds/$(TOP).gds build/netlist/$(TOP).spice extract/pex.py extract/deck_lvs.py \
                            bonpole/spice.py extract/kpex.toml $(KPEX)/done
 	$(OWN_TMP) $(KPEX_PY) extract/pex.py --as-drawn --gds build/gds/$(TOP).gds --netlist build/netlist/$(TOP).spice \
-	  --cell $(TOP) --folder $(ISOLATION)/pex --output $@ $(END_TMP)
+	  --cell $(TOP) --folder $(ISOLATION)/pex --full $(ISOLATION)/$(TOP)_full.spice --output $@ $(END_TMP)
 
 isolation: $(ISOLATION)/$(TOP).spice $(LINES) $(BENCHES) $(MODEL) build/netlist/$(TOP).spice signoff/tr_switch.limits.toml \
            benches/sparam/isolation.py bonpole/lines.py bonpole/ngspice.py $(VENV)/done

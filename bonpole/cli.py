@@ -9,7 +9,7 @@ from pathlib import Path
 
 import time
 
-from bonpole import fit, inductor, lines, parasitics, resize, resonance, switch, tuning, wiring
+from bonpole import fit, inductor, lines, parasitics, rescale, resize, resonance, switch, tuning, wiring
 from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
 from bonpole.ngspice import NgspiceError
 from bonpole.sizes import SizeError
@@ -98,6 +98,12 @@ def run_size(args):
           f"{time.process_time() - start:.1f} core-seconds")
 
 
+def run_rescale(args):
+    for path, changes in rescale.rescale_files(args.sizing, args.netlists):
+        moved = [f"{name} {before} to {after}" for name, before, after in changes if before != after]
+        print(f"bonpole: {path} rescaled to {args.sizing}: " + (", ".join(moved) + " fingers" if moved else "no device moves"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bonpole")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -181,6 +187,10 @@ def main(argv=None):
     top.add_argument("schematic")
     top.add_argument("sizing")
     top.add_argument("output")
+
+    rescaling = commands.add_parser("rescale", help="write the switch devices of a sizing into built extractions")
+    rescaling.add_argument("netlists", nargs="+", help="extracted netlists of the whole switch, rewritten in place")
+    rescaling.add_argument("--sizing", required=True)
     args = parser.parse_args(argv)
 
     try:
@@ -208,9 +218,11 @@ def main(argv=None):
             annotate_sized_fet(args.schematic, args.sizing, args.output)
         elif args.command == "annotate-top":
             annotate_top(args.schematic, args.sizing, args.output)
+        elif args.command == "rescale":
+            run_rescale(args)
     except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError,
             inductor.InductorError, tuning.TuningError, resonance.ResonanceError, switch.SwitchError,
-            parasitics.ParasiticsError, lines.LinesError, resize.ResizeError, OSError) as error:
+            parasitics.ParasiticsError, lines.LinesError, resize.ResizeError, rescale.RescaleError, OSError) as error:
         print(f"bonpole: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -127,18 +128,50 @@ def compression_dbm(available_dbm, gain_db, drop_db=1.0):
 # Switching
 # ----------------------------------------------------------------------------
 
-WINDOW_S       = 15e-9     # watched after each edge
-SETTLED_S      = 1e-9      # end of the window over which the envelope must hold
-BEFORE_S       = 0.4e-9    # before an edge, where the on-state envelope is taken
-SETTLE_SPAN    = 0.01      # of the on-state envelope
-ON_SHARE       = 0.9
-OFF_SHARE      = 0.1
+ON_SHARE    = 0.9
+OFF_SHARE   = 0.1
+SETTLED_S   = 1e-9      # span of each settled mean
+SETTLE_SPAN = 0.01      # of the on-state envelope, between the last two means
+EDGE_S      = 50e-12    # TXEN edge, centred on its crossing
+MIN_POINTS  = 5         # time points in each carrier cycle
+
+
+@dataclass(frozen=True)
+class State:
+    start: float        # TXEN crossing that begins the state, or the start of the waveform
+    stop: float         # start of the next edge, or the end of the waveform
+    high: bool          # TXEN high
 
 
 def envelope(time, values, frequency_hz):
-    """(centre of each whole cycle, carrier amplitude in it)."""
-    starts, amplitudes = fundamentals(time, values, frequency_hz)
-    return starts + 0.5 / frequency_hz, np.abs(amplitudes)
+    """(centre of each whole cycle, carrier amplitude in it), from a fit of the cycle's own time points.
+
+    A fit of offset and fundamental to the simulator's points is exact for a
+    clean carrier, where the cubic resampling of fundamentals() reads one held
+    at 8 points a cycle 0.4 % low, a good part of the 1 % that the settled
+    envelopes are judged against."""
+    period = 1 / frequency_hz
+    count = int(math.floor((time[-1] - time[0]) / period + 1e-9))
+    if count < 1:
+        raise WaveformError(f"the waveform holds no whole cycle of {frequency_hz / 1e9:g} GHz")
+    cycle = np.floor((time - time[0]) / period + 1e-9).astype(int)
+    inside = cycle < count
+    cycle, phase, values = cycle[inside], 2 * np.pi * frequency_hz * (time[inside] - time[0]), values[inside]
+    points = np.bincount(cycle, minlength=count)
+    if points.min() < MIN_POINTS:
+        raise WaveformError(f"a cycle of {frequency_hz / 1e9:g} GHz holds {points.min()} time points, "
+                            f"fewer than {MIN_POINTS}")
+
+    basis = np.stack([np.ones_like(phase), np.cos(phase), np.sin(phase)], axis=1)
+    normal = np.zeros((count, 3, 3))
+    right = np.zeros((count, 3))
+    for row in range(3):
+        right[:, row] = np.bincount(cycle, basis[:, row] * values, minlength=count)
+        for column in range(3):
+            normal[:, row, column] = np.bincount(cycle, basis[:, row] * basis[:, column], minlength=count)
+    fitted = np.linalg.solve(normal, right[..., None])[..., 0]
+    centres = time[0] + period * (np.arange(count) + 0.5)
+    return centres, np.hypot(fitted[:, 1], fitted[:, 2])
 
 
 def edges(time, control):
@@ -155,47 +188,75 @@ def edges(time, control):
     return rising, falling
 
 
-def _level(centres, values, start, stop, scale, what):
-    chosen = values[(centres >= start) & (centres <= stop)]
+def states(time, control):
+    """Each steady TXEN state between its edges, in time order."""
+    rising, falling = edges(time, control)
+    crossings = sorted([(moment, True) for moment in rising] + [(moment, False) for moment in falling])
+    found, start, high = [], float(time[0]), not crossings[0][1]
+    for moment, rises in crossings:
+        found.append(State(start, moment - EDGE_S / 2, high))
+        start, high = moment, rises
+    found.append(State(start, float(time[-1]), high))
+    return found
+
+
+def mean_between(centres, values, start, stop, what):
+    """Mean envelope of the whole cycles between start and stop."""
+    half = 0.5 * (centres[1] - centres[0])
+    chosen = values[(centres - half >= start - 1e-15) & (centres + half <= stop + 1e-15)]
     if chosen.size < 4:
         raise WaveformError(f"{what}: {chosen.size} cycles from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, too few")
-    span = float(chosen.max() - chosen.min())
-    scale = float(chosen.mean()) if scale is None else scale
-    return float(chosen.mean()), span <= SETTLE_SPAN * scale
+    return float(chosen.mean())
 
 
-def _first(centres, values, after, level, rising):
-    """Time after an edge where the envelope first reaches a level, between cycle centres."""
-    for index in range(1, len(centres)):
-        if centres[index] <= after:
-            continue
-        now, before = values[index], values[index - 1]
-        if (now >= level) if rising else (now <= level):
-            if centres[index - 1] < after or before == now:
-                return float(centres[index])
-            share = (level - before) / (now - before)
-            return float(centres[index - 1] + share * (centres[index] - centres[index - 1]))
-    return None
+def settled(centres, values, state, what):
+    """(mean over the last SETTLED_S of a state, mean over the SETTLED_S before that, cut at the state's start)."""
+    if state.stop - 1.5 * SETTLED_S < state.start:
+        raise WaveformError(f"{what}: the state from {state.start * 1e9:.3f} to {state.stop * 1e9:.3f} ns "
+                            f"is too short for its settled envelope")
+    last = mean_between(centres, values, state.stop - SETTLED_S, state.stop, what)
+    before = mean_between(centres, values, max(state.stop - 2 * SETTLED_S, state.start), state.stop - SETTLED_S, what)
+    return last, before
 
 
-def switch_time(centres, values, edge, turning_on, window=WINDOW_S):
-    """Seconds from an edge to 90 % of the settled envelope (turning on) or to 10 % of the envelope before it
-    (turning off), or None where the envelope does not settle inside the window or never gets there."""
-    end = edge + window
-    if centres[-1] + (centres[1] - centres[0]) < end:
-        raise WaveformError(f"the waveform ends at {centres[-1] * 1e9:.3f} ns, inside the window of the edge "
-                            f"at {edge * 1e9:.3f} ns")
-    if turning_on:
-        on, settled = _level(centres, values, end - SETTLED_S, end, None, "settled envelope")
-        if not settled:
-            return None
-        found = _first(centres, values, edge, ON_SHARE * on, True)
-    else:
-        on, held = _level(centres, values, edge - BEFORE_S, edge, None, "envelope before the edge")
-        if not held:
-            return None
-        final, settled = _level(centres, values, end - SETTLED_S, end, on, "settled envelope")
-        if not settled or final > OFF_SHARE * on:
-            return None
-        found = _first(centres, values, edge, OFF_SHARE * on, False)
-    return None if found is None or found > end else found - edge
+def switch_time(centres, values, edge, stop, on, turning_on):
+    """Seconds from the TXEN crossing at edge to the envelope reaching 90 % of the on-state envelope (turning
+    on) or 10 % of it (turning off), or None where it was there before the edge or gets there after stop."""
+    level = (ON_SHARE if turning_on else OFF_SHARE) * on
+    reached = (values >= level) if turning_on else (values <= level)
+    first = int(np.searchsorted(centres, edge, side="right"))
+    if first == 0 or first >= len(centres) or reached[first - 1]:
+        return None
+    later = np.flatnonzero(reached[first:] & (centres[first:] <= stop))
+    if later.size == 0:
+        return None
+    index = first + int(later[0])
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    moment = centres[index - 1] + share * (centres[index] - centres[index - 1])
+    return max(float(moment), edge) - edge
+
+
+def read_small_signal(path, count, frequency_hz):
+    """[magnitude] of count vectors in a one-point ac file that wrdata writes."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    rows = [line.split() for line in text.splitlines() if line.split()]
+    if len(rows) != 1:
+        raise WaveformError(f"{path}: holds {len(rows)} rows, not the one of a single frequency")
+    if len(rows[0]) != 2 * count:
+        raise WaveformError(f"{path}: {len(rows[0])} columns, not {2 * count}")
+    try:
+        values = [float(word) for word in rows[0]]
+    except ValueError:
+        raise WaveformError(f"{path}: a column does not parse") from None
+    if not all(map(math.isfinite, values)):
+        raise WaveformError(f"{path}: a value is not finite")
+    frequencies, magnitudes = values[0::2], values[1::2]
+    if any(abs(frequency - frequency_hz) > 1e-6 * frequency_hz for frequency in frequencies):
+        raise WaveformError(f"{path}: taken at {frequencies[0] / 1e9:g} GHz, not {frequency_hz / 1e9:g} GHz")
+    if any(magnitude < 0 for magnitude in magnitudes):
+        raise WaveformError(f"{path}: a magnitude is negative")
+    return magnitudes

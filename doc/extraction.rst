@@ -37,13 +37,21 @@ form, and it takes 14 to 27 core-seconds a cell. kpex needs Python 3.12, so
    the netlist is written to ``build/extract/CELL.spice`` with the
    schematic's port order. Labelled nets that are no port, such as
    ``body``, stay inside under their own names.
+5. The whole switch alone is then reduced (section 7). Its netlist as kpex
+   wrote it is kept as ``build/extract/tr_switch_full.spice``, and the
+   reduction takes the name ``build/extract/tr_switch.spice`` that signoff's
+   ``extracted`` gives.
 
 ``make isolation`` runs the same steps with ``--as-drawn`` into
 ``build/isolation/``. A layout that kpex's LVS finds unlike its schematic is
 then written all the same, with the verdict and the differences in the
-netlist's header, and the sparam deck is run on it at ss and 125 °C. signoff
-takes only an extraction that matches, so this is how the isolation of a
-layout open (the fault ``shunt_via_open_isolation``) is judged.
+netlist's header, reduced in the same way, and the sparam deck is run on it
+at ss and 125 °C. signoff takes only an extraction that matches, so this is
+how the isolation of a layout open (the fault ``shunt_via_open_isolation``)
+is judged. A layout that matches gives the same netlist, so the main
+extraction of the switch also writes it into ``build/isolation/`` with the
+verdict in its header. signoff runs a fault's command on a clean copy first,
+and there ``make isolation`` then finds its netlist built and runs no kpex.
 
 The technology file is kpex's own for the kit. The values that set the
 wiring resistance are listed in the table below.
@@ -286,7 +294,108 @@ built the check it failed the 60 µm cell with "device 1 at (7.000, 1.000) um
 has no closed substrate ring outside its isolbox".
 
 
-7. What the extraction leaves out
+7. Reduction of the whole switch
+===============================
+
+The full netlist of the switch holds 37 148 capacitors and 14 026 resistors
+on 8 573 nodes (the build of this change), and a transient costs about
+17 core-seconds for each ns of it. The extraction therefore ends with kpex's
+own ``netlist reduce``, which applies TICER (Sheehan, ICCAD 1999) to the
+quick nodes and eliminates the capacitor-only nodes exactly. A quick node
+has a time constant, its capacitance over its conductance, of at most τ,
+and at most a given number of resistors. Its neighbours take its star-mesh
+transform, which is exact at DC and keeps the capacitance between nets.
+The settings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Setting
+     - Value
+     - Reason
+   * - τ
+     - 0.1 ps
+     - The error of one eliminated node is about 2πfτ, 2.6 % at 41 GHz.
+   * - Resistors a node, at most
+     - 20
+     - The via arrays of the buses and straps join many resistors at one
+       node. kpex's default of 5 keeps most of them and left the p1db run
+       at 91 core-seconds, against 61 with 20.
+
+The reduction never eliminates a port, a device terminal or a node of a
+line that is no plain R or C. Every node that the lines file moves is a
+port or a device terminal, and every node that a bench probes is a port
+or a body net, which is a terminal of its ``rhigh`` and its MOS. ``pex.py``
+checks on the written netlists that the ports and every device line with
+its nodes come through unchanged, and fails otherwise. The reduced netlist
+carries a second header line that names the reduction and its settings.
+
+The counts of the build of this change are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Netlist
+     - Capacitors
+     - Resistors
+     - Nodes
+   * - Full
+     - 37 148
+     - 14 026
+     - 8 573
+   * - Reduced
+     - 21 644
+     - 4 918
+     - 629
+
+The reduction took 11 core-seconds. TICER drops the loss of the AC current
+in each resistor that it eliminates, so the reduced netlist errs towards
+less loss. ``tests/test_reduction.py`` therefore runs the sparam bench on
+both netlists at ss and 125 °C, where both insertion losses are worst, and
+fails when an insertion loss moves by more than 0.01 dB, another figure by
+more than 0.1 dB, or a full insertion loss passes its row. Its figures in
+the build of this change are given in the table below
+(``benches/sparam/reduction.py``, which the test calls, run by hand on the
+same build).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure
+     - Full, dB
+     - Reduced, dB
+     - Moved, dB
+   * - ``il_tx_db``
+     - 2.9822
+     - 2.9788
+     - −0.0035
+   * - ``il_rx_db``
+     - 3.3832
+     - 3.3795
+     - −0.0037
+   * - ``iso_tx_rx_db``
+     - 50.9451
+     - 50.8805
+     - −0.0646
+   * - ``rl_tx_db``
+     - 11.2605
+     - 11.2621
+     - 0.0016
+   * - ``rl_rx_db``
+     - 11.4306
+     - 11.4219
+     - −0.0087
+
+``bonpole parasitics``, its 5 % staleness test, ``make resize``, ``bonpole
+resonance`` and the inductor terminal test read wire nodes of the RF nets
+that the reduction removes, so they take the full netlist. signoff and every
+bench take the reduced one.
+
+
+8. What the extraction leaves out
 =================================
 
 The netlists hold resistance and capacitance only. The inductance of the

@@ -66,6 +66,13 @@ IND_MODEL = {"lvs_device_class_name": "inductor", "spice_prefix": "X", "model_na
 
 IND_MARK, TOPVIA2 = (27, 0), (133, 0)
 
+# TICER of kpex's netlist reduce: nodes quicker than 0.1 ps err by about
+# 2.6 % each at 41 GHz, and a degree of 20 lets the wide via arrays go
+TICER_TAU      = "0.1p"
+TICER_DEGREE   = 20
+REDUCE_MINUTES = 5
+REDUCED        = "* reduced by kpex's netlist reduce"
+
 
 class PexError(Exception):
     pass
@@ -654,6 +661,73 @@ def grounded_floats(lines, cell):
     return lines[:end] + ties + lines[end:]
 
 
+# ----------------------------------------------------------------------------
+# Reduction
+# ----------------------------------------------------------------------------
+
+def reduce_netlist(full, output, cell, folder):
+    """The summary of kpex's TICER reduction of a written netlist into output.
+
+    The reduction keeps every port and device terminal by its own rule; both
+    are checked on the written netlist, so a change of kpex cannot drop a
+    node that the lines file or a bench reaches.
+    """
+    full, output = Path(full), Path(output)
+    output.unlink(missing_ok=True)
+    tool = Path(sys.executable).parent / "netlist"
+    if not tool.is_file():
+        raise PexError(f"kpex's netlist tool {tool} does not exist; run make build/kpex/done")
+    raw, log = folder / f"{cell}.reduced.spice", folder / "reduce.log"
+    raw.unlink(missing_ok=True)
+    command = [str(tool), "--log-level", "info", "reduce", "--ticer-tau", TICER_TAU,
+               "--ticer-max-degree", str(TICER_DEGREE), "--out-netlist", str(raw), str(full)]
+    environment = dict(os.environ, OMP_NUM_THREADS="1", COLUMNS=str(LOG_COLUMNS))
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=REDUCE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise PexError(f"kpex's netlist reduce did not finish in {REDUCE_MINUTES} minutes; see {log}") from None
+    if done.returncode != 0:
+        raise PexError(f"kpex's netlist reduce exited with status {done.returncode}; see {log}")
+    if not raw.is_file() or not raw.stat().st_size:
+        raise PexError(f"kpex's netlist reduce wrote no netlist; see {log}")
+
+    before, after = (read_netlist(path.read_text(), str(path)).get(cell.lower()) for path in (full, raw))
+    if before is None or after is None:
+        raise PexError(f"{full if before is None else raw} holds no .subckt {cell}")
+    lines = kept_nodes(before, after, raw)
+    if lines:
+        raise PexError("; ".join(lines[:3]))
+
+    text = raw.read_text().splitlines()
+    note = f"{REDUCED}, TICER tau {TICER_TAU}s, at most {TICER_DEGREE} resistors a node"
+    output.write_text("\n".join(text[:1] + [note] + text[1:]) + "\n")
+    counts = {kind: sum(1 for element in after.elements if element.name[0] in kind) for kind in ("Cc", "Rr")}
+    nodes = {node.lower() for element in after.elements for node in element.nodes}
+    return (f"reduce {cell}: {counts['Cc']} C and {counts['Rr']} R on {len(nodes)} nodes, "
+            f"from {sum(1 for element in before.elements if element.name[0] in 'Cc')} C and "
+            f"{sum(1 for element in before.elements if element.name[0] in 'Rr')} R")
+
+
+def kept_nodes(before, after, source):
+    """What the reduced circuit lost of the ports and devices of the full one."""
+    lines = []
+    if [port.lower() for port in before.ports] != [port.lower() for port in after.ports]:
+        lines.append(f"{source} has the ports {' '.join(after.ports)}, not {' '.join(before.ports)}")
+    full = {element.name.lower(): element for element in before.elements if element.model}
+    reduced = {element.name.lower(): element for element in after.elements if element.model}
+    for name in sorted(full.keys() - reduced.keys())[:3]:
+        lines.append(f"{source} lacks the device {full[name].name}")
+    for name in sorted(full.keys() & reduced.keys()):
+        one, other = full[name], reduced[name]
+        if [node.lower() for node in one.nodes] != [node.lower() for node in other.nodes] or one.model != other.model:
+            lines.append(f"{source} moves the terminals of {one.name}")
+    for name in sorted(reduced.keys() - full.keys())[:3]:
+        lines.append(f"{source} adds the device {reduced[name].name}")
+    return lines
+
+
 def empty_folder(folder):
     if folder.exists():
         if any(folder.iterdir()) and not (folder / FOLDER_MARK).is_file():
@@ -663,14 +737,20 @@ def empty_folder(folder):
     (folder / FOLDER_MARK).write_text("run folder of extract/pex.py, emptied by each run\n")
 
 
-def extract(gds, netlist, cell, folder, output, config_path=CONFIG, as_drawn=False):
+def extract(gds, netlist, cell, folder, output, config_path=CONFIG, as_drawn=False, full=None, drawn_output=None):
     """(refusals, summary) of one extraction.
 
     as_drawn: a layout that kpex's LVS finds unlike its schematic is written
     all the same, with the verdict in the netlist's header and the summary.
+    full: the netlist is written there whole, and reduced into output.
+    drawn_output: where kpex's LVS matches, the netlist of output is also
+    written there as the extraction as drawn, which it then equals.
     """
     gds, netlist, folder, output = Path(gds).resolve(), Path(netlist).resolve(), Path(folder).resolve(), Path(output)
-    output.unlink(missing_ok=True)
+    full, drawn_output = (None if path is None else Path(path) for path in (full, drawn_output))
+    for path in (output, full, drawn_output):
+        if path is not None:
+            path.unlink(missing_ok=True)
     config = read_config(config_path)
     for path in (gds, netlist):
         if not path.is_file():
@@ -710,14 +790,23 @@ def extract(gds, netlist, cell, folder, output, config_path=CONFIG, as_drawn=Fal
 
     pins = coil_pins(drawn, cell)
     coils = (pins, rdb_nodes(report(folder, cell))) if pins or "inductor2" in text.lower() else None
-    output.parent.mkdir(parents=True, exist_ok=True)
     lvs = (verdict, differences) if as_drawn else None
-    output.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw), coils, lvs))
+    whole = full or output
+    whole.parent.mkdir(parents=True, exist_ok=True)
+    whole.write_text(written(text, cell, [own[port.lower()] for port in ports], config.version, str(raw), coils, lvs))
     capacitors = [element.value for element in circuit.elements if element.name[0] in "Cc"]
     resistors = [element for element in circuit.elements if element.name[0] in "Rr"]
     notes = [f"pex: written as drawn, {line}" for line in differences]
-    return [], "\n".join([*notes, f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and "
-                                   f"{len(resistors)} R, kpex LVS {verdict}, {seconds:.1f} core-s"])
+    notes.append(f"pex {cell}: {sum(capacitors) * 1e15:.4g} fF of wiring in {len(capacitors)} C and "
+                 f"{len(resistors)} R, kpex LVS {verdict}, {seconds:.1f} core-s")
+    if full is not None:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        notes.append(f"pex: {reduce_netlist(full, output, cell, folder)}")
+    if drawn_output is not None and verdict == "match" and not as_drawn:
+        rows = output.read_text().splitlines()
+        drawn_output.parent.mkdir(parents=True, exist_ok=True)
+        drawn_output.write_text("\n".join(rows[:1] + [f"{AS_DRAWN} {verdict}"] + rows[1:]) + "\n")
+    return [], "\n".join(notes)
 
 
 def main(argv=None):
@@ -733,9 +822,12 @@ def main(argv=None):
     parser.add_argument("--output", required=True, help="netlist written")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--as-drawn", action="store_true", help="write the netlist when kpex's LVS finds a mismatch")
+    parser.add_argument("--full", help="netlist written before the reduction, which then goes to --output")
+    parser.add_argument("--drawn-output", help="copy of the netlist as drawn, written where kpex's LVS matches")
     args = parser.parse_args(argv)
     try:
-        lines, summary = extract(args.gds, args.netlist, args.cell, args.folder, args.output, args.config, args.as_drawn)
+        lines, summary = extract(args.gds, args.netlist, args.cell, args.folder, args.output, args.config, args.as_drawn,
+                                 args.full, args.drawn_output)
     except PexError as error:
         lines, summary = [str(error)], None
     for line in lines:

@@ -17,6 +17,9 @@ MODEL     = ROOT / "models/inductor2.lib"
 LIMITS    = ROOT / "signoff/tr_switch.limits.toml"
 
 # Each supply's branch current, printed beside the deck's own figures
+# ngspice echoes six digits, so the figure and each raw current carry up to
+# 5e-6 of rounding
+PRINTED = 1e-5
 RAW = "\n".join(f'echo "raw_{name} = $&i({name})"' for name in ("vdd", "ven", "vddr", "venr"))
 
 
@@ -41,9 +44,9 @@ def test_figure_from_the_branch_currents(tmp_path, point):
     found = run(tmp_path, *point)
     transmit = (abs(found["raw_vdd"]) + abs(found["raw_ven"])) * 1e6
     receive = (abs(found["raw_vddr"]) + abs(found["raw_venr"])) * 1e6
-    assert found["i_transmit_ua"] == pytest.approx(transmit, rel=1e-6)
-    assert found["i_receive_ua"] == pytest.approx(receive, rel=1e-6)
-    assert found["i_static_ua"] == pytest.approx(max(transmit, receive), rel=1e-6)
+    assert found["i_transmit_ua"] == pytest.approx(transmit, rel=PRINTED)
+    assert found["i_receive_ua"] == pytest.approx(receive, rel=PRINTED)
+    assert found["i_static_ua"] == pytest.approx(max(transmit, receive), rel=PRINTED)
 
 
 def test_leakage_rises_with_temperature(tmp_path):

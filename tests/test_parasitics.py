@@ -225,7 +225,7 @@ def test_drawn_tank_leads():
 
 ROOT      = switch.__file__ and __import__("pathlib").Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "designs/tr_switch/parasitics.toml"
-EXTRACTED = ROOT / "build/extract/tr_switch.spice"
+EXTRACTED = ROOT / "build/extract/tr_switch_full.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
 
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "extract"))
 
 import pex  # noqa: E402
 
-EXTRACTED = ROOT / "build/extract/tr_switch.spice"
+EXTRACTED = ROOT / "build/extract/tr_switch_full.spice"
 
 
 def item(net, node, layer, shape="polygon: (0,0;0,1;1,1;1,0)", kind="Wire Junction"):

@@ -18,7 +18,7 @@ PARASITICS = ROOT / "designs/tr_switch/parasitics.toml"
 RESULTS    = ROOT / "designs/tr_switch/resonance.toml"
 LIMITS     = ROOT / "signoff/tr_switch.limits.toml"
 SCHEMATIC  = ROOT / "build/netlist/tr_switch.spice"
-EXTRACTED  = ROOT / "build/extract/tr_switch.spice"
+EXTRACTED  = ROOT / "build/extract/tr_switch_full.spice"
 LINES      = ROOT / "build/extract/tr_switch.lines.toml"
 
 RESONANCE_MISS = ("listed miss: the shunt nodes of the extracted switch resonate further than 2 % from 39 GHz "
@@ -132,7 +132,7 @@ def test_netlist_without_cell_fails():
 
 def test_results_name_their_sources():
     first = built(RESULTS).read_text().splitlines()[0]
-    assert "sizing.toml" in first and "tr_switch.spice" in first and "lines.toml" in first
+    assert "sizing.toml" in first and "tr_switch_full.spice" in first and "lines.toml" in first
 
 
 def test_results_hold_every_shunt():

@@ -18,6 +18,7 @@ SIZING    = ROOT / "designs/tr_switch/sizing.toml"
 DECK      = ROOT / "build/benches/sparam.spice"
 SCHEMATIC = ROOT / "build/netlist/tr_switch.spice"
 EXTRACTED = ROOT / "build/extract/tr_switch.spice"
+FULL      = ROOT / "build/extract/tr_switch_full.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
 MODEL     = ROOT / "models/inductor2.lib"
 LIMIT_DB  = 0.5
@@ -112,7 +113,7 @@ def test_tool_on_the_drawn_terms_against_the_extraction(runs, tmp_path, figure):
     """At tt and 27 C, the tool on the parasitics of this very extraction against the bench on it."""
     drawn, _ = runs
     path = tmp_path / "parasitics.toml"
-    parasitics.write(path, parasitics.measure(EXTRACTED, LINES), str(EXTRACTED), str(LINES))
+    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
     inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
                                 ROOT / "designs/tr_switch/resonance.toml", path)
     values = switch.point_figures(switch.read(SIZING), inputs, ("tt", 27.0))[figure]
@@ -126,7 +127,7 @@ def test_receive_grounds_against_the_drawn_tool(runs, tmp_path):
     drawn, without = runs
     simulated = without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"]
     path = tmp_path / "parasitics.toml"
-    parasitics.write(path, parasitics.measure(EXTRACTED, LINES), str(EXTRACTED), str(LINES))
+    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
     inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
                                 ROOT / "designs/tr_switch/resonance.toml", path)
     terms = inputs.layout.drawn

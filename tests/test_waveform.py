@@ -139,51 +139,42 @@ def test_power_that_does_not_rise_fails():
 # Switching
 # ----------------------------------------------------------------------------
 
-def arm(centres, edge, tau, turning_on, settle_at=None):
-    """An envelope that switches with a first-order time constant at an edge."""
-    rising = 1 - np.exp(-np.clip(centres - edge, 0, None) / tau)
-    shape = rising if turning_on else 1 - rising
-    if settle_at is not None:
-        # a slow tail that has not died out by the end of the window
-        shape = shape + 0.05 * np.clip(centres - settle_at, 0, None) / 1e-9
-    return shape
-
-
 CENTRES = (np.arange(int(17e-9 / PERIOD)) + 0.5) * PERIOD
 EDGE    = 1e-9
+STOP    = 16e-9
 
 
-@pytest.mark.parametrize("turning_on, expected", [(True, math.log(10)), (False, math.log(10))])
-def test_first_order_edge_by_hand(turning_on, expected):
-    found = waveform.switch_time(CENTRES, arm(CENTRES, EDGE, 1e-9, turning_on), EDGE, turning_on)
-    assert found == pytest.approx(expected * 1e-9, rel=0.01)
+def first_order(tau, turning_on, on=1.0):
+    """An envelope that switches at EDGE with one time constant."""
+    rising = 1 - np.exp(-np.clip(CENTRES - EDGE, 0, None) / tau)
+    return on * (rising if turning_on else 1 - rising)
 
 
-def test_settles_just_inside_the_window():
-    # over the last ns of the window a 4.6 ns time constant moves 0.98 % of the mean
-    values = arm(CENTRES, EDGE, 4.6e-9, True)
-    assert waveform.switch_time(CENTRES, values, EDGE, True) is not None
+@pytest.mark.parametrize("turning_on, tau", [(True, 0.8e-9), (False, 0.3e-9)], ids=["on", "off"])
+def test_first_order_edge_by_hand(turning_on, tau):
+    # 90 % of the on-state envelope, or 10 % of it, is reached after ln 10 time constants either way
+    found = waveform.switch_time(CENTRES, first_order(tau, turning_on, 0.08), EDGE, STOP, 0.08, turning_on)
+    assert found == pytest.approx(math.log(10) * tau, rel=0.01)
 
 
-def test_settles_just_outside_the_window():
-    # and a 4.8 ns one 1.06 %
-    values = arm(CENTRES, EDGE, 4.8e-9, True)
-    assert waveform.switch_time(CENTRES, values, EDGE, True) is None
+def test_level_taken_from_the_on_state_envelope():
+    # an envelope that settles at 0.95 of the reference reaches 90 % of it later than 90 % of its own level
+    found = waveform.switch_time(CENTRES, first_order(1e-9, True, 0.95), EDGE, STOP, 1.0, True)
+    assert found == pytest.approx(-math.log(1 - 0.9 / 0.95) * 1e-9, rel=0.01)
 
 
-def test_drifting_tail_gives_no_figure():
-    values = arm(CENTRES, EDGE, 0.5e-9, True, settle_at=14e-9)
-    assert waveform.switch_time(CENTRES, values, EDGE, True) is None
+def test_crossing_after_the_stop_gives_no_figure():
+    values = first_order(1e-9, True)
+    assert waveform.switch_time(CENTRES, values, EDGE, EDGE + 2.2e-9, 1.0, True) is None
+    assert waveform.switch_time(CENTRES, values, EDGE, EDGE + 2.4e-9, 1.0, True) is not None
 
 
-def test_arm_that_stays_on_gives_no_turn_off():
-    values = 0.5 + 0.5 * arm(CENTRES, EDGE, 0.5e-9, False)
-    assert waveform.switch_time(CENTRES, values, EDGE, False) is None
+def test_arm_already_switched_gives_no_figure():
+    assert waveform.switch_time(CENTRES, np.full(CENTRES.size, 0.05), EDGE, STOP, 1.0, False) is None
 
 
-def test_window_past_the_waveform_fails():
-    with pytest.raises(WaveformError, match="inside the window"):
-        waveform.switch_time(CENTRES, arm(CENTRES, EDGE, 1e-9, True), 5e-9, True)
+def test_arm_that_never_arrives_gives_no_figure():
+    assert waveform.switch_time(CENTRES, 0.5 * first_order(0.5e-9, True), EDGE, STOP, 1.0, True) is None
 
 
 @pytest.mark.parametrize("order", ["rise_first", "fall_first"])
@@ -195,10 +186,34 @@ def test_edges_in_both_orders(order):
     first, second = (rising, falling) if order == "rise_first" else (falling, rising)
     assert first == [pytest.approx(10e-9, abs=1e-11)] and second == [pytest.approx(30e-9, abs=1e-11)]
 
+    states = waveform.states(time, control)
+    assert [state.high for state in states] == ([False, True, False] if order == "rise_first" else [True, False, True])
+    assert states[0].stop == pytest.approx(10e-9 - waveform.EDGE_S / 2, abs=1e-11)
+    assert states[1].start == pytest.approx(10e-9, abs=1e-11) and states[2].stop == 40e-9
+
 
 def test_control_that_never_switches_fails():
     with pytest.raises(WaveformError, match="never switches"):
         waveform.edges(np.linspace(0, 1e-9, 10), np.full(10, 1.2))
+
+
+def test_settled_means_by_hand():
+    # a ramp of 1 % a ns: the last ns and the ns before differ by 1 %
+    values = 1 + 0.01 * CENTRES / 1e-9
+    state = waveform.State(EDGE, STOP, True)
+    last, before = waveform.settled(CENTRES, values, state, "ramp")
+    assert last == pytest.approx(1 + 0.01 * 15.5, rel=1e-4) and before == pytest.approx(1 + 0.01 * 14.5, rel=1e-4)
+
+
+def test_settled_mean_cut_at_the_start_of_the_state():
+    values = np.where(CENTRES < 0.5e-9, 0.0, 1.0)
+    last, before = waveform.settled(CENTRES, values, waveform.State(0.5e-9, 2.5e-9, False), "start")
+    assert last == before == 1.0
+
+
+def test_short_state_fails():
+    with pytest.raises(WaveformError, match="too short"):
+        waveform.settled(CENTRES, np.ones(CENTRES.size), waveform.State(EDGE, EDGE + 1.2e-9, True), "short")
 
 
 def test_carrier_envelope_by_hand():
@@ -207,3 +222,45 @@ def test_carrier_envelope_by_hand():
     centres, values = waveform.envelope(time, amplitude * np.sin(2 * np.pi * FREQUENCY * time), FREQUENCY)
     assert values[centres < 4e-9].mean() == pytest.approx(0.2, rel=0.01)
     assert values[centres > 6e-9].mean() == pytest.approx(0.1, rel=0.01)
+
+
+def test_envelope_exact_at_six_points_a_cycle():
+    steps = np.random.default_rng(3).uniform(0.97, 1.0, 600) * PERIOD / 6
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    _, values = waveform.envelope(time, 0.01 + 0.08 * np.sin(2 * np.pi * FREQUENCY * time + 0.4), FREQUENCY)
+    assert values == pytest.approx(np.full(values.size, 0.08), rel=1e-9)
+
+
+def test_sparse_carrier_fails():
+    time = np.linspace(0, 10 * PERIOD, 41)
+    with pytest.raises(WaveformError, match="fewer than 5"):
+        waveform.envelope(time, np.sin(2 * np.pi * FREQUENCY * time), FREQUENCY)
+
+
+# ----------------------------------------------------------------------------
+# Small-signal figures
+# ----------------------------------------------------------------------------
+
+def test_small_signal_read(tmp_path):
+    (tmp_path / "state.ac").write_text(" 3.90000000e+10  2.86389728e-03  3.90000000e+10  7.31138377e-02 \n")
+    assert waveform.read_small_signal(tmp_path / "state.ac", 2, FREQUENCY) == pytest.approx([2.86389728e-03, 7.31138377e-02])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("3.9e10 1e-3 3.9e10\n", "3 columns, not 4"),
+    ("3.9e10 1e-3 3.9e10 x\n", "does not parse"),
+    ("3.9e10 nan 3.9e10 1e-3\n", "not finite"),
+    ("3.9e10 1e-3 3.9e10 1e-3\n3.9e10 1e-3 3.9e10 1e-3\n", "2 rows"),
+    ("", "0 rows"),
+    ("3.8e10 1e-3 3.8e10 1e-3\n", "not 39 GHz"),
+    ("3.9e10 -1e-3 3.9e10 1e-3\n", "negative"),
+], ids=["columns", "garbled", "nan", "rows", "empty", "frequency", "negative"])
+def test_bad_small_signal_fails(tmp_path, text, message):
+    (tmp_path / "state.ac").write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        waveform.read_small_signal(tmp_path / "state.ac", 2, FREQUENCY)
+
+
+def test_missing_small_signal_fails(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        waveform.read_small_signal(tmp_path / "absent.ac", 2, FREQUENCY)

@@ -1,60 +1,108 @@
-switching time of both arms of the T/R switch at 39 GHz, both TXEN edges
+switching time of the T/R switch at 39 GHz, one switch driven at ANT across both TXEN edges
 * ============================================================================
-* switching.spice    RF envelope of each arm across both TXEN edges
+* switching.spice    RF envelope at TX and RX across both TXEN edges
 * ============================================================================
 
-* Transmit arm driven at TX and watched at ANT, receive arm driven at ANT
-* and watched at RX, both from one TXEN
-xtransmit ant_t tx_t rx_t txen vdd 0 tr_switch
-xreceive  ant_r tx_r rx_r txen vdd 0 tr_switch
+xswitch ant tx rx txen vdd 0 tr_switch
 VDD vdd 0 {vdd}
 
-* Receive mode at the operating point; TXEN rises at 0.5 ns and falls 15 ns later
-VEN txen 0 pwl(0 0 0.5n 0 0.55n {vdd} 15.5n {vdd} 15.55n 0)
+* TXEN starts low (receive mode) at the operating point, rises 2 ns into the
+* carrier and falls one window later. Vstate holds TXEN high for the
+* transmit-mode op.
+VEN    txen_edges 0 pwl(0 0 {lead} 0 {lead+50p} {vdd} {lead+window} {vdd} {lead+window+50p} 0)
+Vstate txen txen_edges dc 0
 
-* -10 dBm available at each driven port, behind 50 ohm
-Vtx   drive_t 0 dc 0 sin(0 0.2 39e9)
-Rtx   drive_t tx_t 50
-Rant  ant_t   0 50
-Rrx   rx_t    0 50
-Vant  drive_r 0 dc 0 sin(0 0.2 39e9)
-Rantr drive_r ant_r 50
-Rtxr  tx_r    0 50
-Rrxr  rx_r    0 50
+* -10 dBm available at ANT behind 50 ohm, the same drive in ac and tran
+Vant drive 0 dc 0 ac {drive} sin(0 {drive} 39e9)
+Rant drive ant 50
+Rtx  tx    0   50
+Rrx  rx    0   50
 
+* A crossing more than 10 ns after its edge fails the row anyway, so each
+* edge is followed for 11 ns
 .param vdd=1.2
+.param drive=0.2 lead=2n window=11n
+.csparam stop={lead+2*window}
 
-* Bodies start at 0 V and are checked after op, as in the sparam bench
+.save v(txen) v(tx) v(rx) v(vdd) v(xswitch.xts.body) v(xswitch.xth.body) v(xswitch.xrs.body) v(xswitch.xrh1.body) v(xswitch.xrh2.body)
+
+* Bodies start at 0 V and are checked after every op, as in the sparam bench
 .options noopiter gminsteps=1 srcsteps=0
-.nodeset v(xtransmit.xts.body)=0 v(xtransmit.xth.body)=0 v(xtransmit.xrs.body)=0 v(xtransmit.xrh1.body)=0 v(xtransmit.xrh2.body)=0 v(xreceive.xts.body)=0 v(xreceive.xth.body)=0 v(xreceive.xrs.body)=0 v(xreceive.xrh1.body)=0 v(xreceive.xrh2.body)=0
+.nodeset v(xswitch.xts.body)=0 v(xswitch.xth.body)=0 v(xswitch.xrs.body)=0 v(xswitch.xrh1.body)=0 v(xswitch.xrh2.body)=0
 
 .control
+set off_bodies = ""
+
+* Receive mode
 op
 let held = 0
-foreach node xtransmit.xts.body xtransmit.xth.body xtransmit.xrs.body xtransmit.xrh1.body xtransmit.xrh2.body xreceive.xts.body xreceive.xth.body xreceive.xrs.body xreceive.xrh1.body xreceive.xrh2.body
+foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
   if abs(v($node)) lt 0.05
     let held = held + 1
   end
 end
-if held lt 10
+if held lt 5
   option gminsteps=10
   op
 end
-
 let off_count = 0
-set off_bodies = ""
-foreach node xtransmit.xts.body xtransmit.xth.body xtransmit.xrs.body xtransmit.xrh1.body xtransmit.xrh2.body xreceive.xts.body xreceive.xth.body xreceive.xrs.body xreceive.xrh1.body xreceive.xrh2.body
+foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
   if abs(v($node)) gt 0.05
     let off_count = off_count + 1
-    set off_bodies = "$off_bodies $node"
+    set off_bodies = "$off_bodies receive:$node"
   end
 end
-set bodies_off = "$&off_count"
+set receive_off = "$&off_count"
+set supply = "$&v(vdd)"
+ac lin 1 39e9 39e9
+wrdata receive.ac mag(v(tx)) mag(v(rx))
 
-if $bodies_off = 0
-  tran 3.2p 31n 0 3.2p
-  wrdata switching.wave v(txen) v(ant_t) v(rx_r)
-  echo "waveform written"
+* Transmit mode
+alter vstate dc = $supply
+op
+let held = 0
+foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
+  if abs(v($node)) lt 0.05
+    let held = held + 1
+  end
+end
+if held lt 5
+  option gminsteps=10
+  op
+end
+let off_count = 0
+foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
+  if abs(v($node)) gt 0.05
+    let off_count = off_count + 1
+    set off_bodies = "$off_bodies transmit:$node"
+  end
+end
+set transmit_off = "$&off_count"
+ac lin 1 39e9 39e9
+wrdata transmit.ac mag(v(tx)) mag(v(rx))
+alter vstate dc = 0
+
+* Both edges, from the receive-mode op that tran takes again. Trapezoidal
+* steps of 3.2 ps read the transmit arm's on-state envelope 1.1 % below the
+* ac figure and steps of 1.6 ps 0.2 % below, so the step is held to 2.8 ps
+* (9.2 points a cycle). A tstep of 1.6 ps stopped the extracted switch at
+* its first femtoseconds with too small a time step, so tstep stays 3.2 ps.
+if $receive_off + $transmit_off = 0
+  tran 3.2p $&stop 0 2.8p
+  let off_count = 0
+  foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
+    if abs(v($node)[0]) gt 0.05
+      let off_count = off_count + 1
+      set off_bodies = "$off_bodies tran:$node"
+    end
+  end
+  set start_off = "$&off_count"
+  if $start_off = 0
+    wrdata switching.wave v(txen) v(tx) v(rx)
+    echo "waveform written"
+  else
+    echo "figures withheld, bodies off ground:$off_bodies"
+  end
 else
   echo "figures withheld, bodies off ground:$off_bodies"
 end

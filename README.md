@@ -44,7 +44,11 @@ network, the planned terms, the sizes and their comparison with ngspice.
 
 The drawn cells are extracted by the project itself with KLayout-PEX, because
 Magic cannot extract an isolbox or an inductor, and signoff simulates those
-netlists. `bonpole wiring` compares each extracted device cell with its
+netlists. The netlist of the whole switch is reduced by kpex's own TICER
+(τ = 0.1 ps, at most 20 resistors a node) into `build/extract/tr_switch.spice`,
+which signoff and every bench simulate, and the full netlist stays beside it
+as `build/extract/tr_switch_full.spice` for the tools that read its wire
+nodes. `bonpole wiring` compares each extracted device cell with its
 schematic and writes `designs/tr_switch/extraction.toml`, and
 `bonpole resonance` simulates each resonator against its closed form and
 writes `designs/tr_switch/resonance.toml`. `doc/extraction.rst` describes the
@@ -71,6 +75,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`      | makes the Python environments and the inductor model, annotates the schematics from their size files, netlists them with xschem, draws the layouts under `build/`, extracts them, and runs `bonpole fit`, `bonpole tune`, `bonpole wiring` and `bonpole resonance` when their inputs change |
 | `make size` | reruns `bonpole size tr_switch` on the committed `designs/tr_switch/parasitics.toml`, from the committed sizing, and rewrites `designs/tr_switch/sizing.toml`; `make` never does, and a unit test holds the committed file to a fresh run |
 | `make resize` | closes the sizing against the drawn switch: in at most three passes it builds, runs `bonpole parasitics tr_switch` on the extraction, sizes again and stops once nothing moves, recording each pass in `designs/tr_switch/resize.toml` |
+| `make rescaled` | writes a changed `designs/tr_switch/sizing.toml` into the annotated schematic and into the switch devices of the built extraction, on the drawn wiring and without redrawing; the sizing faults build with it |
 | `make isolation` | extracts the whole switch as drawn, even where kpex's LVS finds it unlike its schematic, and runs the sparam deck on it at ss and 125 °C; it fails below the isolation_tx row and stands in for signoff on a layout open |
 | `make test` | runs the unit tests and cross-checks, the kit's LVS deck on the drawn cells and the whole switch, the substrate ring check on the switch device cells and the whole switch, and `signoff run signoff/tr_switch.toml`, then prints `signoff/pending` |
 
