@@ -4,6 +4,7 @@
 
 import argparse
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import time
 
 from bonpole import fit, inductor, lines, parasitics, rescale, resize, resonance, switch, tuning, wiring
 from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
-from bonpole.ngspice import NgspiceError
+from bonpole.ngspice import NgspiceError, read_limits
 from bonpole.sizes import SizeError
 from bonpole.tomlfile import TomlError
 
@@ -104,6 +105,23 @@ def run_rescale(args):
         print(f"bonpole: {path} rescaled to {args.sizing}: " + (", ".join(moved) + " fingers" if moved else "no device moves"))
 
 
+def run_bench(args):
+    """A command bench run as signoff would run it, on a netlist and at a point of the project's choice."""
+    corners, temperatures = read_limits(args.limits)
+    corner = next((corner for corner in corners if corner.name == args.corner), None)
+    if corner is None or args.temp not in temperatures:
+        raise lines.LinesError(f"{args.limits}: no point {args.corner} at {args.temp:g} C")
+    command = args.bench_command[1:] if args.bench_command[:1] == ["--"] else args.bench_command
+    if not command:
+        raise lines.LinesError("no bench command follows --")
+    folder = Path(args.folder)
+    if folder.exists() and any(folder.iterdir()):
+        raise lines.LinesError(f"run folder {folder} is not empty")
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = lines.own_environment(folder, args.netlist, corner, args.temp, args.model)
+    return subprocess.run(command, env=environment | {"SIGNOFF_CORNER": corner.name, "SIGNOFF_TEMP": f"{args.temp:g}"}).returncode
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bonpole")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -188,6 +206,15 @@ def main(argv=None):
     top.add_argument("sizing")
     top.add_argument("output")
 
+    benching = commands.add_parser("bench", help="run a command bench outside signoff on a netlist at one point")
+    benching.add_argument("--netlist", required=True, help="extracted netlist of the whole switch")
+    benching.add_argument("--corner", required=True)
+    benching.add_argument("--temp", required=True, type=float)
+    benching.add_argument("--folder", required=True, help="run folder, new or empty")
+    benching.add_argument("--limits", default="signoff/tr_switch.limits.toml")
+    benching.add_argument("--model", default="models/inductor2.lib", help="inductor2 library")
+    benching.add_argument("bench_command", nargs=argparse.REMAINDER, help="-- and the bench command")
+
     rescaling = commands.add_parser("rescale", help="write the switch devices of a sizing into built extractions")
     rescaling.add_argument("netlists", nargs="+", help="extracted netlists of the whole switch, rewritten in place")
     rescaling.add_argument("--sizing", required=True)
@@ -220,6 +247,8 @@ def main(argv=None):
             annotate_top(args.schematic, args.sizing, args.output)
         elif args.command == "rescale":
             run_rescale(args)
+        elif args.command == "bench":
+            return run_bench(args)
     except (AnnotateError, SizeError, NgspiceError, fit.FitError, wiring.WiringError, TomlError,
             inductor.InductorError, tuning.TuningError, resonance.ResonanceError, switch.SwitchError,
             parasitics.ParasiticsError, lines.LinesError, resize.ResizeError, rescale.RescaleError, OSError) as error:

@@ -738,9 +738,85 @@ the extracted switch. Its number follows row 34.
        27 °C). Nine switching runs would take some 107 core-minutes, more
        than the cap of ``make test``.
      - critical
-     - None yet. The p1db bench runs at all nine points as a listed cost
-       miss. The switching bench is written and tested, and stays out of
-       signoff until a cheaper transient of the extracted switch is found
-       and checked against the full one.
-     - ``signoff/pending`` (switching_time); the document Switch benches,
-       sections 1 and 3.
+     - The extraction of the switch ends with kpex's TICER reduction
+       (rows 36 and 40), and the switching bench drives one switch for
+       24 ns, timed against the ac envelope of each state (row 39). On the
+       reduced netlist a p1db run costs 64 to 87 core-seconds and a
+       switching run 132 to 168, both still over their shares of 60 and
+       120, which is a listed miss.
+     - signoff's spec check of both rows at nine points; the document
+       Switch benches, sections 1, 3 and 4.
+
+
+11. Review of the third change
+=============================
+
+The plan was changed to reduce the extraction, to drive one switch in the
+switching bench, to fit the device with and without the model's own layout
+estimate, and to return each isolbox through the drawn VDD wiring (the
+plan's design review, section 6). Rows 36, 37, 39 and 40 are entered with
+the reduction and the switching bench, and row 38 goes with the drawn
+network of the tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - TICER removes the wire nodes of the RF nets and of VSS that
+       ``bonpole parasitics`` takes as the reference of its side
+       resistances, so on the reduced netlist the reference set is empty,
+       the 5 % staleness test fails and ``make resize`` stops in its first
+       pass.
+     - critical
+     - The full netlist is kept as ``build/extract/tr_switch_full.spice``
+       and read by ``bonpole parasitics``, the staleness test, ``make
+       resize``, ``bonpole resonance`` and the inductor terminal test.
+       Only signoff's ``extracted`` and the benches take the reduced one.
+     - ``tests/test_parasitics.py`` and ``tests/test_pex_coils.py`` on the
+       full netlist in ``make test``; on the reduced one ``bonpole
+       parasitics`` refuses the ground ties of the reduction, as the first
+       unit run of the change showed.
+   * - 37
+     - Full-netlist p1db and switching runs inside ``make test`` would cost
+       8 to 11 core-minutes, and the two-instance comparison 3 to 12 more,
+       so the total would pass its cap.
+     - major
+     - Only the sparam bench runs on both netlists in ``make test``. The
+       P1dB and switching comparisons, and the one-instance against the
+       two-instance bench, were run once outside CI with
+       ``bonpole bench``.
+     - ``tests/test_reduction.py``; the document Switch benches,
+       section 4, with the commands and figures.
+   * - 39
+     - The settle rule on a state's own envelope failed designs that meet
+       the row. A turn-on with a 90 % time of 8 ns moved 1.2 % over its
+       last ns, a turn-off with τ of 1.6 ns or more never settled to 1 %
+       of an envelope 25 dB down, and an edge at 0.5 ns left no carrier
+       before it.
+     - major
+     - The carrier runs 2 ns before the first edge. The settled envelope of
+       each state is taken from an ac analysis of that state, which agreed
+       with the transient within 0.77 % at tt and 27 °C, so each edge is
+       followed for 11 ns. The rule of 1 % of the on-state envelope now
+       judges the transient before the first edge against the ac figure.
+     - ``tests/test_waveform.py`` and ``tests/test_rf_benches.py`` (turn-on
+       at 9.9 and 10.1 ns, both edge orders, missing and garbled waveforms
+       and ac files); signoff's switching_time at nine points. The
+       transient rule of 15 ns, kept as an option, passes a 10.1 ns turn-on
+       as 8.8 ns, a listed miss.
+   * - 40
+     - TICER drops the loss of the AC current in the resistors that it
+       eliminates, so the reduced netlist errs towards less loss, and a
+       two-sided test of 0.01 dB would let a full transmit loss up to about
+       3.01 dB pass from a reduced figure under 3.0 dB.
+     - minor
+     - The same test holds the full netlist's two insertion losses to their
+       rows at ss and 125 °C.
+     - ``tests/test_reduction.py`` (full 2.9822 and 3.3832 dB against
+       reduced 2.9788 and 3.3795 dB in the build of this change).

@@ -8,11 +8,12 @@ Switch benches
 
 The switch is judged after extraction by four benches. Each runs as a
 ``command`` bench of ``signoff/tr_switch.toml`` on signoff's copy of the
-extracted netlist, into which ``bonpole/lines.py`` puts the inductance of
-every drawn line, lead and ground strap. signoff gives the models, corner,
-temperature and supply of each of the nine points and takes the printed
-figures. The sparam bench is described in the document Sizing method; this
-document covers the other three.
+reduced extraction (the document Extraction, section 7), into which
+``bonpole/lines.py`` puts the inductance of every drawn line, lead and
+ground strap. signoff gives the models, corner, temperature and supply of
+each of the nine points and takes the printed figures. The sparam bench is
+described in the document Sizing method; this document covers the other
+three.
 
 The benches are listed in the table below.
 
@@ -36,15 +37,18 @@ The benches are listed in the table below.
      - ``benches/control/control.sch``
    * - switching
      - ``t_switch_ns``
-     - Both TXEN edges with a 39 GHz carrier on each arm's own path.
-     - ``benches/switching/switching.spice``, ``benches/switching/envelope.py``
+     - One switch driven at ANT and watched at TX and RX across both TXEN
+       edges, each state's envelope taken from an ac analysis.
+     - ``benches/switching/switching.spice``,
+       ``benches/switching/envelope.py``
 
 Every deck starts each body at 0 V, takes the operating point as the sparam
 bench does and prints no figure when a body sits more than 50 mV from 0 V.
-The waveform figures are computed in ``bonpole/waveform.py``. The fundamental
-of each carrier cycle is read from the simulator's own time points through
-a cubic interpolation, because a linear one reads a carrier held at 8 points
-a cycle 0.35 dB low.
+The waveform figures are computed in ``bonpole/waveform.py``.
+
+``bonpole bench`` runs any of these commands outside signoff, on a netlist
+and at a point of the project's choice, with the environment that signoff
+would give. The comparisons of section 4 were made with it.
 
 
 1. Input P1dB
@@ -53,14 +57,15 @@ a cycle 0.35 dB low.
 The source is a 39 GHz carrier behind 50 Ω whose available power rises from
 0 dBm at 4 dB/ns to 16 dBm. ANT and RX are loaded by 50 Ω. For each cycle the
 available power comes from the fundamental of the open-circuit source
-voltage and the output power from the fundamental at ANT. The small-signal
-gain is the mean of cycles 5 to 12 of the ramp, and ``ip1db_dbm`` is the available power,
-interpolated between cycles, where the gain first lies 1 dB below it. No
-figure is printed when the ramp ends first.
+voltage and the output power from the fundamental at ANT, both read through
+a cubic interpolation of the simulator's own time points, because a linear
+one reads a carrier held at 8 points a cycle 0.35 dB low. The small-signal
+gain is the mean of cycles 5 to 12 of the ramp, and ``ip1db_dbm`` is the
+available power, interpolated between cycles, where the gain first lies
+1 dB below it. No figure is printed when the ramp ends first.
 
-The table below gives the figures of ``signoff run --only spec`` of the
-change that built the bench, which ramped to 20 dBm. Runs of the 16 dBm ramp
-at tt 27 °C and ff −40 °C gave the same figures to the fourth decimal.
+The table below gives the figures of ``signoff run`` at commit 84010f0, the
+first on the reduced extraction.
 
 .. list-table::
    :header-rows: 1
@@ -72,49 +77,74 @@ at tt 27 °C and ff −40 °C gave the same figures to the fourth decimal.
      - 125 °C, dBm
      - Small-signal gain, dB
    * - tt
-     - 12.41
-     - 11.89
+     - 12.40
+     - 11.88
      - 11.16
-     - −2.19 to −2.70
+     - −2.19 to −2.69
    * - ss
      - 12.03
      - 11.32
-     - 10.39
-     - −2.60 to −3.14
+     - 10.40
+     - −2.60 to −3.13
    * - ff
-     - 12.06
+     - 12.05
      - 11.55
-     - 10.90
+     - 10.89
      - −2.02 to −2.53
 
-The row's 8 dBm is met at every point, with 2.39 dB left at ss and 125 °C.
+The row's 8 dBm is met at every point, with 2.40 dB left at ss and 125 °C.
+On the full extraction the same point gave 10.39 dBm in the change before.
 
 Two other estimates were made at tt and 27 °C, outside ``make test``:
 
 - ``benches/p1db/fixed.py`` runs 4 ns carriers of fixed level
   (``benches/p1db/fixed.spice``) at 0, 9, 10, 11, 12 and 13 dBm and reads
   the fundamental over the last ns, which must hold within 0.02 dB of the
-  ns before. Its run of this change (21.8 core-minutes) gave a gain of
-  −2.299 dB at 0 dBm that fell by 0.78 dB at 11 dBm and by 1.06 dB at
-  12 dBm, so P1dB lies at 11.78 dBm, 0.10 dB below the ramp's 11.89 dBm.
-  The ramp is therefore slow enough for the gates and bodies, which a
-  probe ramp showed pumping down to about −0.3 V near the 1 dB point.
+  ns before. Its run on the full extraction (21.8 core-minutes, commit
+  8683374) gave a gain of −2.299 dB at 0 dBm that fell by 0.78 dB at
+  11 dBm and by 1.06 dB at 12 dBm, so P1dB lies at 11.78 dBm, 0.10 dB below
+  the ramp's 11.89 dBm. The ramp is therefore slow enough for the gates and
+  bodies, which a probe ramp showed pumping down to about −0.3 V near the
+  1 dB point.
 - By hand, the gate of the off transmit shunt follows half of its drain
   swing, so the device conducts once half the swing at TX reaches its
-  threshold. The threshold of one 2 µm finger at tt and 27 °C is 0.451 V (an
-  operating point of the kit's ``sg13_lv_nmos`` at 50 mV, not of the fit
-  decks), so the onset lies at a TX amplitude of 0.90 V, or 9.1 dBm of
-  available power on a matched 50 Ω node. The hand figure is an onset and
-  leaves out the body's pumping, so it lies 2.8 dB below the ramp's 1 dB
-  point.
+  threshold. ``benches/p1db/threshold.py`` reads that threshold from the
+  operating point of the fit deck that ``bonpole fit`` writes, with every
+  off device at Vgs = Vds = 0 and its body at 0 V. The onset is then the
+  available power that puts an amplitude of twice the threshold on a
+  matched 50 Ω node.
 
-A run of the bench costs 2.9 to 3.6 core-minutes (172 and 197 s at tt 27 °C
-and ff −40 °C in the runs of the 16 dBm ramp, and 215 s at tt 27 °C in a
-later run beside CI on the same machine), against a share of 1 core-minute,
-which is a listed miss.
-A transient of the extracted switch takes about 40 ms for each time point,
-mostly in factoring its 9502 equations, and the steps shorten as the devices
-start to conduct.
+The thresholds and onsets read from the fit decks of the build of this
+change are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Point
+     - Threshold, V
+     - Onset, dBm
+     - Ramp, dBm
+   * - tt, 27 °C
+     - 0.4515
+     - 9.11
+     - 11.88
+   * - ss, 125 °C
+     - 0.4589
+     - 9.26
+     - 10.40
+
+The onset lies 2.8 dB below the ramp's 1 dB point at tt and 27 °C and
+1.1 dB below it at ss and 125 °C. It leaves out the pumping of the body and
+gate, and the threshold rises slightly at ss and 125 °C where the ramp's
+figure falls, so the hand figure bounds the onset of compression and does
+not predict its change between corners.
+
+A run of the ramp on the reduced extraction costs 64 to 87 core-seconds
+(64 at ss and 125 °C on a core of its own, and 70, 79 and 87 at ss 125 °C,
+tt 27 °C and ff −40 °C with three runs side by side), against a share of
+60 core-seconds. The share is missed by up to 45 %, which is a listed
+miss. On the full extraction one run cost 223 core-seconds.
 
 
 2. Static control current
@@ -123,52 +153,171 @@ start to conduct.
 One switch sits in transmit mode and one in receive mode, each with its own
 VDD and TXEN sources. ``i_static_ua`` is the larger of the two states' sums
 of the current that VDD and TXEN deliver, each taken either way round. The
-stretch row of 1 µA is met at every point (``signoff run --only spec`` of the
-change that built the bench). The largest current is 0.143 µA at ff and
-125 °C in transmit mode, and the least 0.0008 µA at ss and −40 °C.
-``tests/test_control.py`` holds the printed figures to the raw branch
-currents at two points and checks that the leakage at 125 °C is more than
-three times that at −40 °C.
+stretch row of 1 µA is met at every point (``signoff run`` at commit
+84010f0). The largest current is 0.143 µA at ff and 125 °C in transmit
+mode, and the least 0.0008 µA at ss and −40 °C. ``tests/test_control.py``
+holds the printed figures to the raw branch currents at two points, within
+the six digits that ngspice echoes, and checks that the leakage at 125 °C is
+more than three times that at −40 °C.
 
 
 3. Switching time
 =================
 
-Two switches share one TXEN. The transmit arm is driven at TX and watched at
-ANT, and the receive arm is driven at ANT and watched at RX, each at −10 dBm
-available. TXEN starts low at the operating point, rises at 0.5 ns and falls
-15 ns later, and the run ends 15 ns after the falling edge. For each edge and
-arm the time runs from TXEN crossing half its swing to the envelope reaching
-90 % of its settled value (turning on) or 10 % of its value before the edge
-(turning off). The envelope is settled when it holds within 1 % over the last
-ns of the window, and the off envelope must also lie below 10 %. No figure is
-printed when an envelope does not settle, and ``t_switch_ns`` is the worst of
-the four.
+One switch is driven at ANT from 50 Ω with −10 dBm available at 39 GHz, and
+TX and RX are loaded by 50 Ω. The switch is passive and reciprocal at that
+level, so ANT to TX gives the transmit arm and ANT to RX the receive arm.
+TXEN starts low at the operating point and rises 2 ns after the carrier
+starts. It falls 11 ns later, and the run ends 11 ns after that.
 
-The bench is written and tested on waveforms of known time constants
-(``tests/test_rf_benches.py``), but signoff does not yet run it. Its 31 ns
-transient of two switches cost 11.9 core-minutes at tt and 27 °C (712 s),
-against a share of 1.5, so nine points would take more than the whole of
-``make test``'s budget.
+Before the transient the deck takes the operating point of each TXEN state,
+checks the bodies in each, and runs an ac analysis at 39 GHz with the same
+drive. The magnitudes at TX and RX are the settled envelopes of the two
+arms in each state. TXEN's source is a single PWL source whose dc value is
+raised for the transmit-mode op. With a second source in series for that op,
+gmin stepping failed at tt and −40 °C and ngspice's transient op did not
+end within 1200 s (``signoff run`` at commit 84010f0), so that form must not
+come back.
 
-That one run, outside signoff, gave the times in the table below.
+The envelope of each carrier cycle is a least-squares fit of offset and
+fundamental to the simulator's own points in the cycle, which is exact for
+a clean carrier. Each time runs from TXEN crossing half its swing until the
+arm's envelope reaches 90 % (turning on) or 10 % (turning off) of its
+on-state envelope. ``t_switch_ns`` is the worst of the four times. No figure
+is printed when any of the following holds:
+
+- a crossing comes after the next edge or the end of the run,
+- an arm's off-state envelope is above 10 % of its on-state envelope,
+- over the last ns before the first edge, the transient envelope lies more
+  than 1 % of the on-state envelope from the ac figure,
+- a body sits more than 50 mV from 0 V after any of the three operating
+  points.
+
+The settled envelope was first to be taken from the transient itself, with
+each edge followed for 15 ns. ``envelope.py --settled transient`` keeps that
+form for comparison. Its settled envelopes agreed with the ac figures within
+0.77 % at tt and 27 °C (section 4), so each edge needs only 11 ns, because
+a crossing later than 10 ns fails the row anyway. The transient form takes
+a state as settled when its last ns moves by at most 1 % of the on-state
+envelope against the ns before, which a turn-on with a 90 % time of 10.1 ns
+still meets while it reads 8.8 ns. That case is a listed miss in
+``tests/test_rf_benches.py``, and the ac form reads it as 10.1 ns.
+
+The maximum step is 2.8 ps, 9.2 points a cycle. With 3.2 ps the transient
+envelope of the transmit arm when on lay 1.07 % below the ac figure at tt and
+27 °C, and with 1.6 ps 0.23 % below it. At ss and 125 °C it still lies
+1.10 % below, which makes a turn-on read slightly late.
+
+The times of ``signoff run`` at commit 84010f0 are given in the table below.
+Its run at tt and −40 °C hung in the transmit-mode op described above, and
+that point was run again with the single TXEN source by ``bonpole bench``
+(``build/compare/sw2_tt_-40``), which gave the same times as signoff at the
+three points that both ran.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 20 20 20 20 20
 
-   * - Arm
-     - TXEN rising, ns
-     - TXEN falling, ns
-   * - transmit (TX to ANT)
-     - 1.41 (on)
-     - 1.03 (off)
-   * - receive (ANT to RX)
-     - 0.94 (off)
-     - 1.59 (on)
+   * - Corner
+     - −40 °C, ns
+     - 27 °C, ns
+     - 125 °C, ns
+     - Worst edge
+   * - tt
+     - 1.56
+     - 1.58
+     - 1.70
+     - receive on
+   * - ss
+     - 2.56
+     - 2.46
+     - 2.39
+     - transmit on
+   * - ff
+     - 1.37
+     - 1.40
+     - 1.52
+     - receive on
 
-The worst, 1.59 ns, is the receive arm turning on, far inside the row's
-10 ns. By hand, its series device's gate charges through the 10 kΩ
-``rhigh`` into the fitted gate capacitance with the time constant of
-0.722 ns that ``sizing.toml`` records (at ff and −40 °C), and a first-order
-edge reaches 90 % after 2.3 time constants, 1.66 ns.
+The worst is 2.56 ns at ss and −40 °C, far inside the row's 10 ns. By hand,
+the gate of the receive series device charges through its 10 kΩ ``rhigh``
+into the fitted gate capacitance with the time constant of 0.722 ns that
+``sizing.toml`` records at ff and −40 °C, and a first-order edge reaches
+90 % after 2.3 time constants, 1.66 ns, against 1.37 ns from the bench at
+that point for the same edge.
+
+A run costs 132 to 166 core-seconds on the reduced extraction (four runs
+side by side on six cores), against a share of 120. Each of its 8 600 or more
+time points takes a KLU factorization of about 3.7 ms and a device load of
+about 2.6 ms for each of its three Newton iterations. The share is missed
+by up to 38 %, which is a listed miss. The load and factor times are from
+ngspice's ``rusage`` on a 3 ns cut of the deck at ss and 125 °C.
+
+
+4. Reduced against full extraction
+==================================
+
+The P1dB and switching figures of the full and the reduced netlist, and the
+one-switch bench against the two-switch bench that it replaced, were run once
+outside ``make test``, because a full-netlist run costs 4 to 8 core-minutes.
+They must be repeated when the extraction, τ or a bench changes. Each run
+of the first table is ``bonpole bench`` on the build of this change, for
+example::
+
+    build/venv/bin/python -m bonpole bench --netlist build/extract/tr_switch_full.spice \
+      --corner ss --temp 125 --folder build/compare/switching_full_ss125 -- \
+      build/venv/bin/python benches/switching/envelope.py --deck benches/switching/switching.spice \
+      --lines build/extract/tr_switch.lines.toml --schematic build/netlist/tr_switch.spice
+
+with ``benches/p1db/ramp.py --deck benches/p1db/p1db.spice`` in place of
+the switching command for P1dB, ``build/extract/tr_switch.spice`` for the
+reduced netlist, and ``--settled transient`` for the transient form. The
+figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, ss and 125 °C
+     - Full
+     - Reduced
+     - Core-seconds, full and reduced
+   * - ``ip1db_dbm``
+     - 10.3898
+     - 10.4018
+     - 223 and 64
+   * - small-signal gain, dB
+     - −3.1352
+     - −3.1331
+     -
+   * - transmit on, ns
+     - 2.3900
+     - 2.3895
+     - 481 and 168
+   * - transmit off, ns
+     - 1.5177
+     - 1.5179
+     -
+   * - receive off, ns
+     - 1.5689
+     - 1.5693
+     -
+   * - receive on, ns
+     - 2.0818
+     - 2.0818
+     -
+
+The reduction moves P1dB by 0.012 dB and the switching times by at most
+0.5 ps. At tt and 27 °C the transient form gave 1.4130, 1.0250, 0.9357 and
+1.5867 ns (transmit on, transmit off, receive off, receive on) for
+236 core-seconds, and its settled envelopes lay at most 0.77 % of the
+on-state envelope from the ac figures, against 1.4485, 1.0234, 0.9365 and
+1.5814 ns from the ac form.
+
+The two-switch deck of commit 3aaa5c9 drove TX on one switch and ANT on the
+other. It was run once on the reduced netlist at tt and 27 °C with a script
+outside the repository that applied the timing rule of section 3, with the
+ac envelopes of the one-switch run by reciprocity, and the script was not
+kept, since its deck is gone. It gave 1.4593, 1.0280, 0.9376 and 1.5788 ns
+for 278 core-seconds, against 1.4485, 1.0234, 0.9365 and 1.5814 ns from the
+one-switch bench. The worst times differ by 2.6 ps.

@@ -7,10 +7,11 @@ xswitch ant tx rx txen vdd 0 tr_switch
 VDD vdd 0 {vdd}
 
 * TXEN starts low (receive mode) at the operating point, rises 2 ns into the
-* carrier and falls one window later. Vstate holds TXEN high for the
-* transmit-mode op.
-VEN    txen_edges 0 pwl(0 0 {lead} 0 {lead+50p} {vdd} {lead+window} {vdd} {lead+window+50p} 0)
-Vstate txen txen_edges dc 0
+* carrier and falls one window later. Its dc value is raised for the
+* transmit-mode op only. A second source in series for that op left a node
+* between two sources, on which gmin stepping failed at tt and -40 C and the
+* transient op that followed did not end.
+VEN txen 0 dc 0 pwl(0 0 {lead} 0 {lead+50p} {vdd} {lead+window} {vdd} {lead+window+50p} 0)
 
 * -10 dBm available at ANT behind 50 ohm, the same drive in ac and tran
 Vant drive 0 dc 0 ac {drive} sin(0 {drive} 39e9)
@@ -58,7 +59,7 @@ ac lin 1 39e9 39e9
 wrdata receive.ac mag(v(tx)) mag(v(rx))
 
 * Transmit mode
-alter vstate dc = $supply
+alter ven dc = $supply
 op
 let held = 0
 foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
@@ -80,7 +81,7 @@ end
 set transmit_off = "$&off_count"
 ac lin 1 39e9 39e9
 wrdata transmit.ac mag(v(tx)) mag(v(rx))
-alter vstate dc = 0
+alter ven dc = 0
 
 * Both edges, from the receive-mode op that tran takes again. Trapezoidal
 * steps of 3.2 ps read the transmit arm's on-state envelope 1.1 % below the
