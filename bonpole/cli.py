@@ -12,7 +12,7 @@ import time
 
 from bonpole import fit, inductor, lines, parasitics, rescale, resize, resonance, switch, tuning, wiring
 from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
-from bonpole.ngspice import NgspiceError, read_limits
+from bonpole.ngspice import NgspiceError, point
 from bonpole.sizes import SizeError
 from bonpole.tomlfile import TomlError
 
@@ -107,10 +107,7 @@ def run_rescale(args):
 
 def run_bench(args):
     """A command bench run as signoff would run it, on a netlist and at a point of the project's choice."""
-    corners, temperatures = read_limits(args.limits)
-    corner = next((corner for corner in corners if corner.name == args.corner), None)
-    if corner is None or args.temp not in temperatures:
-        raise lines.LinesError(f"{args.limits}: no point {args.corner} at {args.temp:g} C")
+    corner = point(args.limits, args.corner, args.temp)
     command = args.bench_command[1:] if args.bench_command[:1] == ["--"] else args.bench_command
     if not command:
         raise lines.LinesError("no bench command follows --")

@@ -730,6 +730,18 @@ def waveform_run(deck_path, lines_path, schematic_path, environment):
     return path.parent
 
 
+def run_folder(folder, mark, owner):
+    """A folder emptied for a run of owner, which refuses a folder that another tool has filled."""
+    folder = Path(folder)
+    if folder.exists():
+        if any(folder.iterdir()) and not (folder / mark).is_file():
+            raise LinesError(f"run folder {folder} holds files of something other than {owner}")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / mark).write_text(f"run folder of {owner}, emptied by each run\n")
+    return folder
+
+
 def own_environment(folder, netlist, corner, temp, model):
     """The environment that signoff would give a bench, for a run of the project's own in folder.
 

@@ -82,6 +82,17 @@ def read_limits(path):
     return corners, sorted(temperatures)
 
 
+def point(path, name, temp):
+    """The corner of a limits file named, at a temperature that its rows judge."""
+    corners, temperatures = read_limits(path)
+    corner = next((corner for corner in corners if corner.name == name), None)
+    if corner is None:
+        raise NgspiceError(f"{path}: no corner {name} among {', '.join(corner.name for corner in corners)}")
+    if temp not in temperatures:
+        raise NgspiceError(f"{path}: no row is judged at {temp:g} C")
+    return corner
+
+
 def header(corner, temp):
     """Model and temperature lines of one corner, in the sections that signoff loads."""
     diode = corner.process if corner.process in ("ss", "ff") else "tt"

@@ -31,8 +31,9 @@ def test_exit_status_of_the_bench_is_kept(tmp_path):
 
 def test_unknown_point_fails(tmp_path, capfd):
     assert bench(tmp_path / "run", "--", "true", corner="nokit") == 1
-    assert "no point nokit at 125 C" in capfd.readouterr().err
+    assert "no corner nokit" in capfd.readouterr().err
     assert bench(tmp_path / "run", "--", "true", temp="26") == 1
+    assert "no row is judged at 26 C" in capfd.readouterr().err
 
 
 def test_full_folder_and_no_command_fail(tmp_path, capfd):

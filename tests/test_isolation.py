@@ -156,8 +156,8 @@ def test_extraction_for_signoff_fails(tmp_path):
 def test_foreign_run_folder_refused(tmp_path):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "other.txt").write_text("kept\n")
-    with pytest.raises(isolation.IsolationError, match="holds files of something other than this check"):
-        isolation.own_folder(tmp_path / "run")
+    with pytest.raises(lines.LinesError, match="holds files of something other than benches/sparam/isolation.py"):
+        lines.run_folder(tmp_path / "run", isolation.FOLDER_MARK, "benches/sparam/isolation.py")
     assert (tmp_path / "run" / "other.txt").is_file()
 
 

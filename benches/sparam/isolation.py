@@ -5,10 +5,8 @@
 import argparse
 import math
 import re
-import shutil
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from bonpole import lines, ngspice, tomlfile
 
@@ -55,17 +53,10 @@ def read_limit(path, row=ROW):
 
 
 def read_point(path, name, temp):
-    """The corner of the limits file named, checked against the temperatures that its rows give."""
     try:
-        corners, temperatures = ngspice.read_limits(path)
+        return ngspice.point(path, name, temp)
     except ngspice.NgspiceError as error:
         raise IsolationError(str(error)) from None
-    corner = next((corner for corner in corners if corner.name == name), None)
-    if corner is None:
-        raise IsolationError(f"{path}: no corner {name} among {', '.join(corner.name for corner in corners)}")
-    if temp not in temperatures:
-        raise IsolationError(f"{path}: no row is judged at {temp:g} C")
-    return corner
 
 
 # ----------------------------------------------------------------------------
@@ -87,20 +78,9 @@ def lvs_note(netlist):
 # Bench run and verdict
 # ----------------------------------------------------------------------------
 
-def own_folder(folder):
-    folder = Path(folder)
-    if folder.exists():
-        if any(folder.iterdir()) and not (folder / FOLDER_MARK).is_file():
-            raise IsolationError(f"run folder {folder} holds files of something other than this check")
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / FOLDER_MARK).write_text("run folder of benches/sparam/isolation.py, emptied by each run\n")
-    return folder
-
-
 def simulate(deck, netlist, lines_file, schematic, model, corner, temp, folder):
     """The sparam bench's result on the netlist with its lines, at one corner and temperature."""
-    folder = own_folder(folder)
+    folder = lines.run_folder(folder, FOLDER_MARK, "benches/sparam/isolation.py")
     environment = lines.own_environment(folder, netlist, corner, temp, model)
     return lines.bench(deck, lines_file, schematic, environment)
 

@@ -4,9 +4,7 @@
 
 import argparse
 import math
-import shutil
 import sys
-from pathlib import Path
 
 from bonpole import lines, ngspice, tomlfile
 
@@ -86,17 +84,6 @@ def compare(full, reduced, limits):
 # Runs
 # ----------------------------------------------------------------------------
 
-def own_folder(folder):
-    folder = Path(folder)
-    if folder.exists():
-        if any(folder.iterdir()) and not (folder / FOLDER_MARK).is_file():
-            raise ReductionError(f"run folder {folder} holds files of something other than this check")
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / FOLDER_MARK).write_text("run folder of benches/sparam/reduction.py, emptied by each run\n")
-    return folder
-
-
 def figures(deck, netlist, lines_file, schematic, model, corner, temp, folder):
     folder.mkdir()
     environment = lines.own_environment(folder, netlist, corner, temp, model)
@@ -106,24 +93,16 @@ def figures(deck, netlist, lines_file, schematic, model, corner, temp, folder):
     return {name: float(value) for name, value in result.values}
 
 
-def point(path, name, temp):
-    try:
-        corners, temperatures = ngspice.read_limits(path)
-    except ngspice.NgspiceError as error:
-        raise ReductionError(str(error)) from None
-    corner = next((corner for corner in corners if corner.name == name), None)
-    if corner is None or temp not in temperatures:
-        raise ReductionError(f"{path}: no point {name} at {temp:g} C")
-    return corner
-
-
 def run(full, reduced, deck, lines_file, schematic, model, limits, corner, temp, folder):
     """(full figures, reduced figures, misses) at one corner and temperature."""
     check_netlist(full, False)
     check_netlist(reduced, True)
     bounds = maxima(limits)
-    where = point(limits, corner, temp)
-    folder = own_folder(folder)
+    try:
+        where = ngspice.point(limits, corner, temp)
+    except ngspice.NgspiceError as error:
+        raise ReductionError(str(error)) from None
+    folder = lines.run_folder(folder, FOLDER_MARK, "benches/sparam/reduction.py")
     sides = [figures(deck, netlist, lines_file, schematic, model, where, temp, folder / side)
              for side, netlist in (("full", full), ("reduced", reduced))]
     return (*sides, compare(*sides, bounds))
