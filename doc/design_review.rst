@@ -788,9 +788,9 @@ network of the tool.
        so the total would pass its cap.
      - major
      - Only the sparam bench runs on both netlists in ``make test``. The
-       P1dB and switching comparisons, and the one-instance against the
-       two-instance bench, were run once outside CI with
-       ``bonpole bench``.
+       P1dB and switching comparisons were run once outside CI with
+       ``bonpole bench``, and the one-instance against the two-instance
+       bench once with a script that was not kept.
      - ``tests/test_reduction.py``; the document Switch benches,
        section 4, with the commands and figures.
    * - 39
