@@ -189,9 +189,11 @@ The nine faults of the plan's design review are listed in the table below.
        run pinned to 2 cores confirms the total at every third step (the
        plan, section 11).
      - Each closing note reports the core-minutes of ``make test`` and the
-       part that its step added, with a ``.ci/run`` pinned to 2 cores. A p1db
-       run on the extracted switch takes 2.9 to 3.6 core-minutes and a
-       switching run 11.9, both past their shares (row 35).
+       part that its step added, with a ``.ci/run`` pinned to 2 cores. In
+       that run of commit cf762b0 on a clean clone, ``make test`` took
+       59.73 core-minutes and 2298 s. A p1db run on the reduced extraction
+       takes 64 to 87 core-seconds and a switching run 132 to 168, both
+       past their shares (row 35).
 
 
 2. Second review of the plan

@@ -208,11 +208,9 @@ envelope of the transmit arm when on lay 1.07 % below the ac figure at tt and
 27 °C, and with 1.6 ps 0.23 % below it. At ss and 125 °C it still lies
 1.10 % below, which makes a turn-on read slightly late.
 
-The times of ``signoff run`` at commit 84010f0 are given in the table below.
-Its run at tt and −40 °C hung in the transmit-mode op described above, and
-that point was run again with the single TXEN source by ``bonpole bench``
-(``build/compare/sw2_tt_-40``), which gave the same times as signoff at the
-three points that both ran.
+The times of ``signoff run`` in the clean-clone CI run of commit cf762b0 are
+given in the table below. The run of commit 84010f0 gave the same times at
+the eight points where it did not hang.
 
 .. list-table::
    :header-rows: 1
