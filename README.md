@@ -60,7 +60,10 @@ line, lead and ground strap into `build/extract/tr_switch.lines.toml`. The
 sparam bench is a `command` bench, `benches/sparam/extracted.py`, that puts
 those inductances into a copy of the extraction before it simulates.
 `doc/switch_layout.rst` gives the floorplan, the lines, the checks and the
-rows after extraction. `bonpole parasitics tr_switch` reads the extraction and
+rows after extraction. The p1db, switching and control benches are command
+benches on the same copy, and `doc/switch_benches.rst` gives their methods
+and figures; `bonpole bench` runs any of them outside signoff on a chosen
+netlist and point. `bonpole parasitics tr_switch` reads the full extraction and
 the lines file and writes every layout term of the sizing network with its
 drawn value into `designs/tr_switch/parasitics.toml`, which `bonpole size`
 uses in place of its planned terms; `doc/sizing_method.rst` compares the
