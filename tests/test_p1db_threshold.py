@@ -2,22 +2,16 @@
 # test_p1db_threshold.py    P1dB onset from the fit deck threshold
 # ============================================================================
 
-import importlib.util
 import math
 import os
 from pathlib import Path
 
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build/fit/tt_27/deck.spice"
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 threshold = load("benches/p1db/threshold.py", "threshold")

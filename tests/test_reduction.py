@@ -2,10 +2,11 @@
 # test_reduction.py    reduced extraction against the full one
 # ============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from scripts import load
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff/tr_switch.limits.toml"
@@ -15,13 +16,6 @@ FULL      = ROOT / "build/extract/tr_switch_full.spice"
 REDUCED   = ROOT / "build/extract/tr_switch.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
 MODEL     = ROOT / "models/inductor2.lib"
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 reduction = load("benches/sparam/reduction.py", "reduction")

@@ -2,7 +2,6 @@
 # test_rf_benches.py    p1db and switching commands on written waveforms
 # ============================================================================
 
-import importlib.util
 import math
 import tomllib
 from pathlib import Path
@@ -10,18 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scripts import load
+
 from bonpole.lines import LinesError
 from bonpole.waveform import WaveformError
 
 ROOT      = Path(__file__).resolve().parents[1]
 FREQUENCY = 39e9
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 ramp = load("benches/p1db/ramp.py", "ramp")
