@@ -821,4 +821,4 @@ network of the tool.
      - The same test holds the full netlist's two insertion losses to their
        rows at ss and 125 °C.
      - ``tests/test_reduction.py`` (full 2.9822 and 3.3832 dB against
-       reduced 2.9788 and 3.3795 dB in the build of this change).
+       reduced 2.9788 and 3.3795 dB in the build of commit 84010f0).

@@ -298,7 +298,7 @@ has no closed substrate ring outside its isolbox".
 ===============================
 
 The full netlist of the switch holds 37 148 capacitors and 14 026 resistors
-on 8 573 nodes (the build of this change), and a transient costs about
+on 8 573 nodes (the build of commit 84010f0), and a transient costs about
 17 core-seconds for each ns of it. The extraction therefore ends with kpex's
 own ``netlist reduce``, which applies TICER (Sheehan, ICCAD 1999) to the
 quick nodes and eliminates the capacitor-only nodes exactly. A quick node
@@ -331,7 +331,7 @@ checks on the written netlists that the ports and every device line with
 its nodes come through unchanged, and fails otherwise. The reduced netlist
 carries a second header line that names the reduction and its settings.
 
-The counts of the build of this change are given in the table below.
+The counts of the build of commit 84010f0 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +356,9 @@ less loss. ``tests/test_reduction.py`` therefore runs the sparam bench on
 both netlists at ss and 125 °C, where both insertion losses are worst, and
 fails when an insertion loss moves by more than 0.01 dB, another figure by
 more than 0.1 dB, or a full insertion loss passes its row. Its figures in
-the build of this change are given in the table below
-(``benches/sparam/reduction.py``, which the test calls, run by hand on the
-same build).
+the build of commit 84010f0 are given in the table below
+(``benches/sparam/reduction.py``, which the test calls, run from the
+command line on that build).
 
 .. list-table::
    :header-rows: 1

@@ -114,8 +114,8 @@ Two other estimates were made at tt and 27 °C, outside ``make test``:
   available power that puts an amplitude of twice the threshold on a
   matched 50 Ω node.
 
-The thresholds and onsets read from the fit decks of the build of this
-change are given in the table below.
+The thresholds and onsets read from the fit decks of the build of commit
+84010f0 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The P1dB and switching figures of the full and the reduced netlist, and the
 one-switch bench against the two-switch bench that it replaced, were run once
 outside ``make test``, because a full-netlist run costs 4 to 8 core-minutes.
 They must be repeated when the extraction, τ or a bench changes. Each run
-of the first table is ``bonpole bench`` on the build of this change, for
+of the first table is ``bonpole bench`` on the build of commit 84010f0, for
 example::
 
     build/venv/bin/python -m bonpole bench --netlist build/extract/tr_switch_full.spice \
