@@ -123,6 +123,15 @@ susceptance at 39 GHz at tt and 27 °C with every planned term of section 2,
 and is rounded to a square ``cap_cmim`` on the 5 nm grid. A wider shunt
 therefore gets a smaller coil.
 
+The committed sizing is searched from the committed one on the drawn terms,
+so ``tests/test_switch.py`` also runs the search once from the planned
+terms of section 2 with no start. It holds the first link coil within 10 %
+of 4 × 7 Ω / (2π · 39 GHz), which is 114.3 pH, the two planned leads to
+Grover's bar worked by hand (12.76 and 7.35 pH), and the lines and leads
+that the record writes to those of its network. Run on the code of commit
+0f071a4, this search used all 200 evaluations and ended on a link coil of
+90.8 pH with 0.91 dB of least margin.
+
 
 4. Sizes
 ========

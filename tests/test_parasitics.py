@@ -75,9 +75,9 @@ def test_extraction_read(tmp_path):
     assert found.resistors["TX"] == [("TX.1.Metal1", "TX.2.TopMetal2", 0.5), ("TX.1.Metal1", "TX.3.Metal1", 0.25)]
     assert found.fingers == {"XTH_body": [("TX.1.Metal1", "VSS.4.nSD")]}
     assert found.coils == [("TX.5.TopMetal2", "VSS.6.TopMetal2")]
-    assert parasitics.net_capacitance_f(found, "TX") == pytest.approx(2e-15)
-    assert parasitics.coupling_f(found, "TX", "ANT") == pytest.approx(1e-15)
-    assert parasitics.coupling_f(found, "ANT", "TX") == pytest.approx(1e-15)
+    assert parasitics.net_capacitance_f(found, "TX") == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert parasitics.coupling_f(found, "TX", "ANT") == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert parasitics.coupling_f(found, "ANT", "TX") == pytest.approx(1e-15, rel=1e-6, abs=0)
     assert parasitics.resistance(found.resistors["TX"], {"TX.1.Metal1"}, {"TX.2.TopMetal2"}, "case") == pytest.approx(0.5)
 
 
@@ -199,9 +199,9 @@ def test_drawn_terms_follow_a_new_width():
     0.1 fF/um more terminal wiring on each side."""
     drawn = drawn_layout().drawn
     assert drawn.ohm("rx_series", 80.0) == pytest.approx(0.75)
-    assert drawn.coupling("rx_series", 80.0) == pytest.approx(4e-15)
-    assert drawn.node("ANT", {"rx_series": 80.0, "tx_series": 40.0}) == pytest.approx(34e-15)
-    assert drawn.node("rx_mid", {"rx_series": 20.0, "rx_shunt1": 40.0}) == pytest.approx(28e-15)
+    assert drawn.coupling("rx_series", 80.0) == pytest.approx(4e-15, rel=1e-6, abs=0)
+    assert drawn.node("ANT", {"rx_series": 80.0, "tx_series": 40.0}) == pytest.approx(34e-15, rel=1e-6, abs=0)
+    assert drawn.node("rx_mid", {"rx_series": 20.0, "rx_shunt1": 40.0}) == pytest.approx(28e-15, rel=1e-6, abs=0)
 
 
 def test_drawn_line_is_its_inductance_with_half_its_capacitance_at_each_end():
@@ -213,8 +213,8 @@ def test_drawn_line_is_its_inductance_with_half_its_capacitance_at_each_end():
 
 def test_drawn_tank_leads():
     drawn = drawn_layout().drawn
-    assert drawn.tank_h("rx_shunt1") == pytest.approx(3e-12)
-    assert drawn.branch_h("rx_shunt1") == pytest.approx(1e-12)
+    assert drawn.tank_h("rx_shunt1") == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert drawn.branch_h("rx_shunt1") == pytest.approx(1e-12, rel=1e-6, abs=0)
     with pytest.raises(switch.SwitchError, match="no line, lead or ground named ground_nowhere"):
         drawn.h("ground_nowhere")
 
@@ -229,10 +229,22 @@ EXTRACTED = ROOT / "build/extract/tr_switch_full.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
 
 
-def test_committed_parasitics_are_current():
+@pytest.fixture(scope="module")
+def fresh():
     for path in (EXTRACTED, LINES):
         if not path.is_file():
             pytest.fail(f"{path} is missing, run make first")
-    fresh = parasitics.measure(EXTRACTED, LINES)
+    return parasitics.measure(EXTRACTED, LINES)
+
+
+def test_committed_parasitics_are_current(fresh):
     found = parasitics.differences(parasitics.read(COMMITTED), fresh)
     assert not found, "designs/tr_switch/parasitics.toml is stale against this extraction: " + "; ".join(found)
+
+
+def test_measured_terms_carry_six_places(fresh):
+    measured = {name: value for name, value in parasitics.terms(fresh).items() if not name.startswith("line.")}
+    assert len(measured) == 5 * 4 + len(parasitics.RF_NETS) + 3
+    for name, value in measured.items():
+        assert value == round(value, 6), f"{name} = {value!r} carries more than six places"
+    assert any(value != round(value, 5) for value in measured.values()), "no term needed its sixth place"

@@ -80,8 +80,9 @@ def test_score_levels():
     }
     assert switch.score(rows) == pytest.approx((1.0, 3.0, 34.0, -4.0))
 
-    rows["isolation_tx"] = worst(ISOLATION, switch.ISOLATION_CAP + 2.0)
-    assert switch.score(rows)[2] < switch.ISOLATION_CAP
+    # 2 dB past the 36 dB cap counts as 2 dB short of it
+    rows["isolation_tx"] = worst(ISOLATION, 38.0)
+    assert switch.score(rows) == pytest.approx((1.0, 3.0, 34.0, -4.0))
 
     rows["insertion_loss_tx"] = worst(LOSS, 2.5)
     assert switch.score(rows) == pytest.approx((0.5, 2.5, 0.0, 0.0))
@@ -107,6 +108,17 @@ def test_worst_of_picks_worst_entry(row, typical, slow, expected, reverse):
     found = switch.worst_of(row, dict(reversed(values) if reverse else values))
     value, point, index = expected
     assert (found.value, found.point, found.frequency_hz) == (value, point, FREQUENCIES[index])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["tt_first", "ss_first"])
+@pytest.mark.parametrize("row, level", [(ISOLATION, 26.0), (LOSS, 2.4)], ids=["min", "max"])
+def test_worst_of_tie_reports_first_point(row, level, reverse):
+    # ss sorts ahead of tt, whichever order the points come in, and 38 GHz ahead of 39.5 GHz
+    figure = dip(3, level, 30.0 if row is ISOLATION else 2.0)
+    figure[6] = level
+    values = [(("tt", 27.0), figure.copy()), (("ss", 125.0), figure.copy())]
+    found = switch.worst_of(row, dict(reversed(values) if reverse else values))
+    assert (found.value, found.point, found.frequency_hz) == (level, ("ss", 125.0), FREQUENCIES[3])
 
 
 @pytest.mark.parametrize("bad", [dip(4, np.nan, 30.0), np.full(len(FREQUENCIES) - 1, 30.0)], ids=["nan", "short"])
@@ -188,11 +200,31 @@ def wide_device(table):
     device_entry(table, "tx_shunt")["width_um"] += switch.FINGER_UM
 
 
+def fingers_of(count):
+    def change(table):
+        entry = device_entry(table, "tx_series")
+        entry["fingers"], entry["width_um"] = count, count * switch.FINGER_UM
+    return change
+
+
+def tuned_lines_only(table):
+    table["line"] = [entry for entry in table["line"] if entry["name"] in switch.TUNED_LINES]
+
+
+def test_sizing_of_the_tuned_lines_alone_reads(tmp_path):
+    assert set(switch.read(edited(tmp_path, tuned_lines_only)).lines) == set(switch.TUNED_LINES)
+
+
+def test_one_finger_sizing_reads(tmp_path):
+    assert switch.read(edited(tmp_path, fingers_of(1))).fingers["tx_series"] == 1
+
+
 @pytest.mark.parametrize("change, message", [
-    (drop_device,  "needs a device of each role"),
-    (text_fingers, r"tx_shunt fingers must be a whole number, not '\d+'"),
-    (wide_device,  "tx_shunt width_um is not its fingers of 2 um"),
-], ids=["no_device", "text_fingers", "width_off"])
+    (drop_device,   "needs a device of each role"),
+    (text_fingers,  r"tx_shunt fingers must be a whole number, not '\d+'"),
+    (wide_device,   "tx_shunt width_um is not its fingers of 2 um"),
+    (fingers_of(0), "tx_series fingers must be a whole number, not 0"),
+], ids=["no_device", "text_fingers", "width_off", "no_fingers"])
 def test_bad_sizing_fails(tmp_path, change, message):
     with pytest.raises(SwitchError, match=f"sizing.toml: {message}"):
         switch.read(edited(tmp_path, change))
@@ -212,6 +244,13 @@ def test_tank_follows_device_width():
     assert all(wider <= narrower for narrower, wider in zip(inductances, inductances[1:])), inductances
     for width, tank in tanks.items():
         assert switch.tuned_hz(point, width, tank, layout) == pytest.approx(39e9, rel=0.002, abs=0), width
+
+
+def test_coil_grid_from_the_least_diameter():
+    # Two turns: the PCell's least of 34.095 um, then 34.1 um on the 0.01 um grid and every 1 um up to 80 um
+    diameters = [float(spiral.d_um) for spiral in switch.coils() if spiral.turns == 2]
+    assert sorted(diameters)[:4] == [34.095, 34.1, 35.1, 36.1]
+    assert sorted(diameters)[-1] == 79.1 and len(diameters) == 47
 
 
 # ----------------------------------------------------------------------------
@@ -292,3 +331,100 @@ def test_committed_sizing_is_current(tmp_path, capsys):
 def test_committed_sizing_used_the_drawn_terms():
     assert PARASITICS.is_file(), f"{PARASITICS} is missing"
     assert tomlfile.read(SIZING)["layout"] == "drawn"
+
+
+# ----------------------------------------------------------------------------
+# Planned sizing
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def planned(inputs):
+    design, rows, search = switch.size(inputs)
+    table, _ = switch.record(design, rows, search, inputs, "test_switch")
+    return design, search, table
+
+
+def test_planned_leads_by_hand(inputs):
+    # Grover's bar, 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l): link 30 x 10 x 3 um, ground 20 x 10 x 2 um
+    link = 2e-7 * 30e-6 * (math.log(60 / 13) + 0.5 + 0.2235 * 13 / 30)
+    ground = 2e-7 * 20e-6 * (math.log(40 / 12) + 0.5 + 0.2235 * 12 / 20)
+    assert link == pytest.approx(12.76e-12, rel=1e-3, abs=0) and ground == pytest.approx(7.35e-12, rel=1e-3, abs=0)
+    assert inputs.layout.link_h == pytest.approx(link, rel=1e-6, abs=0)
+    assert inputs.layout.ground_h == pytest.approx(ground, rel=1e-6, abs=0)
+
+
+def test_planned_resonator_terms_of_resonance_toml(inputs):
+    (entry,) = [item for item in tomlfile.read(RESONANCE)["resonator"] if item["cell"] == "resonator_w60"]
+    layout = inputs.layout
+    assert layout.branch_h == pytest.approx(entry["lead_inductor_ph"] * 1e-12, rel=1e-12, abs=0)
+    assert layout.tank_h == pytest.approx(entry["lead_tank_ph"] * 1e-12, rel=1e-12, abs=0)
+    assert layout.resonator_wiring_f == pytest.approx(entry["wiring_ff"] * 1e-15, rel=1e-12, abs=0)
+    device = (entry["extracted_device_ff"] - entry["schematic_device_ff"]) * 1e-15 / 60
+    assert layout.wiring_f_um == pytest.approx(device, rel=1e-12, abs=0)
+
+
+def test_planned_search_starts_from_the_closed_form_sizes(planned, inputs):
+    # Ron of a third of 3.0 and 3.5 dB between 50 ohm ports: 100 (10^(1/20) - 1) and 100 (10^(3.5/60) - 1)
+    _, search, _ = planned
+    state, _ = search.trace[0]
+    slow = max(point.ron.slope for point in inputs.points.values())
+    typical = inputs.points[switch.TUNE_POINT].ron.slope
+    expected = {"tx_series": slow / 12.20, "rx_series": slow / 14.37, "rx_shunt1": typical / 7.0, "rx_shunt2": typical / 7.0}
+    for role, width in expected.items():
+        assert state[switch.ROLES.index(role)] == round(width / switch.FINGER_UM), role
+
+
+def test_planned_search_starts_link_near_four_receive_shunts(planned):
+    _, search, _ = planned
+    state, _ = search.trace[0]
+    found = inductor.inductance_h(search.links[state[len(switch.ROLES)]])
+    assert found == pytest.approx(4 * 7.0 / (2 * math.pi * 39e9), rel=0.1, abs=0)
+
+
+def test_planned_record_holds_the_network_terms(planned, inputs):
+    design, _, table = planned
+    layout, omega = inputs.layout, 2 * math.pi * switch.TUNE_HZ
+    assert table["layout"] == "planned"
+    lines = {entry["name"]: entry for entry in table["line"]}
+    for name in switch.TUNED_LINES:
+        (pi,) = switch.line(design, layout, name, omega)
+        assert lines[name]["inductance_ph"] == pytest.approx((pi.z / (1j * omega)).real * 1e12, rel=1e-9)
+        assert lines[name]["capacitance_ff"] == pytest.approx((2 * pi.ya / (1j * omega)).real * 1e15, rel=1e-9)
+    link = switch.link(design.link, layout, omega)[-1]
+    point = inputs.points[switch.TUNE_POINT]
+    ground = switch.stage(point, design.width_um("rx_shunt2"), True, design.tanks["rx_shunt2"], 1.0, layout,
+                          omega).elements[-1]
+    assert lines["link"]["inductance_ph"] == pytest.approx((link.z / (1j * omega)).real * 1e12, rel=1e-9)
+    assert lines["ground"]["inductance_ph"] == pytest.approx((ground.z / (1j * omega)).real * 1e12, rel=1e-9)
+
+
+def test_planned_record_states_its_assumptions(planned, inputs):
+    _, _, table = planned
+    layout = inputs.layout
+    assert table["assumption"] == pytest.approx({
+        "wiring_ohm_um":       layout.wiring_ohm_um,
+        "wiring_ff_um":        layout.wiring_f_um * 1e15,
+        "coupling_ff_um":      layout.coupling_f_um * 1e15,
+        "resonator_wiring_ff": layout.resonator_wiring_f * 1e15,
+        "lead_branch_ph":      layout.branch_h * 1e12,
+        "lead_tank_ph":        layout.tank_h * 1e12,
+        "bleed_ohm":           10e3,
+    }, rel=1e-9, abs=0)
+
+
+def test_summary_lists_sizes_and_rows(planned):
+    _, _, table = planned
+    text = switch.summary(table)
+    for entry in table["device"]:
+        assert f"{entry['role']:<12} {entry['width_um']:>6g} {entry['fingers']:>7}" in text
+    for entry in table["row"]:
+        assert f"{entry['name']:<20} {entry['worst_db']:>8.3f} {entry['margin_db']:>7.3f}  {entry['point']}" in text
+
+
+def test_search_refuses_an_evaluation_past_its_count(inputs):
+    search = switch.Search(inputs)
+    state = search.first_guess()
+    search.evaluations = switch.EVALUATIONS - 1
+    search.evaluate(state)
+    with pytest.raises(SwitchError, match="the search used its 200 evaluations"):
+        search.evaluate(state)
