@@ -191,7 +191,7 @@ def test_three_fingers_get_three_inductors():
     text = inserted(entry("branch", 30.0, "XTS.D"))
     added = inductors(text)
     assert sorted(added) == ["ANT.P0.nSD", "ANT.P1.nSD", "ANT.P2.nSD"]
-    assert all(value == pytest.approx(90e-12) for _, value in added.values())
+    assert all(value == pytest.approx(90e-12, rel=1e-6, abs=0) for _, value in added.values())
     assert nodes(text, "X$5")[0] == added["ANT.P0.nSD"][0]
     assert nodes(text, "X$6")[:3] == ["TX.P0.nSD", r"\$5.P2.GatPoly", added["ANT.P1.nSD"][0]]
     assert nodes(text, "X$7")[0] == added["ANT.P2.nSD"][0]
@@ -200,13 +200,13 @@ def test_three_fingers_get_three_inductors():
 def test_shared_pieces_get_one_inductor_each():
     added = inductors(inserted(entry("branch", 30.0, "XTS.S")))
     assert sorted(added) == ["TX.P0.nSD", "TX.P1.nSD"]
-    assert all(value == pytest.approx(60e-12) for _, value in added.values())
+    assert all(value == pytest.approx(60e-12, rel=1e-6, abs=0) for _, value in added.values())
 
 
 def test_port_terminal():
     text = inserted(entry("ant", 197.8, "ANT"))
     assert re.search(r"(?m)^\.subckt tr_switch ANT__line1 TX RX TXEN VDD VSS$", text)
-    assert inductors(text) == {"ANT": ("ANT__line1", pytest.approx(197.8e-12))}
+    assert inductors(text) == {"ANT": ("ANT__line1", pytest.approx(197.8e-12, rel=1e-6, abs=0))}
     assert "Rext_1 ANT ANT.$1.TopMetal2 0.05" in text
 
 
@@ -214,7 +214,7 @@ def test_resonator_pin_reaches_two_devices():
     text = inserted(entry("tank", 21.0, "XQ.P"))
     added = inductors(text)
     assert sorted(added) == ["TX", "TX.P3.MIM"]
-    assert all(value == pytest.approx(42e-12) for _, value in added.values())
+    assert all(value == pytest.approx(42e-12, rel=1e-6, abs=0) for _, value in added.values())
     assert nodes(text, "X$11")[:2] == [added["TX"][0], "VSS"]
     assert nodes(text, "X$12")[:2] == [added["TX.P3.MIM"][0], "VSS.P3.Metal5"]
     assert "Rext_9 TX TX.P3.MIM 2.4" in text
@@ -227,8 +227,8 @@ def test_good_file_inserted():
                      "Lline_tank_tx_1", "Lline_tank_tx_2",
                      "Lline_ground_tx_shunt_1", "Lline_ground_tx_shunt_2", "Lline_ground_tx_shunt_3"]
     ground = {old: value for old, (_, value) in inductors(text).items() if old.startswith("VSS")}
-    assert ground == {"VSS.P1.nSD": pytest.approx(3 * 7.35e-12), "VSS": pytest.approx(3 * 7.35e-12),
-                      "VSS.P3.Metal5": pytest.approx(3 * 7.35e-12)}
+    assert ground == {"VSS.P1.nSD": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0), "VSS": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0),
+                      "VSS.P3.Metal5": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0)}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -236,8 +236,8 @@ def test_unequal_lines_either_order(reverse):
     pair = [entry("bleed", 40.0, "XRB.1"), entry("buffer", 90.0, "XMN1.d")]
     text = inserted(*(pair[::-1] if reverse else pair))
     added = inductors(text)
-    assert added["ANT.P3.GatPoly"][1] == pytest.approx(40e-12)
-    assert added["txen_t.P2.nSD"][1] == pytest.approx(90e-12)
+    assert added["ANT.P3.GatPoly"][1] == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert added["txen_t.P2.nSD"][1] == pytest.approx(90e-12, rel=1e-6, abs=0)
     assert nodes(text, "X$13")[0] == added["ANT.P3.GatPoly"][0]
     assert nodes(text, "X$14")[0] == added["txen_t.P2.nSD"][0]
 
@@ -281,8 +281,8 @@ def series_to(text, node, end):
 def test_two_lines_on_one_terminal_in_series(reverse):
     pair = [entry("pin", 21.0, "XQ.P"), entry("coil", 10.0, "XQ.XL1.la")]
     text = inserted(*(pair[::-1] if reverse else pair))
-    assert series_to(text, nodes(text, "X$11")[0], "TX") == pytest.approx(52e-12)
-    assert series_to(text, nodes(text, "X$12")[0], "TX.P3.MIM") == pytest.approx(42e-12)
+    assert series_to(text, nodes(text, "X$11")[0], "TX") == pytest.approx(52e-12, rel=1e-6, abs=0)
+    assert series_to(text, nodes(text, "X$12")[0], "TX.P3.MIM") == pytest.approx(42e-12, rel=1e-6, abs=0)
 
 
 def test_device_that_two_schematic_devices_fit():

@@ -142,10 +142,10 @@ WINDOWS = {envelope.SMALL: 11e-9, envelope.TRANSIENT: 15e-9}
 def test_switching_by_hand(tmp_path, settled, rise_first):
     # ln 10 time constants to 90 % (turning on) and to 10 % (turning off)
     found = envelope.measure(switched(tmp_path, WINDOWS[settled], rise_first=rise_first), settled)
-    assert found.times["transmit", "rising"] == pytest.approx(math.log(10) * 1.0e-9, rel=0.01)
-    assert found.times["transmit", "falling"] == pytest.approx(math.log(10) * 0.3e-9, rel=0.01)
-    assert found.times["receive", "falling"] == pytest.approx(math.log(10) * 0.7e-9, rel=0.01)
-    assert found.times["receive", "rising"] == pytest.approx(math.log(10) * 0.2e-9, rel=0.01)
+    assert found.times["transmit", "rising"] == pytest.approx(math.log(10) * 1.0e-9, rel=0.01, abs=0)
+    assert found.times["transmit", "falling"] == pytest.approx(math.log(10) * 0.3e-9, rel=0.01, abs=0)
+    assert found.times["receive", "falling"] == pytest.approx(math.log(10) * 0.7e-9, rel=0.01, abs=0)
+    assert found.times["receive", "rising"] == pytest.approx(math.log(10) * 0.2e-9, rel=0.01, abs=0)
     printed, _, status = envelope.report(found)
     name, value = printed[-1].split(" = ")
     assert status == 0 and name == "t_switch_ns" and float(value) == pytest.approx(math.log(10), rel=0.01)
@@ -174,7 +174,7 @@ def test_turn_on_at_the_limit(tmp_path, settled, seconds, passes):
 
 def test_turn_on_at_the_limit_read_by_hand(tmp_path):
     found = envelope.measure(switched(tmp_path, WINDOWS[envelope.SMALL], slow_turn_on(9.9e-9)))
-    assert found.times["transmit", "rising"] == pytest.approx(9.9e-9, rel=0.005)
+    assert found.times["transmit", "rising"] == pytest.approx(9.9e-9, rel=0.005, abs=0)
 
 
 def test_turn_on_past_the_window_gives_no_figure(tmp_path):

@@ -66,7 +66,7 @@ def test_copy_holds_every_line(tmp_path):
         values = [spice.number(match) for match in re.findall(rf"(?im)^Lline_{entry.name}_\d+ \S+ \S+ (\S+)$", text)]
         assert values, f"the copy holds no inductor of {entry.name}"
         parallel = 1 / sum(1 / value for value in values)
-        assert parallel == pytest.approx(entry.inductance_ph * 1e-12, rel=1e-3), f"{entry.name} is not simulated as listed"
+        assert parallel == pytest.approx(entry.inductance_ph * 1e-12, rel=1e-3, abs=0), f"{entry.name} is not simulated as listed"
 
 
 GROUNDS_MISS = ("listed miss: on the sizing closed against the drawn switch, leaving the receive grounds out of the "

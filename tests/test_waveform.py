@@ -34,7 +34,7 @@ def test_wrdata_read(tmp_path):
     time = np.linspace(0, 1e-9, 50)
     write(tmp_path / "wave", time, np.sin(time * 1e10), np.cos(time * 1e10))
     found, (first, second) = waveform.read_wrdata(tmp_path / "wave", 2)
-    assert found == pytest.approx(time) and second == pytest.approx(np.cos(time * 1e10), abs=1e-8)
+    assert found == pytest.approx(time, rel=1e-6, abs=0) and second == pytest.approx(np.cos(time * 1e10), abs=1e-8)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -154,13 +154,13 @@ def first_order(tau, turning_on, on=1.0):
 def test_first_order_edge_by_hand(turning_on, tau):
     # 90 % of the on-state envelope, or 10 % of it, is reached after ln 10 time constants either way
     found = waveform.switch_time(CENTRES, first_order(tau, turning_on, 0.08), EDGE, STOP, 0.08, turning_on)
-    assert found == pytest.approx(math.log(10) * tau, rel=0.01)
+    assert found == pytest.approx(math.log(10) * tau, rel=0.01, abs=0)
 
 
 def test_level_taken_from_the_on_state_envelope():
     # an envelope that settles at 0.95 of the reference reaches 90 % of it later than 90 % of its own level
     found = waveform.switch_time(CENTRES, first_order(1e-9, True, 0.95), EDGE, STOP, 1.0, True)
-    assert found == pytest.approx(-math.log(1 - 0.9 / 0.95) * 1e-9, rel=0.01)
+    assert found == pytest.approx(-math.log(1 - 0.9 / 0.95) * 1e-9, rel=0.01, abs=0)
 
 
 def test_crossing_after_the_stop_gives_no_figure():
