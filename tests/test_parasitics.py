@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+from pathlib import Path
 
 import pytest
 
@@ -223,7 +224,7 @@ def test_drawn_tank_leads():
 # The committed parasitics against CI's own extraction
 # ----------------------------------------------------------------------------
 
-ROOT      = switch.__file__ and __import__("pathlib").Path(__file__).resolve().parents[1]
+ROOT      = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "designs/tr_switch/parasitics.toml"
 EXTRACTED = ROOT / "build/extract/tr_switch_full.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
