@@ -227,8 +227,8 @@ def test_good_file_inserted():
                      "Lline_tank_tx_1", "Lline_tank_tx_2",
                      "Lline_ground_tx_shunt_1", "Lline_ground_tx_shunt_2", "Lline_ground_tx_shunt_3"]
     ground = {old: value for old, (_, value) in inductors(text).items() if old.startswith("VSS")}
-    assert ground == {"VSS.P1.nSD": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0), "VSS": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0),
-                      "VSS.P3.Metal5": pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0)}
+    strap = pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0)
+    assert ground == {"VSS.P1.nSD": strap, "VSS": strap, "VSS.P3.Metal5": strap}
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -113,7 +113,7 @@ def test_worst_of_picks_worst_entry(row, typical, slow, expected, reverse):
 @pytest.mark.parametrize("reverse", [False, True], ids=["tt_first", "ss_first"])
 @pytest.mark.parametrize("row, level", [(ISOLATION, 26.0), (LOSS, 2.4)], ids=["min", "max"])
 def test_worst_of_tie_reports_first_point(row, level, reverse):
-    # ss sorts ahead of tt, whichever order the points come in, and 38 GHz ahead of 39.5 GHz
+    # ss sorts ahead of tt, whichever order the points come in, and 38.5 GHz ahead of 40 GHz
     figure = dip(3, level, 30.0 if row is ISOLATION else 2.0)
     figure[6] = level
     values = [(("tt", 27.0), figure.copy()), (("ss", 125.0), figure.copy())]
