@@ -45,6 +45,7 @@ FULL     := build/extract/$(TOP)_full.spice
 ISOLATION:= build/isolation
 LINES    := build/extract/$(TOP).lines.toml
 FIT      := designs/tr_switch/fit.toml
+FIT_DRAWN:= designs/tr_switch/fit_drawn.toml
 WIRING   := designs/tr_switch/extraction.toml
 TUNING   := designs/tr_switch/tuning.toml
 RESONANCE:= designs/tr_switch/resonance.toml
@@ -55,7 +56,7 @@ FIT_SIZES:= $(FIT_CELLS:%=designs/tr_switch/fit/%.toml)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(TUNING) $(EXTRACTS) $(LINES) $(WIRING) $(RESONANCE) build/netlist/tr_switch.spice $(BENCHES)
+all: $(MODEL) $(NETLISTS) $(LAYOUTS) $(FIT) $(FIT_DRAWN) $(TUNING) $(EXTRACTS) $(LINES) $(WIRING) $(RESONANCE) build/netlist/tr_switch.spice $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -127,8 +128,8 @@ build/benches/%.spice: benches/*/%.sch build/netlist/tr_switch.spice
 
 # CI never resizes: make builds from the committed sizing.toml, and a unit
 # test holds it to a fresh run of bonpole size
-size: $(FIT) $(WIRING) $(RESONANCE) $(VENV)/done
-	$(PY) -m bonpole size tr_switch --limits signoff/tr_switch.limits.toml --fit $(FIT) \
+size: $(FIT) $(FIT_DRAWN) $(WIRING) $(RESONANCE) $(VENV)/done
+	$(PY) -m bonpole size tr_switch --limits signoff/tr_switch.limits.toml --fit $(FIT) --fit-drawn $(FIT_DRAWN) \
 	  --extraction $(WIRING) --resonance $(RESONANCE) --parasitics $(PARASITICS) --start $(SIZING) --output $(SIZING)
 
 # The sizing closed against the drawn switch: each pass measures the
@@ -148,7 +149,9 @@ resize: $(VENV)/done
 	  if [ $$status -ne 3 ]; then exit 1; fi; \
 	done; \
 	if [ $$status -ne 0 ]; then echo "resize: not settled in three passes, see $(RESIZE)"; exit 1; fi; \
-	$(MAKE) all
+	$(MAKE) all || exit 1; \
+	$(PY) -m bonpole resize-check --netlist $(FULL) --lines $(LINES) --schematic build/netlist/$(TOP).spice \
+	  --deck build/benches/sparam.spice --limits signoff/tr_switch.limits.toml --record $(RESIZE) --runs build/resize/check
 
 # A what-if of a changed sizing.toml on the drawn wiring: the schematic is
 # annotated again and the switch devices of the built extraction take the new
@@ -166,6 +169,13 @@ $(FIT): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limi
         bonpole/fit.py bonpole/ngspice.py bonpole/sizes.py bonpole/twoport.py bonpole/tomlfile.py
 	$(PY) -m bonpole fit $(FIT_SIZES) --limits signoff/tr_switch.limits.toml \
 	  --netlists build/netlist --runs build/fit --output $@
+
+# The same cells at pre_layout=0, as the extraction writes them, with the
+# isolbox ring, body and gate as ports of their own
+$(FIT_DRAWN): $(FIT_SIZES) $(FIT_CELLS:%=build/netlist/%.spice) signoff/tr_switch.limits.toml \
+              bonpole/drawn_fit.py bonpole/fit.py bonpole/ngspice.py bonpole/sizes.py bonpole/twoport.py bonpole/tomlfile.py
+	$(PY) -m bonpole fit-drawn $(FIT_SIZES) --limits signoff/tr_switch.limits.toml \
+	  --netlists build/netlist --runs build/fit_drawn --output $@
 
 # ----------------------------------------------------------------------------
 # Inductor model and resonator tuning

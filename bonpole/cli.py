@@ -10,7 +10,7 @@ from pathlib import Path
 
 import time
 
-from bonpole import fit, inductor, lines, parasitics, rescale, resize, resonance, switch, tuning, wiring
+from bonpole import drawn_fit, fit, inductor, lines, parasitics, rescale, resize, resonance, switch, tuning, wiring
 from bonpole.annotate import AnnotateError, annotate_resonator, annotate_sized_fet, annotate_switch_fet, annotate_top
 from bonpole.ngspice import NgspiceError, point
 from bonpole.sizes import SizeError
@@ -24,6 +24,15 @@ def run_fit(args):
     used = sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
     print(f"bonpole: fitted {len(points)} points at {', '.join(f'{cell.width_um:g}' for cell in cells)} um "
           f"into {args.output}, {used:.1f} core-seconds")
+
+
+def run_fit_drawn(args):
+    netlists = [Path(args.netlists) / f"{Path(size_file).stem}.spice" for size_file in args.sizes]
+    cells, points = drawn_fit.fit_all(args.limits, args.sizes, netlists, args.runs, args.jobs)
+    drawn_fit.write(args.output, cells, points, args.limits)
+    used = sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+    print(f"bonpole: fitted {len(points)} five-port points at pre_layout=0 and "
+          f"{', '.join(f'{cell.width_um:g}' for cell in cells)} um into {args.output}, {used:.1f} core-seconds")
 
 
 def run_wiring(args):
@@ -83,17 +92,43 @@ def run_resize_pass(args):
     return 0
 
 
+def run_resize_check(args):
+    start = time.time()
+    check = resize.check_extracted(args.netlist, args.lines, args.schematic, args.deck, args.limits, args.runs)
+    resize.record_check(args.record, args.netlist, check)
+    point = f"{resize.CHECK_POINT[0]} {resize.CHECK_POINT[1]:g} C"
+    names = list(dict.fromkeys(row.figure for row in check.rows))
+    for quality, figures in check.figures.items():
+        print(f"bonpole: Q = {quality:g} at {point}: " + ", ".join(f"{name} {figures[name]:.3f}" for name in names))
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bonpole: {len(check.figures)} runs on {args.netlist} in {time.time() - start:.0f} s, "
+          f"{sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} core-seconds")
+    if check.misses:
+        for miss in check.misses:
+            print(f"bonpole: {miss}", file=sys.stderr)
+        print(f"bonpole: the settled sizing misses {len(check.misses)} rows on {args.netlist} at {point}, "
+              f"see {args.record}", file=sys.stderr)
+        return 1
+    print(f"bonpole: {args.netlist} meets every sparam row at {point}, figures in {args.record}")
+    return 0
+
+
 def run_size(args):
     start = time.process_time()
     drawn = args.parasitics if args.parasitics and Path(args.parasitics).is_file() else None
-    inputs = switch.read_inputs(args.limits, args.fit, args.extraction, args.resonance, drawn)
+    if drawn and not args.fit_drawn:
+        raise switch.SwitchError(f"the drawn terms of {drawn} need the five-port device fit (--fit-drawn)")
+    inputs = switch.read_inputs(args.limits, args.fit, args.extraction, args.resonance, drawn, args.fit_drawn if drawn else None)
     start_design = switch.read(args.start) if drawn and args.start and Path(args.start).is_file() else None
     design, rows, search = switch.size(inputs, start_design)
     generator = (f"bonpole size {args.block} from {args.fit}, {args.limits}, {args.extraction} and {args.resonance}"
-                 + (f", with the drawn terms of {drawn}" + (f", from {args.start}" if start_design else "") if drawn else ""))
+                 + (f", with the drawn terms of {drawn} and the five-port device fit {args.fit_drawn}"
+                    + (f", from {args.start}" if start_design else "") if drawn else ""))
     table, first = switch.record(design, rows, search, inputs, generator)
     switch.write(args.output, table, first)
     print(switch.summary(table))
+    if not table["search_stopped"]:
+        print(f"bonpole: the search used all its {table['search_evaluations']} evaluations before it stopped")
     print(f"bonpole: {args.block} sized in {table['search_evaluations']} evaluations of the whole table, "
           f"{table['bound_evaluations'] + table['fault_evaluations']} more for its record, into {args.output}, "
           f"{time.process_time() - start:.1f} core-seconds")
@@ -141,6 +176,14 @@ def main(argv=None):
     fitting.add_argument("--output", required=True)
     fitting.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the usable cores)")
 
+    fitting_drawn = commands.add_parser("fit-drawn", help="five-port fit of the switch device at pre_layout=0: drain, source, ring, body and gate")
+    fitting_drawn.add_argument("sizes", nargs="+", help="size files of the fitted widths, named after their cells")
+    fitting_drawn.add_argument("--limits", required=True, help="locked limits file that gives corners and temperatures")
+    fitting_drawn.add_argument("--netlists", required=True, help="folder of the cells' netlists")
+    fitting_drawn.add_argument("--runs", required=True, help="folder for the ngspice runs, emptied first")
+    fitting_drawn.add_argument("--output", required=True)
+    fitting_drawn.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the usable cores)")
+
     measuring = commands.add_parser("wiring", help="extracted switch cells against their schematics")
     measuring.add_argument("cells", nargs="+")
     measuring.add_argument("--limits", required=True, help="locked limits file that gives the corners")
@@ -179,6 +222,7 @@ def main(argv=None):
     sizing.add_argument("--output", required=True)
     sizing.add_argument("--parasitics", help="parasitics.toml of the drawn switch, used in place of the planned terms when it exists")
     sizing.add_argument("--start", help="a sizing.toml to start from when the drawn terms are used")
+    sizing.add_argument("--fit-drawn", help="fit_drawn.toml, the five-port device fit that the drawn terms take")
 
     drawn = commands.add_parser("parasitics", help="the drawn layout terms of the switch network")
     drawn.add_argument("block", choices=["tr_switch"])
@@ -192,6 +236,15 @@ def main(argv=None):
     passing.add_argument("--after", required=True, help="what bonpole size returned on them")
     passing.add_argument("--parasitics", required=True)
     passing.add_argument("--record", required=True, help="resize.toml")
+
+    checking = commands.add_parser("resize-check", help="the sparam rows on the full extraction, with the Q crossing")
+    checking.add_argument("--netlist", required=True, help="full extraction of the whole switch")
+    checking.add_argument("--lines", required=True, help="lines file of the drawn switch")
+    checking.add_argument("--schematic", required=True, help="xschem netlist of the whole switch")
+    checking.add_argument("--deck", required=True, help="sparam testbench")
+    checking.add_argument("--limits", required=True, help="locked limits file")
+    checking.add_argument("--record", required=True, help="resize.toml, whose last pass takes the figures")
+    checking.add_argument("--runs", required=True, help="folder for the ngspice runs, emptied first")
 
     sized = commands.add_parser("annotate-sized", help="write a sized device into a copy of switch_fet.sch")
     sized.add_argument("schematic")
@@ -230,6 +283,8 @@ def main(argv=None):
             run_resonance(args)
         elif args.command == "fit":
             run_fit(args)
+        elif args.command == "fit-drawn":
+            run_fit_drawn(args)
         elif args.command == "wiring":
             run_wiring(args)
         elif args.command == "size":
@@ -238,6 +293,8 @@ def main(argv=None):
             run_parasitics(args)
         elif args.command == "resize-pass":
             return run_resize_pass(args)
+        elif args.command == "resize-check":
+            return run_resize_check(args)
         elif args.command == "annotate-sized":
             annotate_sized_fet(args.schematic, args.sizing, args.output)
         elif args.command == "annotate-top":

@@ -5,6 +5,7 @@
 import math
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -225,6 +226,7 @@ def table_text(rows):
 
 TOP_BENCH  = ROOT / "benches" / "resonator" / "top.spice"
 TOP_SWEEP  = (801, 30e9, 50e9)
+TOP_POINTS = (("tt", 27.0), ("ss", 125.0))
 TOLERANCE  = 0.02                   # of the tuning frequency
 INSTANCES  = {"transmit": "xtransmit", "receive": "xreceive"}
 BODY_ROLES = ("XTS", "XTH", "XRS", "XRH1", "XRH2")
@@ -341,12 +343,34 @@ def top_deck(netlist, nodes, corner, temp):
         raise ResonanceError(str(error)) from None
 
 
-def study_top(sizing_path, extracted, lines_path, schematic_path, limits, runs):
-    """Resonance of each shunt node of the extracted switch, with its lines, at the typical point."""
-    corners, _ = ngspice.read_limits(limits)
-    corner = next((corner for corner in corners if corner.name == POINT[0]), None)
-    if corner is None:
-        raise ResonanceError(f"{limits}: has no corner {POINT[0]}")
+def top_points(limits, points=TOP_POINTS):
+    """The corners of the limits file at which the shunt nodes are measured, as (corner, temp)."""
+    found = []
+    for name, temp in points:
+        try:
+            found.append((ngspice.point(limits, name, temp), temp))
+        except ngspice.NgspiceError as error:
+            raise ResonanceError(str(error)) from None
+    return found
+
+
+def run_top(netlist, nodes, corner, temp, folder, where):
+    """{role: resonance in Hz} of the shunt nodes at one point, after the bodies are checked."""
+    wanted = [f"{node.role}_hz" for node in nodes]
+    try:
+        figures = ngspice.run(top_deck(netlist, nodes, corner, temp), folder, wanted)
+        wiring.check_operating_point((Path(folder) / ngspice.LOG_NAME).read_text(), where)
+        for name, value in figures.items():
+            if name.startswith("body_"):
+                wiring.check_body(value, f"{where}, {name}")
+    except (ngspice.NgspiceError, wiring.WiringError) as error:
+        raise ResonanceError(f"{where}: {error}") from None
+    return {node.role: figures[f"{node.role}_hz"] for node in nodes}
+
+
+def study_top(sizing_path, extracted, lines_path, schematic_path, limits, runs, points=TOP_POINTS):
+    """Resonance of each shunt node of the extracted switch, with its lines, at each point."""
+    corners = top_points(limits, points)
     try:
         lines_file = lines.read(lines_path)
         schematic = lines.flatten(schematic_path, lines_file.cell)
@@ -355,30 +379,30 @@ def study_top(sizing_path, extracted, lines_path, schematic_path, limits, runs):
         raise ResonanceError(str(error)) from None
     nodes = shunt_nodes(sizing_path, schematic, lines_file, text)
 
-    folder, netlist = Path(runs) / lines_file.cell, Path(runs) / f"{lines_file.cell}_probed.spice"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
+    root, netlist = Path(runs) / lines_file.cell, Path(runs) / f"{lines_file.cell}_probed.spice"
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
     netlist.write_text(probed(text, nodes, lines_file.cell))
-    where = f"{extracted} with {lines_path} at {corner.name} {POINT[1]:g} C in {folder}"
-    wanted = [f"{node.role}_hz" for node in nodes]
-    try:
-        figures = ngspice.run(top_deck(netlist, nodes, corner, POINT[1]), folder, wanted)
-        wiring.check_operating_point((folder / ngspice.LOG_NAME).read_text(), where)
-        for name, value in figures.items():
-            if name.startswith("body_"):
-                wiring.check_body(value, f"{where}, {name}")
-    except (ngspice.NgspiceError, wiring.WiringError) as error:
-        raise ResonanceError(f"{where}: {error}") from None
+
+    # One ngspice thread each, so the two points take two cores
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        done = []
+        for corner, temp in corners:
+            folder = root / f"{corner.name}_{temp:g}"
+            where = f"{extracted} with {lines_path} at {corner.name} {temp:g} C in {folder}"
+            done.append((corner, temp, pool.submit(run_top, netlist, nodes, corner, temp, folder, where)))
+        found = [(corner, temp, future.result()) for corner, temp, future in done]
 
     rows = []
-    for node in nodes:
-        found = figures[f"{node.role}_hz"]
-        rows.append({"role": node.role, "resonator": node.resonator, "device": node.device, "node": node.net,
-                     "mode": node.mode, "corner": corner.name, "temp": POINT[1],
-                     "extracted_ghz": found / 1e9, "sizing_ghz": node.sizing_ghz,
-                     "target_ghz": fit.FREQUENCY_HZ / 1e9,
-                     "extracted_error_pct": (found / fit.FREQUENCY_HZ - 1) * 100})
+    for corner, temp, resonances in found:
+        for node in nodes:
+            value = resonances[node.role]
+            rows.append({"role": node.role, "resonator": node.resonator, "device": node.device, "node": node.net,
+                         "mode": node.mode, "corner": corner.name, "temp": temp,
+                         "extracted_ghz": value / 1e9, "sizing_ghz": node.sizing_ghz,
+                         "target_ghz": fit.FREQUENCY_HZ / 1e9,
+                         "extracted_error_pct": (value / fit.FREQUENCY_HZ - 1) * 100})
     return rows
 
 
@@ -386,16 +410,21 @@ def off_target(rows, tolerance=TOLERANCE):
     """A line for each extracted shunt node that resonates further than the tolerance from its target."""
     misses = []
     for row in rows:
-        error = row["extracted_ghz"] / row["target_ghz"] - 1
+        try:
+            name, corner, temp = row["resonator"], row["corner"], float(row["temp"])
+            error = float(row["extracted_ghz"]) / float(row["target_ghz"]) - 1
+        except (KeyError, TypeError, ValueError) as problem:
+            raise ResonanceError(f"a shunt node row lacks or garbles {problem}: {row!r}") from None
         if not math.isfinite(error) or abs(error) > tolerance:
-            misses.append(f"{row['resonator']} resonates at {row['extracted_ghz']:.3f} GHz after extraction, "
+            misses.append(f"{name} resonates at {row['extracted_ghz']:.3f} GHz after extraction at {corner} {temp:g} C, "
                           f"{error * 100:+.2f} % from {row['target_ghz']:g} GHz (limit {tolerance * 100:g} %)")
     return misses
 
 
 def top_table_text(rows):
-    lines = [f"{'resonator':<12}{'node':<9}{'mode':<10}{'sizing':>9}{'extracted':>11}{'error':>9}"]
+    lines = [f"{'resonator':<12}{'node':<9}{'mode':<10}{'point':<10}{'sizing':>9}{'extracted':>11}{'error':>9}"]
     for row in rows:
-        lines.append(f"{row['resonator']:<12}{row['node']:<9}{row['mode']:<10}{row['sizing_ghz']:>9.3f}"
+        point = f"{row['corner']} {row['temp']:g} C"
+        lines.append(f"{row['resonator']:<12}{row['node']:<9}{row['mode']:<10}{point:<10}{row['sizing_ghz']:>9.3f}"
                      f"{row['extracted_ghz']:>11.3f}{row['extracted_error_pct']:>8.2f}%")
     return "\n".join(lines)

@@ -46,7 +46,12 @@ COIL_S_UM      = 2.1
 COIL_TURNS     = (1, 2)
 COIL_D_MAX_UM  = 80.0
 TUNE_LEAST_F   = 5e-15          # room for the closure step to move Ctune either way
-SETTLE_TUNE    = 0.002          # a resonance within this of TUNE_HZ keeps its cap in a resize
+SETTLE_TUNE    = 0.002          # a resonance within this of its target keeps its cap in a resize
+# On the drawn terms each shunt with its tank and own wiring, the RF lines left
+# out, resonates at a target of this grid, from 2 % under 39 GHz upwards
+TANK_TARGETS_HZ = tuple(38.2e9 + 1e9 * step for step in range(7))
+TANK_LEAST_HZ  = 38.2e9
+NODE_POINTS    = (("tt", 27.0), ("ss", 125.0))   # where each node's resonance is held to the extraction
 CAP_MOST_UM    = 30.0
 LINK_W_UM      = 3.0
 LINK_D_MAX_UM  = 100.0
@@ -123,28 +128,55 @@ class Layout:
 @dataclass(frozen=True)
 class Drawn:
     """The layout terms of the drawn switch (bonpole parasitics)."""
-    device_ohm: dict      # {role: drain plus source wiring resistance}
+    drain_ohm: dict       # {role: wiring resistance on the drain side}
+    source_ohm: dict      # {role: wiring resistance on the source side}
     coupling_f: dict      # {role: drain to source wiring capacitance}
-    node_f: dict          # {RF net: wiring capacitance, less that of its RF lines}
+    net_f: dict           # {RF net: its whole wiring capacitance, RF lines included}
+    node_f: dict          # {RF net: wiring capacitance less that of its RF lines}
     line_h: dict          # {lines file entry: inductance}
-    line_f: dict          # {RF line: its capacitance to the substrate, half at each end}
     coil_ohm: dict        # {shunt role: wiring resistance in series with its coil}
     width_um: dict        # {role: drawn width}; a device sized to another width scales its own terms
     wiring_f_um: float    # terminal wiring of the device cell per um of width
+    ring_ohm: dict        # {role: resistance from its isolbox ring to the VDD pin}
+    ring_link_ohm: dict   # {(role, role): resistance between two rings}
+    line_f: dict          # {RF line: its capacitance to the substrate by the inductor model's values}
+    internal_f: dict = None   # {(role, "b" or "g", RF net or None for ground): wiring capacitance to a device's body or gate}
 
-    def ohm(self, role, width_um):
-        """The drawn bus resistance of a device, scaled from its drawn width as 1/width."""
-        return self.device_ohm[role] * self.width_um[role] / width_um
+    def internal(self, role, width_um):
+        """The wiring capacitance on a device's body and gate, {(port, net): farad}, scaled with its width."""
+        scale = width_um / self.width_um[role]
+        return {(port, net): farad * scale for (owner, port, net), farad in (self.internal_f or {}).items() if owner == role}
+
+    def grounded(self, net, widths):
+        """The whole wiring capacitance of an RF net less what reaches the devices' bodies and gates."""
+        found = self.net(net, widths)
+        for (role, _, owner), farad in (self.internal_f or {}).items():
+            if owner == net:
+                found -= farad * widths.get(role, self.width_um[role]) / self.width_um[role]
+        return max(found, 0.0)
+
+    def drain(self, role, width_um):
+        """Bus resistance scales from the drawn width as 1/width."""
+        return self.drain_ohm[role] * self.width_um[role] / width_um
+
+    def source(self, role, width_um):
+        return self.source_ohm[role] * self.width_um[role] / width_um
 
     def coupling(self, role, width_um):
         return self.coupling_f[role] * width_um / self.width_um[role]
 
-    def node(self, net, widths):
-        """The drawn wiring capacitance of an RF net, with each device's terminal wiring moved to its width."""
-        found = self.node_f[net]
+    def moved(self, found, net, widths):
         for role, width in widths.items():
             found += self.wiring_f_um * (width - self.width_um[role]) * DEVICE_NETS[role].count(net)
         return max(found, 0.0)
+
+    def net(self, net, widths):
+        """The whole wiring capacitance of an RF net, with each device's terminal wiring moved to its width."""
+        return self.moved(self.net_f[net], net, widths)
+
+    def node(self, net, widths):
+        """The same without the RF lines, the wiring that a shunt's tank must tune out with its device."""
+        return self.moved(self.node_f[net], net, widths)
 
     def h(self, name):
         if name not in self.line_h:
@@ -159,6 +191,12 @@ class Drawn:
         """Leads in the inductor's branch only: the cap lead pair, and the coil's own where it has one."""
         return self.h(f"cap_{role}") + self.line_h.get(f"coil_{role}", 0.0)
 
+    def ring_to_ground(self, role):
+        """A ring's resistance to AC ground with every other ring held there, for a stage taken alone."""
+        conductance = 1 / self.ring_ohm[role]
+        conductance += sum(1 / ohm for pair, ohm in self.ring_link_ohm.items() if role in pair)
+        return 1 / conductance
+
 
 NO_LAYOUT = Layout()
 
@@ -167,6 +205,14 @@ NODE_NETS = {"tx_shunt": "TX", "rx_shunt1": "rx_mid", "rx_shunt2": "RX"}
 DEVICE_NETS = {"tx_series": ("ANT", "TX"), "tx_shunt": ("TX",), "rx_series": ("ANT", "rx_mid"),
                "rx_shunt1": ("rx_mid",), "rx_shunt2": ("RX",)}
 LINE_NETS = {"ant": "ANT", "tx": "TX", "tx_port": "TX", "rx": "rx_mid", "link_la": "rx_mid", "link_lb": "RX", "rx_port": "RX"}
+# Where each device's terminals join the drawn network, and the line or ground strap in series with its source,
+# as the lines file places them
+DRAIN_NETS  = {"tx_series": "ANT", "tx_shunt": "TX", "rx_series": "ANT", "rx_shunt1": "rx_mid", "rx_shunt2": "RX"}
+SOURCE_NETS = {"tx_series": "TX", "tx_shunt": None, "rx_series": "rx_mid", "rx_shunt1": None, "rx_shunt2": None}
+SOURCE_LINES = {"tx_series": "tx", "tx_shunt": "ground_tx_shunt", "rx_series": "rx",
+                "rx_shunt1": "ground_rx_shunt1", "rx_shunt2": "ground_rx_shunt2"}
+# The lines that feed each shunt's node, which the resonance bench cuts
+FEEDING = {"tx_shunt": ("tx", "tx_port"), "rx_shunt1": ("rx", "link_la"), "rx_shunt2": ("link_lb", "rx_port")}
 
 
 @dataclass(frozen=True)
@@ -175,6 +221,7 @@ class Inputs:
     caps: dict            # {(corner, temp): cap_cmim area factor}
     rows: tuple
     layout: Layout
+    rings: dict = None    # {(corner, temp): five-port device fit without the model's layout estimate}
 
 
 def _number(table, key, path):
@@ -248,19 +295,62 @@ def read_drawn(path, wiring_f_um=0.0):
     missing = [name for name in LINE_NETS if name not in lines]
     if missing:
         raise SwitchError(f"{path} holds no line {', '.join(missing)}")
+    rings = {entry.get("role"): entry for entry in table.get("ring", [])}
+    missing = [role for role in ROLES if role not in rings]
+    if missing:
+        raise SwitchError(f"{path} holds no isolbox ring of {', '.join(missing)}")
+    links = {}
+    for entry in table.get("ring_link", []):
+        pair = (entry.get("first"), entry.get("second"))
+        if not set(pair) <= set(ROLES) or pair[0] == pair[1]:
+            raise SwitchError(f"{path}: a ring link joins {pair}, not two rings of the switch")
+        links[pair] = entry["ohm"]
+
+    internal = {}
+    entries = {entry.get("role"): entry for entry in table.get("internal", [])}
+    missing = [role for role in ROLES if role not in entries]
+    if missing:
+        raise SwitchError(f"{path} holds no body and gate wiring of {', '.join(missing)}")
+    for role, entry in entries.items():
+        for port, name in (("b", "body"), ("g", "gate")):
+            for net, farad in entry[f"{name}_ff"].items():
+                internal[role, port, net] = farad * 1e-15
+            internal[role, port, None] = entry[f"{name}_ground_ff"] * 1e-15
+        internal[role, "bg", None] = entry["body_gate_ff"] * 1e-15
+
     line_f = {name: line_capacitance_f(lines[name]["length_um"], lines[name]["width_um"]) for name in LINE_NETS}
-    node_f = {}
-    for entry in table["net"]:
-        net = entry["net"]
-        node_f[net] = max(entry["wiring_ff"] * 1e-15 - sum(line_f[name] for name, owner in LINE_NETS.items() if owner == net), 0.0)
-    return Drawn({role: (devices[role]["drain_ohm"] + devices[role]["source_ohm"]) for role in ROLES},
-                 {role: devices[role]["coupling_ff"] * 1e-15 for role in ROLES},
-                 node_f, {name: entry["inductance_ph"] * 1e-12 for name, entry in lines.items()}, line_f,
+    net_f = {entry["net"]: entry["wiring_ff"] * 1e-15 for entry in table["net"]}
+    node_f = {net: max(value - sum(line_f[name] for name, owner in LINE_NETS.items() if owner == net), 0.0)
+              for net, value in net_f.items()}
+    return Drawn({role: devices[role]["drain_ohm"] for role in ROLES}, {role: devices[role]["source_ohm"] for role in ROLES},
+                 {role: devices[role]["coupling_ff"] * 1e-15 for role in ROLES}, net_f, node_f,
+                 {name: entry["inductance_ph"] * 1e-12 for name, entry in lines.items()},
                  {entry["role"]: entry["coil_ohm"] for entry in table["resonator"]},
-                 {role: devices[role]["fingers"] * FINGER_UM for role in ROLES}, wiring_f_um)
+                 {role: devices[role]["fingers"] * FINGER_UM for role in ROLES}, wiring_f_um,
+                 {role: rings[role]["pin_ohm"] for role in ROLES}, links, line_f, internal)
 
 
-def read_inputs(limits, fit_path, extraction, resonance, drawn=None):
+def read_rings(path, corners, temperatures):
+    """{(corner, temp): five-port device fit} of a fit_drawn.toml at every point of the limits."""
+    from bonpole import drawn_fit
+    try:
+        fitted = drawn_fit.read(path)
+    except (drawn_fit.DrawnFitError, OSError) as error:
+        raise SwitchError(str(error)) from None
+    found = {}
+    for corner in corners:
+        for temp in temperatures:
+            point = fitted.get((corner.name, float(temp)))
+            if point is None:
+                raise SwitchError(f"{path}: holds no fitted point {corner.name} {temp:g} C")
+            found[corner.name, float(temp)] = point
+    return found
+
+
+def read_inputs(limits, fit_path, extraction, resonance, drawn=None, fit_drawn=None):
+    """The fit, the corners and rows, and the layout terms: planned, or drawn with the five-port device fit."""
+    if (drawn is None) != (fit_drawn is None):
+        raise SwitchError("the drawn terms and the five-port device fit go together: give both or neither")
     corners, temperatures = ngspice.read_limits(limits)
     try:
         fitted = fit.read(fit_path)
@@ -275,9 +365,10 @@ def read_inputs(limits, fit_path, extraction, resonance, drawn=None):
             points[corner.name, float(temp)] = point
             caps[corner.name, float(temp)] = CAP_CORNER[corner.cap]
     layout = planned_layout(extraction, resonance)
-    if drawn is not None:
-        layout = replace(layout, drawn=read_drawn(drawn, layout.wiring_f_um))
-    return Inputs(points, caps, read_rows(limits), layout)
+    if drawn is None:
+        return Inputs(points, caps, read_rows(limits), layout)
+    layout = replace(layout, drawn=read_drawn(drawn, layout.wiring_f_um))
+    return Inputs(points, caps, read_rows(limits), layout, read_rings(fit_drawn, corners, temperatures))
 
 
 # ----------------------------------------------------------------------------
@@ -318,17 +409,9 @@ def coil(spiral):
 # Network
 # ----------------------------------------------------------------------------
 
-def device(point, width_um, on, layout, omega, role=None):
-    """The fitted device with its bus resistance, terminal wiring and drain to source coupling.
-
-    With drawn terms the resistance and coupling are the role's own, and the
-    terminal wiring is in the wiring capacitance of the RF nets."""
+def device(point, width_um, on, layout, omega):
+    """The fitted device with its planned bus resistance, terminal wiring and drain to source coupling."""
     pi = point.device(width_um, on, omega / (2 * np.pi))
-    if layout.drawn is not None and role is not None:
-        z = pi.z + layout.drawn.ohm(role, width_um)
-        if layout.drawn.coupling_f[role]:
-            z = 1 / (1 / z + 1j * omega * layout.drawn.coupling(role, width_um))
-        return Pi(z, pi.ya, pi.yb)
     z = pi.z + layout.wiring_ohm_um / width_um
     if layout.coupling_f_um:
         z = 1 / (1 / z + 1j * omega * layout.coupling_f_um * width_um)
@@ -336,52 +419,32 @@ def device(point, width_um, on, layout, omega, role=None):
     return Pi(z, pi.ya + wiring, pi.yb + wiring)
 
 
-def _leads(layout, role):
-    """(branch, tank, ground) inductance of one shunt stage."""
-    if layout.drawn is not None and role is not None:
-        return layout.drawn.branch_h(role), layout.drawn.tank_h(role), layout.drawn.h(f"ground_{role}")
-    return layout.branch_h, layout.tank_h, layout.ground_h
-
-
-def tank_admittance(spiral, capacitance, layout, omega, role=None):
-    """The resonator between P and N with its leads, substrate capacitance left out."""
-    branch_h, tank_h, _ = _leads(layout, role)
+def tank_admittance(spiral, capacitance, layout, omega):
+    """The resonator between P and N with its planned leads, substrate capacitance left out."""
     inductance, resistance, _ = coil(spiral)
-    if layout.drawn is not None and role is not None:
-        resistance += layout.drawn.coil_ohm[role]
-    branch = resistance + 1j * omega * (inductance + branch_h)
+    branch = resistance + 1j * omega * (inductance + layout.branch_h)
     inner = 1 / branch + 1j * omega * capacitance
-    return 1 / (1j * omega * tank_h + 1 / inner) if tank_h else inner
+    return 1 / (1j * omega * layout.tank_h + 1 / inner) if layout.tank_h else inner
 
 
-def node_wiring_f(layout, role, widths):
-    """Wiring capacitance at a shunt's node: the resonator's planned wiring, or the whole drawn RF net."""
-    if layout.drawn is not None and role is not None:
-        return layout.drawn.node(NODE_NETS[role], widths)
-    return layout.resonator_wiring_f
-
-
-def stage(point, width_um, on, tank, factor, layout, omega, grounded=True, role=None, widths=None):
+def stage(point, width_um, on, tank, factor, layout, omega, grounded=True):
     """A shunt device with its resonator across it, from its RF node to ground."""
-    pi = device(point, width_um, on, layout, omega, role)
+    pi = device(point, width_um, on, layout, omega)
     substrate = 1j * omega * coil(tank.spiral)[2]
-    z = 1 / (1 / pi.z + tank_admittance(tank.spiral, cap_f(tank.cap_um, factor), layout, omega, role))
-    ya = pi.ya + substrate + 1j * omega * node_wiring_f(layout, role, widths or {role: width_um})
+    z = 1 / (1 / pi.z + tank_admittance(tank.spiral, cap_f(tank.cap_um, factor), layout, omega))
+    ya = pi.ya + substrate + 1j * omega * layout.resonator_wiring_f
     yb = pi.yb + substrate
     if not grounded:
         return Shunt(ya + 1 / (z + 1 / yb))
     parts = [Pi(z, ya, yb)]
-    ground_h = _leads(layout, role)[2]
-    if ground_h:
-        parts.append(Series(1j * omega * ground_h))
+    if layout.ground_h:
+        parts.append(Series(1j * omega * layout.ground_h))
     return ShuntPath(tuple(parts))
 
 
 def link(spiral, layout, omega):
     inductance, resistance, substrate = coil(spiral)
     parts = [Pi(resistance + 1j * omega * inductance, 1j * omega * substrate, 1j * omega * substrate)]
-    if layout.drawn is not None:
-        return [*drawn_line(layout, "link_la", omega), *parts, *drawn_line(layout, "link_lb", omega)]
     if layout.link_h:
         parts.append(Series(1j * omega * layout.link_h))
     return parts
@@ -396,52 +459,224 @@ def line(design, layout, name, omega):
     """An RF line as a pi section: its inductance with half its substrate capacitance at each end."""
     if not layout.lines:
         return []
-    if layout.drawn is not None:
-        return drawn_line(layout, name, omega)
     end = 1j * omega * line_capacitance_f(design.lines[name]) / 2
     return [Pi(1j * omega * design.line_h(name), end, end)]
 
 
-def drawn_line(layout, name, omega):
-    end = 1j * omega * layout.drawn.line_f[name] / 2
-    return [Pi(1j * omega * layout.drawn.h(name), end, end)]
-
-
-def stub(layout, name, omega):
-    """The drawn line from a shunt's node to its port, none in the planned layout."""
-    if layout.drawn is None:
-        return []
-    return drawn_line(layout, name, omega)
-
-
 def network(design, point, factor, layout, transmit, frequencies=FREQUENCIES_HZ, faults=()):
-    """The switch in one mode. faults: rx_shunt_half, rx_shunt1_open, tx_series_cut."""
+    """The switch in one mode on the schematic or planned terms. faults: rx_shunt_half, rx_shunt1_open,
+    tx_series_cut."""
+    if layout.drawn is not None:
+        raise SwitchError("the drawn terms are simulated by drawn_circuit, not by the ladder network")
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    width = faulted_widths(design, faults)
+    bleed = Shunt(np.full_like(omega, 1 / design.bleed_ohm, dtype=complex))
+
+    def shunt(role, on, grounded=True):
+        return stage(point, width[role], on, design.tanks[role], factor, layout, omega, grounded)
+
+    tx = [device(point, width["tx_series"], transmit, layout, omega), *line(design, layout, "tx", omega),
+          shunt("tx_shunt", not transmit), bleed]
+    rx = [device(point, width["rx_series"], not transmit, layout, omega), *line(design, layout, "rx", omega),
+          shunt("rx_shunt1", transmit, "rx_shunt1_open" not in faults), *link(design.link, layout, omega),
+          shunt("rx_shunt2", transmit), bleed]
+    return Switch(tx=tuple(tx), rx=tuple(rx), feed=(bleed, *line(design, layout, "ant", omega)))
+
+
+def faulted_widths(design, faults):
     width = {role: design.width_um(role) for role in ROLES}
     if "rx_shunt_half" in faults:
         width["rx_shunt1"] /= 2
         width["rx_shunt2"] /= 2
     if "tx_series_cut" in faults:
         width["tx_series"] /= 3
-    bleed = Shunt(np.full_like(omega, 1 / design.bleed_ohm, dtype=complex))
+    return width
 
-    def shunt(role, on, grounded=True):
-        return stage(point, width[role], on, design.tanks[role], factor, layout, omega, grounded, role, width)
 
-    tx = [device(point, width["tx_series"], transmit, layout, omega, "tx_series"), *line(design, layout, "tx", omega),
-          shunt("tx_shunt", not transmit), *stub(layout, "tx_port", omega), bleed]
-    rx = [device(point, width["rx_series"], not transmit, layout, omega, "rx_series"), *line(design, layout, "rx", omega),
-          shunt("rx_shunt1", transmit, "rx_shunt1_open" not in faults), *link(design.link, layout, omega),
-          shunt("rx_shunt2", transmit), *stub(layout, "rx_port", omega), bleed]
-    ant = (Shunt(1j * omega * layout.drawn.node("ANT", width)),) if layout.drawn is not None else ()
-    return Switch(tx=tuple(tx), rx=tuple(rx), ant=ant, feed=(bleed, *line(design, layout, "ant", omega)))
+def states(transmit):
+    """Which devices conduct in a mode."""
+    return {"tx_series": transmit, "tx_shunt": not transmit, "rx_series": not transmit,
+            "rx_shunt1": transmit, "rx_shunt2": transmit}
+
+
+# ----------------------------------------------------------------------------
+# Drawn network
+# ----------------------------------------------------------------------------
+# On the drawn terms the switch is solved by nodes, as the sparam bench sees
+# the extraction. Each RF net holds its wiring capacitance, RF lines included,
+# and every line is a bare inductance where the lines file inserts it. Each
+# device is its five-port fit: the wiring that reaches its body and gate sits
+# on those ports, and its isolbox ring on a VDD node of its own, which returns
+# to the VDD pin, and to the other rings, through the extracted wiring.
+
+PORTS = ("ANT_port", "TX_port", "RX_port")
+BENCH_OHM = 50.0
+
+
+def split_tank(layout, role, spiral, capacitance, omega):
+    """Admittance of a shunt's resonator from its node to ground, its leads placed as the lines file's insertion
+    places them. The P lead, the port leads and the N strap each reach two pins, the coil's and the cap's, on
+    nodes of their own, so each pin takes twice the lead and the coil and cap meet only at the node and at
+    ground; the cap lead sits in the coil's branch alone."""
+    drawn = layout.drawn
+    inductance, resistance, substrate = coil(spiral)
+    top = 2 * (drawn.h(f"p_lead_{role}") + drawn.h(f"ports_{role}"))
+    strap = 2 * drawn.h(f"n_strap_{role}")
+    low = 1j * omega * strap / (1 - omega ** 2 * strap * substrate)
+    high = 1j * omega * substrate + 1 / (resistance + drawn.coil_ohm[role] + 1j * omega * inductance + low)
+    coil_branch = 1 / (1j * omega * (top + drawn.branch_h(role)) + 1 / high)
+    cap_branch = 1j * omega * capacitance / (1 - omega ** 2 * (top + strap) * capacitance)
+    return coil_branch + cap_branch
+
+
+def add_tank(circuit, layout, role, tank, capacitance, omega, net, back=None):
+    """A shunt's resonator between net and back (None for ground), as split_tank places it."""
+    if back is None:
+        circuit.add(net, None, split_tank(layout, role, tank.spiral, capacitance, omega), f"tank:{role}")
+        return
+    drawn = layout.drawn
+    inductance, resistance, substrate = coil(tank.spiral)
+    top = 2 * (drawn.h(f"p_lead_{role}") + drawn.h(f"ports_{role}"))
+    strap = 2 * drawn.h(f"n_strap_{role}")
+    coil_p, coil_n, cap_p, cap_n = (f"{role}.{name}" for name in ("coil_p", "coil_n", "cap_p", "cap_n"))
+    circuit.add(net, coil_p, 1 / (1j * omega * (top + drawn.branch_h(role))), f"tank:{role}")
+    circuit.add(coil_p, coil_n, 1 / (resistance + drawn.coil_ohm[role] + 1j * omega * inductance), f"tank:{role}")
+    circuit.add(coil_p, None, 1j * omega * substrate, f"tank:{role}")
+    circuit.add(coil_n, None, 1j * omega * substrate, f"tank:{role}")
+    circuit.add(coil_n, back, 1 / (1j * omega * strap), f"tank:{role}")
+    circuit.add(net, cap_p, 1 / (1j * omega * top), f"tank:{role}")
+    circuit.add(cap_p, cap_n, 1j * omega * capacitance, f"tank:{role}")
+    circuit.add(cap_n, back, 1 / (1j * omega * strap), f"tank:{role}")
+
+
+def add_device(circuit, ring_point, drawn, role, width_um, on, frequencies, nets=None):
+    """A device's five-port fit with the wiring capacitance that reaches its body and gate; its terminals.
+
+    nets renames the RF nets of that wiring, and an RF net it leaves out is taken as ground."""
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    terminals = tuple(f"{role}.{port}" for port in ("d", "s", "ring", "b", "g"))
+    circuit.add_block(terminals, ring_point.admittance(width_um, on, frequencies), f"device:{role}")
+    for (port, net), farad in drawn.internal(role, width_um).items():
+        if port == "bg":
+            circuit.add(terminals[3], terminals[4], 1j * omega * farad, f"internal:{role}")
+            continue
+        where = net if nets is None or net is None else nets.get(net)
+        circuit.add(f"{role}.{port}", where, 1j * omega * farad, f"internal:{role}")
+    return terminals
+
+
+def drawn_circuit(design, inputs, key, transmit, frequencies=FREQUENCIES_HZ, faults=()):
+    layout, rings = inputs.layout, inputs.rings
+    drawn = layout.drawn
+    if drawn is None or rings is None:
+        raise SwitchError("the drawn network needs the drawn terms and the five-port device fit")
+    frequencies = np.asarray(frequencies, dtype=float)
+    omega = 2 * np.pi * frequencies
+    width = faulted_widths(design, faults)
+    conducting = states(transmit)
+    opened = "rx_shunt1_open" in faults
+    circuit = twoport.Circuit()
+
+    def inductor(name):
+        return 1 / (1j * omega * drawn.h(name))
+
+    # Ports, their bleeds and port lines
+    for port in PORTS:
+        circuit.add(port, None, np.full_like(omega, 1 / design.bleed_ohm, dtype=complex), f"bleed:{port}")
+    circuit.add("ANT_port", "ANT", inductor("ant"), "line:ant")
+    circuit.add("TX", "TX_port", inductor("tx_port"), "line:tx_port")
+    circuit.add("RX", "RX_port", inductor("rx_port"), "line:rx_port")
+    for net in ("ANT", "TX", "rx_mid", "RX"):
+        circuit.add(net, None, 1j * omega * drawn.grounded(net, width), f"wiring:{net}")
+
+    # Devices and their rings
+    for role in ROLES:
+        terminals = add_device(circuit, rings[key], drawn, role, width[role], conducting[role], frequencies)
+        circuit.add(terminals[0], DRAIN_NETS[role], np.full_like(omega, 1 / drawn.drain(role, width[role]), dtype=complex),
+                    f"drain:{role}")
+        source = drawn.source(role, width[role]) + 1j * omega * drawn.h(SOURCE_LINES[role])
+        if not (opened and role == "rx_shunt1"):
+            circuit.add(terminals[1], SOURCE_NETS[role], 1 / source, f"line:{SOURCE_LINES[role]}")
+        if SOURCE_NETS[role] is not None and drawn.coupling_f[role]:
+            circuit.add(DRAIN_NETS[role], SOURCE_NETS[role], 1j * omega * drawn.coupling(role, width[role]), f"coupling:{role}")
+        circuit.add(terminals[2], None, np.full_like(omega, 1 / drawn.ring_ohm[role], dtype=complex), f"ring:{role}")
+    for (first, second), ohm in drawn.ring_link_ohm.items():
+        circuit.add(f"{first}.ring", f"{second}.ring", np.full_like(omega, 1 / ohm, dtype=complex), f"ring:{first}:{second}")
+
+    # Resonators; an opened shunt ground leaves its tank on the floating source
+    factor = inputs.caps[key]
+    for role in SHUNTS:
+        back = f"{role}.s" if opened and role == "rx_shunt1" else None
+        tank = design.tanks[role]
+        add_tank(circuit, layout, role, tank, cap_f(tank.cap_um, factor), omega, NODE_NETS[role], back)
+
+    # Link coil between its two lines
+    inductance, resistance, substrate = coil(design.link)
+    circuit.add("rx_mid", "link.a", inductor("link_la"), "line:link_la")
+    circuit.add("link.a", "link.b", 1 / (resistance + 1j * omega * inductance), "link")
+    circuit.add("link.a", None, 1j * omega * substrate, "link")
+    circuit.add("link.b", None, 1j * omega * substrate, "link")
+    circuit.add("link.b", "RX", inductor("link_lb"), "line:link_lb")
+    return circuit
+
+
+def drawn_s(design, inputs, key, transmit, frequencies=FREQUENCIES_HZ, faults=()):
+    """Three-port S matrix (ANT, TX, RX) of the drawn network in one mode."""
+    return drawn_circuit(design, inputs, key, transmit, frequencies, faults).s(PORTS)
 
 
 def point_figures(design, inputs, key, layout=None, frequencies=FREQUENCIES_HZ, faults=(), method=twoport.cascade_s):
     layout = inputs.layout if layout is None else layout
+    if layout.drawn is not None:
+        if layout is not inputs.layout:
+            inputs = replace(inputs, layout=layout)
+        return twoport.figures_of_s(drawn_s(design, inputs, key, True, frequencies, faults),
+                                    drawn_s(design, inputs, key, False, frequencies, faults))
     point, factor = inputs.points[key], inputs.caps[key]
     return twoport.figures(network(design, point, factor, layout, True, frequencies, faults),
                            network(design, point, factor, layout, False, frequencies, faults), method=method)
+
+
+def zero_crossing(susceptance, low=20e9, high=80e9, what="a node"):
+    """Where a susceptance rises through zero between low and high, by bisection."""
+    if not susceptance(low) < 0 <= susceptance(high):
+        raise SwitchError(f"{what} has no resonance from {low / 1e9:g} to {high / 1e9:g} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if susceptance(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def node_susceptance(design, inputs, role, key, frequency_hz):
+    """The susceptance at a shunt's node as the resonance bench reads it: ANT driven through 50 ohm, TX and RX
+    loaded with 50 ohm, in the mode that holds the shunt off, and the current of its feeding lines into the node
+    over the node's voltage."""
+    transmit = role == "tx_shunt"
+    net = NODE_NETS[role]
+    omega = 2 * np.pi * np.atleast_1d(frequency_hz)
+    circuit = drawn_circuit(design, inputs, key, transmit, omega / (2 * np.pi))
+    for port in PORTS:
+        circuit.add(port, None, np.full_like(omega, 1 / BENCH_OHM, dtype=complex), "bench")
+    y = circuit.matrix()
+    drive = np.zeros(y.shape[:-1], dtype=complex)
+    drive[..., circuit.nodes["ANT_port"]] = 1 / BENCH_OHM
+    volts = np.linalg.solve(y, drive[..., None])[..., 0]
+    current = 0
+    for tag, nodes, value in circuit.elements:
+        if tag.startswith("line:") and tag[5:] in FEEDING[role]:
+            here = circuit.nodes[net]
+            there = nodes[0] if nodes[1] == here else nodes[1]
+            current = current + value[..., 0, 0] * (volts[..., there] - volts[..., here])
+    return (current / volts[..., circuit.nodes[net]]).imag
+
+
+def node_resonance_hz(design, inputs, role, key=TUNE_POINT):
+    """Where a shunt's node resonates in the resonance bench's reading, RF lines and couplings in place."""
+    return zero_crossing(lambda frequency: node_susceptance(design, inputs, role, key, frequency)[0],
+                         what=f"the {role} node")
 
 
 # ----------------------------------------------------------------------------
@@ -527,39 +762,124 @@ def coils():
     return sorted(found, key=lambda spiral: (inductor.inductance_h(spiral), spiral.outer_um))
 
 
-def node_admittance(point, width_um, tank, layout, omega, cap_farad=None, role=None):
-    """Admittance into the off shunt stage with its source grounded, at the tuning point."""
-    pi = device(point, width_um, False, layout, omega, role)
+def node_admittance(point, width_um, tank, layout, omega, cap_farad=None):
+    """Admittance into the off shunt stage with its source grounded, at the tuning point, on planned terms."""
+    pi = device(point, width_um, False, layout, omega)
     capacitance = cap_f(tank.cap_um) if cap_farad is None else cap_farad
-    across = tank_admittance(tank.spiral, capacitance, layout, omega, role)
-    return pi.ya + 1 / pi.z + across + 1j * omega * (coil(tank.spiral)[2] + node_wiring_f(layout, role, {role: width_um}))
+    across = tank_admittance(tank.spiral, capacitance, layout, omega)
+    return pi.ya + 1 / pi.z + across + 1j * omega * (coil(tank.spiral)[2] + layout.resonator_wiring_f)
 
 
-def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ, role=None):
-    """Ctune that zeroes the susceptance of the off stage at TUNE_HZ; Newton steps from the closed form."""
-    tank = Tank(spiral, inductor.CMIM_MIN_UM)
+def newton_capacitance(admittance):
+    """Ctune that zeroes the susceptance of admittance(capacitance); Newton steps from none."""
     capacitance = 0.0
     for _ in range(6):
-        value = node_admittance(point, width_um, tank, layout, omega, capacitance, role).imag
-        slope = (node_admittance(point, width_um, tank, layout, omega, capacitance + 1e-16, role).imag - value) / 1e-16
+        value = admittance(capacitance).imag
+        slope = (admittance(capacitance + 1e-16).imag - value) / 1e-16
         capacitance -= value / slope
     return float(capacitance)
 
 
-def choose_tank(point, width_um, layout, candidates, role=None):
-    """The largest coil whose Ctune stays drawable with room on both sides, and that Ctune."""
+def tuning_f(point, width_um, spiral, layout, omega=2 * np.pi * TUNE_HZ):
+    """Ctune that zeroes the susceptance of the off stage at TUNE_HZ."""
+    tank = Tank(spiral, inductor.CMIM_MIN_UM)
+    return newton_capacitance(lambda capacitance: node_admittance(point, width_um, tank, layout, omega, capacitance))
+
+
+def largest_tank(tune, candidates, what):
+    """The largest coil whose Ctune, by tune(spiral), stays drawable with room on both sides, and that Ctune."""
     chosen = None
     for spiral in candidates:
-        capacitance = tuning_f(point, width_um, spiral, layout, role=role)
+        capacitance = tune(spiral)
         if capacitance < TUNE_LEAST_F:
             break
         side = inductor.cmim_side_um(capacitance)
         if side <= CAP_MOST_UM:
             chosen = Tank(spiral, side)
     if chosen is None:
-        raise SwitchError(f"no inductor2 of {COIL_W_UM:g} um track tunes a {width_um:g} um shunt device at "
-                          f"{TUNE_HZ / 1e9:g} GHz with a cap_cmim of {TUNE_LEAST_F * 1e15:g} fF or more")
+        raise SwitchError(f"no inductor2 of {COIL_W_UM:g} um track tunes {what} with a cap_cmim of "
+                          f"{TUNE_LEAST_F * 1e15:g} fF or more")
     return chosen
+
+
+def choose_tank(point, width_um, layout, candidates):
+    return largest_tank(lambda spiral: tuning_f(point, width_um, spiral, layout), candidates,
+                        f"a {width_um:g} um shunt device at {TUNE_HZ / 1e9:g} GHz")
+
+
+# ----------------------------------------------------------------------------
+# Resonators on the drawn terms
+# ----------------------------------------------------------------------------
+
+def stage_admittance(ring_point, width_um, layout, role, omega, wiring_f, tank=None, cap_farad=None):
+    """Admittance into a shunt's node with its device off: the five-port with its drain and source wiring,
+    its ring to AC ground through the VDD wiring, its ground strap, the tank with its coil's substrate
+    capacitance, and wiring_f at the node."""
+    drawn = layout.drawn
+    frequencies = np.atleast_1d(omega) / (2 * np.pi)
+    omega = 2 * np.pi * frequencies
+    circuit = twoport.Circuit()
+    d, s, ring, _, _ = add_device(circuit, ring_point, drawn, role, width_um, False, frequencies, {NODE_NETS[role]: "node"})
+    circuit.add(d, "node", np.full_like(omega, 1 / drawn.drain(role, width_um), dtype=complex))
+    circuit.add(s, None, 1 / (drawn.source(role, width_um) + 1j * omega * drawn.h(SOURCE_LINES[role])))
+    circuit.add(ring, None, np.full_like(omega, 1 / drawn.ring_to_ground(role), dtype=complex))
+    circuit.add("node", None, 1j * omega * wiring_f)
+    if tank is not None:
+        capacitance = cap_f(tank.cap_um) if cap_farad is None else cap_farad
+        add_tank(circuit, layout, role, tank, capacitance, omega, "node")
+    return circuit.port_admittance(["node"])[..., 0, 0]
+
+
+def own_wiring_f(layout, role, width_um):
+    """The grounded wiring at a shunt's node less its RF lines, with its own terminal wiring at width_um; the
+    part on the bodies and gates is placed there."""
+    drawn, net = layout.drawn, NODE_NETS[role]
+    found = drawn.node(net, {role: width_um})
+    for (owner, _, where), farad in (drawn.internal_f or {}).items():
+        if where == net:
+            found -= farad * (width_um / drawn.width_um[owner] if owner == role else 1.0)
+    return max(found, 0.0)
+
+
+def drawn_tuning_f(ring_point, width_um, spiral, layout, role, target_hz):
+    """Ctune that puts the device with its tank and own wiring at target_hz."""
+    omega = 2 * np.pi * target_hz
+    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um))[0]
+    return newton_capacitance(lambda capacitance: rest + split_tank(layout, role, spiral, capacitance, omega))
+
+
+def choose_drawn_tank(ring_point, width_um, layout, candidates, role, target_hz):
+    omega = 2 * np.pi * target_hz
+    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um))[0]
+    return largest_tank(lambda spiral: newton_capacitance(lambda capacitance: rest + split_tank(layout, role, spiral,
+                                                                                                capacitance, omega)),
+                        candidates, f"the {width_um:g} um {role} at {target_hz / 1e9:g} GHz")
+
+
+def drawn_tank_hz(ring_point, width_um, tank, layout, role):
+    """Where the device with its tank and own wiring, the RF lines left out, resonates."""
+    wiring = own_wiring_f(layout, role, width_um)
+    return zero_crossing(lambda frequency: stage_admittance(ring_point, width_um, layout, role, 2 * np.pi * frequency,
+                                                            wiring, tank)[0].imag,
+                         what=f"the {width_um:g} um {role} with its tank")
+
+
+def whole_node_hz(ring_point, width_um, tank, layout, role):
+    """The same stage with the whole grounded wiring of its net, RF lines included: near where the node
+    resonates in the switch."""
+    wiring = layout.drawn.grounded(NODE_NETS[role], {role: width_um})
+    return zero_crossing(lambda frequency: stage_admittance(ring_point, width_um, layout, role, 2 * np.pi * frequency,
+                                                            wiring, tank)[0].imag,
+                         what=f"the {width_um:g} um {role} with its tank and net")
+
+
+def tank_resonance_hz(design, inputs, role, key=TUNE_POINT):
+    return drawn_tank_hz(inputs.rings[key], design.width_um(role), design.tanks[role], inputs.layout, role)
+
+
+def target_index(frequency_hz):
+    """The grid target nearest a resonance."""
+    return int(np.argmin([abs(target - frequency_hz) for target in TANK_TARGETS_HZ]))
 
 
 # ----------------------------------------------------------------------------
@@ -578,32 +898,52 @@ class Search:
         self.tanks = {}
         self.evaluations = 0
         self.trace = []
+        self.stopped = False
+        self._start_targets = None
 
-    def tank(self, fingers, role):
-        # The planned terms are the same at every shunt; the drawn ones are each node's own
-        key = (fingers, role if self.inputs.layout.drawn is not None else None)
+    def drawn(self):
+        return self.inputs.layout.drawn is not None
+
+    def tank(self, fingers, role, target):
+        key = (fingers, role, target) if self.drawn() else (fingers, None, None)
         if key not in self.tanks:
-            self.tanks[key] = (self.kept_tank(fingers, role)
-                               or choose_tank(self.point, fingers * FINGER_UM, self.inputs.layout, self.candidates, key[1]))
+            if self.drawn():
+                # A target that would tune the lines' capacitance past 39 GHz as well is held to the one below it
+                ring_point, width = self.inputs.rings[TUNE_POINT], fingers * FINGER_UM
+                found = (self.kept_tank(fingers, role, target)
+                         or choose_drawn_tank(ring_point, width, self.inputs.layout, self.candidates, role, TANK_TARGETS_HZ[target]))
+                if target > 0 and whole_node_hz(ring_point, width, found, self.inputs.layout, role) > TUNE_HZ:
+                    found = self.tank(fingers, role, target - 1)
+                self.tanks[key] = found
+            else:
+                self.tanks[key] = choose_tank(self.point, fingers * FINGER_UM, self.inputs.layout, self.candidates)
         return self.tanks[key]
 
-    def kept_tank(self, fingers, role):
-        """On the drawn terms, a shunt that keeps its fingers keeps its coil, and its cap while it tunes within
-        SETTLE_TUNE; otherwise its cap is tuned again on the same coil. None where the coil cannot be kept."""
-        layout = self.inputs.layout
-        if layout.drawn is None or self.start is None or self.start.fingers.get(role) != fingers:
+    def kept_tank(self, fingers, role, target):
+        """On the drawn terms, a shunt that keeps its fingers and target keeps its coil, and its cap while it
+        resonates within SETTLE_TUNE of the target; otherwise its cap is tuned again on the same coil. None where
+        the coil cannot be kept."""
+        if self.start is None or self.start.fingers.get(role) != fingers or self.start_targets[role] != target:
             return None
-        tank, width = self.start.tanks[role], fingers * FINGER_UM
-        if abs(tuned_hz(self.point, width, tank, layout, role) / TUNE_HZ - 1) <= SETTLE_TUNE:
+        layout, ring_point = self.inputs.layout, self.inputs.rings[TUNE_POINT]
+        tank, width, wanted = self.start.tanks[role], fingers * FINGER_UM, TANK_TARGETS_HZ[target]
+        if abs(drawn_tank_hz(ring_point, width, tank, layout, role) / wanted - 1) <= SETTLE_TUNE:
             return tank
-        capacitance = tuning_f(self.point, width, tank.spiral, layout, role=role)
+        capacitance = drawn_tuning_f(ring_point, width, tank.spiral, layout, role, wanted)
         if capacitance < TUNE_LEAST_F or inductor.cmim_side_um(capacitance) > CAP_MOST_UM:
             return None
         return Tank(tank.spiral, inductor.cmim_side_um(capacitance))
 
+    @property
+    def start_targets(self):
+        if self._start_targets is None:
+            self._start_targets = {role: target_index(tank_resonance_hz(self.start, self.inputs, role)) for role in SHUNTS}
+        return self._start_targets
+
     def design(self, state):
         fingers = dict(zip(ROLES, state[:len(ROLES)]))
-        tanks = {role: self.tank(fingers[role], role) for role in SHUNTS}
+        targets = dict(zip(SHUNTS, state[len(ROLES) + 1 + len(TUNED_LINES):]))
+        tanks = {role: self.tank(fingers[role], role, targets[role]) for role in SHUNTS}
         lines = {name: state[len(ROLES) + 1 + index] * LINE_STEP_UM for index, name in enumerate(TUNED_LINES)}
         return Design(fingers, tanks, self.links[state[len(ROLES)]], lines)
 
@@ -637,14 +977,20 @@ class Search:
         # Link reactance about four receive shunts
         target = 4 * 7.0 / (2 * np.pi * TUNE_HZ)
         state.append(int(np.argmin([abs(inductor.inductance_h(spiral) - target) for spiral in self.links])))
-        return state + [round(LINE_FIRST_UM[name] / LINE_STEP_UM) for name in TUNED_LINES]
+        return (state + [round(LINE_FIRST_UM[name] / LINE_STEP_UM) for name in TUNED_LINES]
+                + [target_index(TUNE_HZ)] * len(SHUNTS))
 
     def bounds(self, index):
         if index < len(ROLES):
             return FINGERS
         if index == len(ROLES):
             return (0, len(self.links) - 1)
-        if self.inputs.layout.drawn is not None:
+        if index > len(ROLES) + len(TUNED_LINES):
+            # Tank targets are the drawn network's; planned tanks are tuned to TUNE_HZ
+            if self.drawn():
+                return (0, len(TANK_TARGETS_HZ) - 1)
+            return (target_index(TUNE_HZ), target_index(TUNE_HZ))
+        if self.drawn():
             # The drawn lines are the floorplan's, so their planned lengths stay where they start
             fixed = self.state_of(self.start)[index] if self.start is not None else round(LINE_FIRST_UM[TUNED_LINES[index - len(ROLES) - 1]] / LINE_STEP_UM)
             return (fixed, fixed)
@@ -664,8 +1010,10 @@ class Search:
         """The search state of a design: its finger counts, its link coil and its line lengths."""
         if design.link not in self.links:
             raise SwitchError(f"the link coil {design.link} is none of the search's one-turn coils")
+        targets = ([self.start_targets[role] for role in SHUNTS] if self.drawn() and design is self.start
+                   else [target_index(TUNE_HZ)] * len(SHUNTS))
         return ([design.fingers[role] for role in ROLES] + [self.links.index(design.link)]
-                + [round(design.lines[name] / LINE_STEP_UM) for name in TUNED_LINES])
+                + [round(design.lines[name] / LINE_STEP_UM) for name in TUNED_LINES] + targets)
 
     def run(self):
         state = self.first_guess() if self.start is None else self.state_of(self.start)
@@ -689,6 +1037,7 @@ class Search:
                         state, current, rows, moved = trial, value, trial_rows, True
                         self.trace.append((list(state), current))
                         break
+        self.stopped = True
         return state, current, rows
 
 
@@ -783,7 +1132,7 @@ def record(design, rows, search, inputs, generator):
     layout = inputs.layout
     bounds = bound_rows(design, inputs, rows)
     table_ = {"frequency_hz": TUNE_HZ, "z0_ohm": twoport.Z0, "finger_um": FINGER_UM,
-              "search_evaluations": search.evaluations, "bound_evaluations": 2 * len(ROLES), "fault_evaluations": 3,
+              "search_evaluations": search.evaluations, "search_stopped": search.stopped, "bound_evaluations": 2 * len(ROLES), "fault_evaluations": 3,
               "layout": "planned" if layout.drawn is None else "drawn", "device": [], "resonator": [], "link": {}, "line": [], "row": [], "fault": []}
     for role in ROLES:
         width = design.width_um(role)
@@ -815,7 +1164,7 @@ def record(design, rows, search, inputs, generator):
     for role in SHUNTS:
         tank = design.tanks[role]
         inductance, resistance, substrate = coil(tank.spiral)
-        table_["resonator"].append({
+        entry = {
             "role":          role,
             "cell":          f"resonator_{role}",
             "instance":      RESONATOR_INSTANCES[role],
@@ -831,10 +1180,20 @@ def record(design, rows, search, inputs, generator):
             "series_ohm":    resistance,
             "substrate_ff":  substrate * 1e15,
             "cap_ff":        cap_f(tank.cap_um) * 1e15,
-            "bound":         f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune",
-            "tuned_ghz":     tuned_hz(search.point, design.width_um(role), tank, layout, role) / 1e9,
             "schematic_ghz": tuned_hz(search.point, design.width_um(role), tank, NO_LAYOUT) / 1e9,
-        })
+        }
+        if layout.drawn is None:
+            entry["bound"] = f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune"
+            entry["tuned_ghz"] = tuned_hz(search.point, design.width_um(role), tank, layout) / 1e9
+        else:
+            tank_hz = tank_resonance_hz(design, inputs, role)
+            entry["bound"] = (f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune at the search's "
+                              f"target for the device with its tank and own wiring, at least {TANK_LEAST_HZ / 1e9:g} GHz")
+            entry["target_ghz"] = TANK_TARGETS_HZ[target_index(tank_hz)] / 1e9
+            entry["tuned_ghz"] = tank_hz / 1e9
+            for key in NODE_POINTS:
+                entry[f"node_{key[0]}_{key[1]:g}_ghz"] = node_resonance_hz(design, inputs, role, key) / 1e9
+        table_["resonator"].append(entry)
     inductance, resistance, substrate = coil(design.link)
     table_["link"] = {"instance": "XL1", "w_um": design.link.w_um, "s_um": design.link.s_um, "d_um": design.link.d_um,
                       "nr_r": design.link.turns, "inductance_ph": inductance * 1e12, "series_ohm": resistance,
@@ -887,20 +1246,10 @@ def record(design, rows, search, inputs, generator):
     return table_, first
 
 
-def tuned_hz(point, width_um, tank, layout, role=None):
-    """Where the susceptance of the off stage at the tuning point rises through zero, near TUNE_HZ."""
-    low, high = 20e9, 80e9
-    def susceptance(frequency):
-        return node_admittance(point, width_um, tank, layout, 2 * np.pi * frequency, role=role).imag
-    if not susceptance(low) < 0 <= susceptance(high):
-        raise SwitchError(f"a {width_um:g} um stage has no resonance from {low / 1e9:g} to {high / 1e9:g} GHz")
-    for _ in range(80):
-        middle = (low + high) / 2
-        if susceptance(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def tuned_hz(point, width_um, tank, layout):
+    """Where the susceptance of the off stage at the tuning point rises through zero, on planned terms."""
+    return zero_crossing(lambda frequency: node_admittance(point, width_um, tank, layout, 2 * np.pi * frequency).imag,
+                         what=f"a {width_um:g} um stage")
 
 
 # ----------------------------------------------------------------------------
@@ -957,8 +1306,9 @@ def summary(table_):
         lines.append(f"{entry['role']:<12} {entry['width_um']:>6g} {entry['fingers']:>7} {entry['gate_res_ohm']:>8g} "
                      f"{entry['body_res_ohm']:>8g}  {entry['bound_row']} at {entry['bound_point']}")
     for entry in table_["resonator"]:
+        where = "with its own wiring" if "target_ghz" in entry else "planned"
         lines.append(f"{entry['cell']:<22} d {entry['d_um']:g} um nr_r {entry['nr_r']} {entry['inductance_ph']:.1f} pH, "
-                     f"cap {entry['cap_um']:g} um ({entry['cap_ff']:.2f} fF), {entry['tuned_ghz']:.2f} GHz planned, "
+                     f"cap {entry['cap_um']:g} um ({entry['cap_ff']:.2f} fF), {entry['tuned_ghz']:.2f} GHz {where}, "
                      f"{entry['schematic_ghz']:.2f} GHz on the schematic")
     link = table_["link"]
     lines.append(f"link coil d {link['d_um']:g} um nr_r {link['nr_r']} {link['inductance_ph']:.1f} pH")

@@ -331,8 +331,13 @@ def nodal_s(switch, z0=Z0):
 
 def figures(tx_mode, rx_mode, z0=Z0, method=cascade_s):
     """Switch figures over frequency in dB, from a transmit-mode and a receive-mode switch."""
-    transmit = loss_db(method(tx_mode, z0))
-    receive = loss_db(method(rx_mode, z0))
+    return figures_of_s(method(tx_mode, z0), method(rx_mode, z0))
+
+
+def figures_of_s(transmit_s, receive_s):
+    """Switch figures over frequency in dB, from the (..., 3, 3) S matrices (ANT, TX, RX) of both modes."""
+    transmit = loss_db(transmit_s)
+    receive = loss_db(receive_s)
     return {
         "il_tx_db":     transmit[..., TX, ANT],
         "il_rx_db":     receive[..., RX, ANT],
@@ -362,3 +367,75 @@ def worst(figures):
             raise ValueError(f"figure '{name}' holds NaN")
         result[name] = float(array.max() if WORST[name] == "max" else array.min())
     return result
+
+
+# ----------------------------------------------------------------------------
+# General nodal network
+# ----------------------------------------------------------------------------
+
+TWO_TERMINAL = np.array([[1, -1], [-1, 1]], dtype=complex)
+
+
+class Circuit:
+    """Admittances between named nodes over frequency, with ground as None.
+
+    Each element carries a tag, so a solution can leave some out."""
+
+    def __init__(self):
+        self.nodes = {}
+        self.elements = []
+
+    def node(self, name):
+        if name is None:
+            return None
+        return self.nodes.setdefault(name, len(self.nodes))
+
+    def add(self, first, second, admittance, tag=""):
+        """A two-terminal admittance; second None ties it to ground."""
+        if first is None and second is None:
+            return
+        value = _value(admittance, f"admittance of {tag or first}")
+        self.elements.append((tag, (self.node(first), self.node(second)), value[..., None, None] * TWO_TERMINAL))
+
+    def add_block(self, names, matrix, tag=""):
+        """An n-port by its (..., n, n) admittance matrix against ground; a name of None is a grounded port."""
+        matrix = np.asarray(matrix, dtype=complex)
+        if matrix.ndim < 2 or matrix.shape[-2:] != (len(names), len(names)):
+            raise ValueError(f"{tag}: a block of {len(names)} ports needs an (..., {len(names)}, {len(names)}) matrix")
+        self.elements.append((tag, tuple(self.node(name) for name in names), matrix))
+
+    def matrix(self, leave_out=()):
+        kept = [element for element in self.elements if element[0] not in leave_out]
+        if not kept:
+            raise ValueError("the circuit holds no element")
+        shape = np.broadcast_shapes(*(np.shape(value)[:-2] for _, _, value in kept))
+        y = np.zeros(shape + (len(self.nodes), len(self.nodes)), dtype=complex)
+        for _, nodes, value in kept:
+            for row, here in enumerate(nodes):
+                if here is None:
+                    continue
+                for column, there in enumerate(nodes):
+                    if there is not None:
+                        y[..., here, there] += value[..., row, column]
+        return y
+
+    def port_admittance(self, ports, leave_out=()):
+        """(..., n, n) admittance matrix at the named ports, every other node eliminated."""
+        missing = [port for port in ports if port not in self.nodes]
+        if missing:
+            raise ValueError(f"the circuit has no node {', '.join(missing)}")
+        y = self.matrix(leave_out)
+        outer = [self.nodes[port] for port in ports]
+        inner = [index for index in range(len(self.nodes)) if index not in outer]
+        y_ports = np.take(np.take(y, outer, axis=-2), outer, axis=-1)
+        if inner:
+            y_inner = np.take(np.take(y, inner, axis=-2), inner, axis=-1)
+            y_across = np.take(np.take(y, outer, axis=-2), inner, axis=-1)
+            y_back = np.take(np.take(y, inner, axis=-2), outer, axis=-1)
+            y_ports = y_ports - y_across @ np.linalg.solve(y_inner, y_back)
+        return y_ports
+
+    def s(self, ports, z0=Z0, leave_out=()):
+        y = self.port_admittance(ports, leave_out)
+        identity = np.eye(len(ports))
+        return (identity - z0 * y) @ np.linalg.inv(identity + z0 * y)

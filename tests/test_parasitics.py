@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -75,6 +76,7 @@ def test_extraction_read(tmp_path):
     found = parasitics.read_extraction(write(tmp_path, GOOD))
     assert found.resistors["TX"] == [("TX.1.Metal1", "TX.2.TopMetal2", 0.5), ("TX.1.Metal1", "TX.3.Metal1", 0.25)]
     assert found.fingers == {"XTH_body": [("TX.1.Metal1", "VSS.4.nSD")]}
+    assert found.gates == {"XTH_body": ["G"]}
     assert found.coils == [("TX.5.TopMetal2", "VSS.6.TopMetal2")]
     assert parasitics.net_capacitance_f(found, "TX") == pytest.approx(2e-15, rel=1e-6, abs=0)
     assert parasitics.coupling_f(found, "TX", "ANT") == pytest.approx(1e-15, rel=1e-6, abs=0)
@@ -86,6 +88,7 @@ def test_extraction_read(tmp_path):
     (("Rext_1 TX.1.Metal1 TX.2.TopMetal2 0.5", "Rext_1 TX.1.Metal1 TX.2.TopMetal2 half"), "no positive value"),
     (("Rext_1 TX.1.Metal1 TX.2.TopMetal2 0.5", "Rext_1 TX.1.Metal1 RX.2.TopMetal2 0.5"), "joins TX and RX"),
     (("XTH_body sg13_lv_nmos", "sg13_lv_nmos"), "no four-terminal MOS"),
+    (("X1 TX.1.Metal1 G VSS.4.nSD", "X1 TX.1.Metal1 VSS.4.nSD"), "tr_switch.spice:7: .* is no four-terminal MOS"),
     ((".subckt tr_switch", ".subckt other"), "holds no .subckt tr_switch"),
 ])
 def test_garbled_extraction_fails(tmp_path, change, message):
@@ -108,6 +111,202 @@ def test_coil_wiring_beyond_its_lead_piece():
 
 
 # ----------------------------------------------------------------------------
+# VDD wiring of the isolbox rings, against a hand reduction
+# ----------------------------------------------------------------------------
+
+RINGS      = Path(__file__).resolve().parent / "cases/parasitics/rings.spice"
+RING_ROLES = ("tx_series", "tx_shunt", "rx_series")
+
+
+def ring_figures(extraction, roles=RING_ROLES):
+    rings, links = parasitics.supply(extraction, roles)
+    return ({ring["role"]: (ring["node"], ring["pin_ohm"], ring["alone_ohm"]) for ring in rings},
+            {(link["first"], link["second"]): link["ohm"] for link in links})
+
+
+def test_ring_wiring_against_the_star_mesh():
+    """The star of 1 ohm (pin), 2, 4 and 8 ohm (rings) about VDD.m sums 1.875 S, so each pair is joined by the
+    product of its two arms times 1.875. The 15 ohm beside the 15 ohm of the star gives tx_series to tx_shunt
+    7.5 ohm. With the other rings open, tx_series sees 1 + 2 // (15 + 4) = 59/21 ohm and tx_shunt
+    1 + 4 // (15 + 2) = 89/21 ohm."""
+    rings, links = ring_figures(parasitics.read_extraction(RINGS))
+    assert rings["tx_series"][0] == "VDD.P0.Metal1"
+    assert rings["tx_shunt"][0] == "VDD.P1.Metal1"
+    assert rings["rx_series"][0] == "VDD.P2.Metal1"
+    for role, pin, alone in (("tx_series", 3.75, 59 / 21), ("tx_shunt", 7.5, 89 / 21), ("rx_series", 15.0, 9.0)):
+        assert rings[role][1] == pytest.approx(pin, rel=1e-9)
+        assert rings[role][2] == pytest.approx(alone, rel=1e-9)
+    assert list(links) == [("tx_series", "tx_shunt"), ("tx_series", "rx_series"), ("tx_shunt", "rx_series")]
+    assert links["tx_series", "tx_shunt"] == pytest.approx(7.5, rel=1e-9)
+    assert links["tx_series", "rx_series"] == pytest.approx(30.0, rel=1e-9)
+    assert links["tx_shunt", "rx_series"] == pytest.approx(60.0, rel=1e-9)
+
+
+def test_ring_wiring_in_either_order(tmp_path):
+    """Isolboxes listed backwards, every resistor turned round and the roles asked backwards give the same figures."""
+    lines = RINGS.read_text().splitlines()
+    boxes = [line for line in lines if line.startswith("X$")]
+    turned = []
+    for line in lines:
+        if line.startswith("X$"):
+            line = boxes.pop()
+        elif line.startswith("Rext_"):
+            name, a, b, ohm = line.split()
+            line = f"{name} {b} {a} {ohm}"
+        turned.append(line)
+    path = tmp_path / "turned.spice"
+    path.write_text("\n".join(turned) + "\n")
+    assert ring_figures(parasitics.read_extraction(path), RING_ROLES[::-1]) == ring_figures(parasitics.read_extraction(RINGS))
+
+
+def test_rings_on_their_own_branches_have_no_link():
+    network = [("VDD.P0.Metal1", "VDD", 2.0), ("VDD", "VDD.P1.Metal1", 4.0)]
+    found = parasitics.Extraction({"VDD": network}, [], {}, [], {"XTS_body": "VDD.P0.Metal1", "XTH_body": "VDD.P1.Metal1"})
+    rings, links = ring_figures(found, ("tx_series", "tx_shunt"))
+    assert links == {}
+    assert rings["tx_series"][1:] == pytest.approx((2.0, 2.0), rel=1e-9)
+    assert rings["tx_shunt"][1:] == pytest.approx((4.0, 4.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("ohm, kept", [(1.9e9, True), (2.1e9, False)])
+def test_round_off_floor_of_a_link(ohm, kept):
+    """Couplings below 1e-9 of the larger diagonal (0.5 S here) are taken as none, so the floor is 2e9 ohm."""
+    network = [("VDD.P0.Metal1", "VDD", 2.0), ("VDD", "VDD.P1.Metal1", 4.0), ("VDD.P0.Metal1", "VDD.P1.Metal1", ohm)]
+    found = parasitics.Extraction({"VDD": network}, [], {}, [], {"XTS_body": "VDD.P0.Metal1", "XTH_body": "VDD.P1.Metal1"})
+    _, links = ring_figures(found, ("tx_series", "tx_shunt"))
+    assert links == ({("tx_series", "tx_shunt"): pytest.approx(ohm, rel=1e-6)} if kept else {})
+
+
+def test_ring_behind_another_ring_fails():
+    network = [("VDD", "VDD.P0.Metal1", 2.0), ("VDD.P0.Metal1", "VDD.P1.Metal1", 4.0)]
+    found = parasitics.Extraction({"VDD": network}, [], {}, [], {"XTS_body": "VDD.P0.Metal1", "XTH_body": "VDD.P1.Metal1"})
+    with pytest.raises(ParasiticsError, match="VDD.P1.Metal1 of tx_shunt reaches the VDD pin only through another ring"):
+        parasitics.supply(found, ("tx_series", "tx_shunt"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X$3 XRS_body VDD.P2.Metal1 VSS isolbox w=1.699e-05 l=1.17e-05\n", ""), "no isolbox on XRS_body \\(rx_series\\)"),
+    (("X$3 XRS_body VDD.P2.Metal1", "X$3 XRS_body VDD.P9.Metal1"), "VDD.P9.Metal1 of rx_series is no node of the VDD resistor"),
+    (("Rext_4 VDD.P2.Metal1 VDD.m.Metal1", "Rext_4 VDD.P2.Metal1 VDD.f1.Metal2"), "VDD.P2.Metal1 of rx_series does not reach the VDD pin"),
+    (("Rext_1 VDD VDD.m.Metal1", "Rext_1 VDD VDD.f1.Metal2"), "VDD.P0.Metal1 of tx_series does not reach the VDD pin"),
+    (("Rext_1 VDD VDD.m.Metal1 1\n", ""), "the VDD pin is no node of the VDD resistor network"),
+    (("X$2 XTH_body VDD.P1.Metal1", "X$2 XTH_body VDD.P0.Metal1"), "two rings share one VDD node"),
+])
+def test_unusable_ring_wiring_fails(tmp_path, change, message):
+    path = tmp_path / "rings.spice"
+    path.write_text(RINGS.read_text().replace(*change))
+    with pytest.raises(ParasiticsError, match=message):
+        parasitics.supply(parasitics.read_extraction(path), RING_ROLES)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X$2 XTH_body VDD.P1.Metal1 VSS isolbox", "X$2 XTH_body VDD.P1.Metal1 isolbox"), "rings.spice:4: .* is no three-terminal isolbox"),
+    (("X$2 XTH_body", "X$2 XTS_body"), "rings.spice:4: a second isolbox on XTS_body"),
+])
+def test_garbled_isolbox_fails(tmp_path, change, message):
+    path = tmp_path / "rings.spice"
+    path.write_text(RINGS.read_text().replace(*change))
+    with pytest.raises(ParasiticsError, match=message):
+        parasitics.read_extraction(path)
+
+
+def test_reduction_keeps_the_sign_of_its_couplings():
+    """A star of 1, 1 and -3 ohm arms: a and c would be joined by a positive mutual conductance of 0.2 S."""
+    network = [("a", "m", 1.0), ("b", "m", 1.0), ("c", "m", -3.0)]
+    with pytest.raises(ParasiticsError, match="a and c have a positive mutual conductance"):
+        parasitics.mesh(network, ["a", "b", "c"], "case")
+    with pytest.raises(ParasiticsError, match="case: d is no node"):
+        parasitics.mesh(network[:2], ["a", "d"], "case")
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance to the body and gate nets, against hand sums
+# ----------------------------------------------------------------------------
+
+INTERNAL = Path(__file__).resolve().parent / "cases/parasitics/internal.spice"
+DEVICES  = ("tx_series", "tx_shunt")
+
+
+def test_body_and_gate_wiring_by_hand():
+    """Caps within one net, between two RF nets and to XRS_body (a body with no device here) are not the
+    device's own: the first two count nowhere, the last in other_ff of tx_shunt."""
+    found = parasitics.internal(parasitics.read_extraction(INTERNAL), DEVICES)
+    assert found == [
+        {"role": "tx_series", "body_net": "XTS_body", "gate_net": "$I27",
+         "body_ff": {"ANT": 1.25, "TX": 2.0, "RX": 0.0, "rx_mid": 0.0},
+         "gate_ff": {"ANT": 0.7, "TX": 0.45, "RX": 0.0, "rx_mid": 0.0},
+         "body_ground_ff": 0.625, "gate_ground_ff": 1.55, "body_gate_ff": 0.1, "other_ff": 0.0965},
+        {"role": "tx_shunt", "body_net": "XTH_body", "gate_net": "$I26",
+         "body_ff": {"ANT": 0.0, "TX": 3.5, "RX": 0.2, "rx_mid": 0.0},
+         "gate_ff": {"ANT": 0.35, "TX": 0.9, "RX": 0.0, "rx_mid": 0.0},
+         "body_ground_ff": 4.0, "gate_ground_ff": 0.71, "body_gate_ff": 0.27, "other_ff": 0.1065},
+    ]
+
+
+def test_body_and_gate_wiring_in_either_order(tmp_path):
+    """Devices listed backwards, every capacitor turned round and the roles asked backwards give the same entries."""
+    lines = INTERNAL.read_text().splitlines()
+    devices = [line for line in lines if line.startswith("X$")]
+    turned = []
+    for line in lines:
+        if line.startswith("X$"):
+            line = devices.pop()
+        elif line.startswith("Cext_"):
+            name, a, b, farad = line.split()
+            line = f"{name} {b} {a} {farad}"
+        turned.append(line)
+    path = tmp_path / "turned.spice"
+    path.write_text("\n".join(turned) + "\n")
+    extraction = parasitics.read_extraction(INTERNAL)
+    assert parasitics.internal(parasitics.read_extraction(path), DEVICES[::-1]) == parasitics.internal(extraction, DEVICES)
+
+
+def regate(text, gates):
+    """The extraction text with the gate pin of some devices on other nets, as {device: net}."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in gates:
+            words[2] = gates[words[0]]
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("gates, message", [
+    ({"X$2": "\\$I28.P2.GatPoly"}, "the fingers of tx_series sit on the gate nets \\$I27, \\$I28, not on one"),
+    ({"X$4": "\\$I25.P2.GatPoly"}, "the fingers of tx_shunt sit on the gate nets \\$I25, \\$I26, not on one"),
+    ({"X$3": "\\$I27.P1.GatPoly", "X$4": "\\$I27.P2.GatPoly"}, "tx_series and tx_shunt share the gate net \\$I27"),
+    ({"X$3": "VSS.P5.GatPoly", "X$4": "VSS.P6.GatPoly"}, "the gate of tx_shunt is on VSS, not on a gate net of its own"),
+    ({"X$1": "TX.P5.GatPoly", "X$2": "TX.P6.GatPoly"}, "the gate of tx_series is on TX, not on a gate net of its own"),
+    ({"X$1": "XTH_body", "X$2": "XTH_body"}, "the gate of tx_series is on XTH_body, not on a gate net of its own"),
+])
+def test_unusable_gate_nets_fail(tmp_path, gates, message):
+    path = tmp_path / "internal.spice"
+    path.write_text(regate(INTERNAL.read_text(), gates))
+    with pytest.raises(ParasiticsError, match=message):
+        parasitics.internal(parasitics.read_extraction(path), DEVICES)
+
+
+def test_missing_gate_pin_fails(tmp_path):
+    extraction = parasitics.read_extraction(INTERNAL)
+    gates = {**extraction.gates, "XTH_body": extraction.gates["XTH_body"][:1]}
+    with pytest.raises(ParasiticsError, match="only 1 of the 2 fingers of tx_shunt have a gate pin"):
+        parasitics.internal(dataclasses.replace(extraction, gates=gates), DEVICES)
+    with pytest.raises(ParasiticsError, match="only 0 of the 2 fingers of tx_series have a gate pin"):
+        parasitics.internal(dataclasses.replace(extraction, gates={}), DEVICES)
+    path = tmp_path / "internal.spice"
+    path.write_text(INTERNAL.read_text().replace("X$3 TX.P2.nSD \\$I26.P1.GatPoly", "X$3 TX.P2.nSD"))
+    with pytest.raises(ParasiticsError, match="internal.spice:5: .* is no four-terminal MOS"):
+        parasitics.read_extraction(path)
+
+
+def test_role_without_a_device_fails():
+    with pytest.raises(ParasiticsError, match="no device on XRS_body \\(rx_series\\)"):
+        parasitics.internal(parasitics.read_extraction(INTERNAL), ("tx_series", "rx_series"))
+
+
+# ----------------------------------------------------------------------------
 # Parasitics file and its staleness
 # ----------------------------------------------------------------------------
 
@@ -116,6 +315,15 @@ TABLE = {
                for role in switch.ROLES],
     "resonator": [{"role": role, "coil_ohm": 1.4} for role in switch.SHUNTS],
     "net": [{"net": net, "wiring_ff": 50.0} for net in parasitics.RF_NETS],
+    "internal": [{"role": role, "body_net": parasitics.BODIES[role], "gate_net": f"$I{27 - number}",
+                  "body_ff": {net: 1.0 + number + index / 4 for index, net in enumerate(parasitics.RF_NETS)},
+                  "gate_ff": {net: 0.5 + number + index / 8 for index, net in enumerate(parasitics.RF_NETS)},
+                  "body_ground_ff": 3.0 + number, "gate_ground_ff": 2.0 + number, "body_gate_ff": 1.5 + number, "other_ff": 0.0}
+                 for number, role in enumerate(switch.ROLES)],
+    "ring": [{"role": role, "node": f"VDD.P{number}.Metal1", "pin_ohm": 10.0, "alone_ohm": 4.0}
+             for number, role in enumerate(switch.ROLES)],
+    "ring_link": [{"first": first, "second": second, "ohm": 20.0}
+                  for number, first in enumerate(switch.ROLES) for second in switch.ROLES[number + 1:]],
     "line": [{"name": "ant", "kind": "line", "metal": "TopMetal2", "terminals": ["ANT"], "length_um": 100.0,
               "width_um": 10.0, "inductance_ph": 100.0}],
 }
@@ -129,6 +337,36 @@ def test_five_percent_of_the_committed_term(factor, stale):
     assert bool(found) == stale
     if stale:
         assert found[0].startswith("net.ANT.wiring_ff")
+
+
+@pytest.mark.parametrize("factor, stale", [(1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True)])
+def test_five_percent_of_a_ring_term(factor, stale):
+    fresh = copy.deepcopy(TABLE)
+    fresh["ring"][1]["pin_ohm"] *= factor
+    fresh["ring_link"][2]["ohm"] *= factor
+    found = parasitics.differences(TABLE, fresh)
+    assert len(found) == (2 if stale else 0)
+    if stale:
+        assert found[0].startswith("ring.tx_shunt.pin_ohm")
+        assert found[1].startswith("ring_link.tx_series.rx_shunt1.ohm")
+
+
+@pytest.mark.parametrize("factor, stale", [(1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True)])
+def test_five_percent_of_an_internal_term(factor, stale):
+    fresh = copy.deepcopy(TABLE)
+    fresh["internal"][1]["gate_ff"]["RX"] *= factor
+    fresh["internal"][3]["body_ground_ff"] *= factor
+    found = parasitics.differences(TABLE, fresh)
+    assert len(found) == (2 if stale else 0)
+    if stale:
+        assert found[0].startswith("internal.rx_shunt1.body_ground_ff")
+        assert found[1].startswith("internal.tx_shunt.gate_ff.RX")
+
+
+def test_an_internal_term_off_zero_is_stale():
+    fresh = copy.deepcopy(TABLE)
+    fresh["internal"][0]["other_ff"] = 0.001
+    assert parasitics.differences(TABLE, fresh) == ["internal.tx_series.other_ff: 0.001 against the committed 0 (+100.00%)"]
 
 
 def test_a_term_on_one_side_only_is_stale():
@@ -151,6 +389,28 @@ def test_parasitics_file_read(tmp_path):
     (lambda table: table.pop("line"), "holds no line inductance"),
     (lambda table: table["device"][0].update(drain_ohm=-1.0), "must be a number of at least 0"),
     (lambda table: table["device"][0].update(drain_ohm="one"), "must be a number of at least 0"),
+    (lambda table: table.pop("ring"), "lacks ring.rx_series.alone_ohm"),
+    (lambda table: table["ring"].pop(), "lacks ring.rx_shunt2.alone_ohm, ring.rx_shunt2.pin_ohm"),
+    (lambda table: table["ring"].append(dict(table["ring"][0])), "one ring of each of"),
+    (lambda table: table["ring"][2].update(alone_ohm=0.0), "ring.rx_series.alone_ohm must be above 0"),
+    (lambda table: table["ring"][2].update(pin_ohm="ten"), "ring.rx_series.pin_ohm must be a number"),
+    (lambda table: table["ring_link"][0].update(ohm=0.0), "ring_link.tx_series.tx_shunt.ohm must be above 0"),
+    (lambda table: table["ring_link"][0].update(first="tx_shunt", second="tx_series"), "not a pair of roles in the order"),
+    (lambda table: table["ring_link"][0].update(second="tx_series"), "not a pair of roles in the order"),
+    (lambda table: table["ring_link"][0].update(second="nokit"), "not a pair of roles in the order"),
+    (lambda table: table["ring_link"].append(dict(table["ring_link"][0])), "holds a ring link twice"),
+    (lambda table: table.pop("internal"), "lacks internal.rx_series.body_ff.ANT, "),
+    (lambda table: table["internal"].pop(), "lacks internal.rx_shunt2.body_ff.ANT, "),
+    (lambda table: table["internal"][1]["gate_ff"].pop("RX"), "lacks internal.tx_shunt.gate_ff.RX$"),
+    (lambda table: table["internal"][0].pop("other_ff"), "lacks internal.tx_series.other_ff$"),
+    (lambda table: table["internal"][2].update(body_ff=1.0), "lacks internal.rx_series.body_ff.ANT, "),
+    (lambda table: table["internal"][2]["body_ff"].update(ANT=-0.001), "internal.rx_series.body_ff.ANT must be a number of at least 0"),
+    (lambda table: table["internal"][3].update(gate_ground_ff=-1.0), "internal.rx_shunt1.gate_ground_ff must be a number of at least 0"),
+    (lambda table: table["internal"][4]["gate_ff"].update(rx_mid="one"), "internal.rx_shunt2.gate_ff.rx_mid must be a number"),
+    (lambda table: table["internal"][1]["body_ff"].update(VSS=1.0), "body_ff of tx_shunt holds VSS, which is no RF net"),
+    (lambda table: table["internal"].append(dict(table["internal"][0])), "one internal entry of each of"),
+    (lambda table: table["internal"][0].update(body_net="XTH_body"), "the body net of tx_series must be XTS_body"),
+    (lambda table: table["internal"][4].pop("gate_net"), "rx_shunt2 names no gate net"),
 ])
 def test_unusable_parasitics_file_fails(tmp_path, change, message):
     table = copy.deepcopy(TABLE)
@@ -168,56 +428,6 @@ def test_garbled_and_missing_parasitics_file_fail(tmp_path):
         parasitics.read(path)
     with pytest.raises(ParasiticsError, match="none.toml"):
         parasitics.read(tmp_path / "none.toml")
-
-
-# ----------------------------------------------------------------------------
-# The drawn terms in the tool's network, against hand values
-# ----------------------------------------------------------------------------
-
-def drawn_layout():
-    lines = {name: 50e-12 for name in switch.LINE_NETS}
-    lines.update({f"{kind}_{role}": 1e-12 for kind in ("p_lead", "ports", "n_strap", "cap", "ground") for role in switch.SHUNTS})
-    drawn = switch.Drawn({role: 1.5 for role in switch.ROLES}, {role: 2e-15 for role in switch.ROLES},
-                         {net: 30e-15 for net in parasitics.RF_NETS}, lines, {name: 10e-15 for name in switch.LINE_NETS},
-                         {role: 1.4 for role in switch.SHUNTS}, {role: 40.0 for role in switch.ROLES}, 0.1e-15)
-    return switch.replace(switch.Layout(True), drawn=drawn)
-
-
-class FakePoint:
-    def device(self, width_um, on, frequency):
-        return switch.Pi(10.0 + 0j, 1e-3j, 2e-3j)
-
-
-def test_drawn_device_adds_its_wiring_and_coupling():
-    omega = 2 * 3.141592653589793 * 39e9
-    pi = switch.device(FakePoint(), 40.0, True, drawn_layout(), omega, "rx_series")
-    assert pi.z == pytest.approx(1 / (1 / 11.5 + 1j * omega * 2e-15))
-    assert (pi.ya, pi.yb) == (1e-3j, 2e-3j)
-
-
-def test_drawn_terms_follow_a_new_width():
-    """Sized to twice its drawn 40 um, a device has half the bus resistance, twice the coupling, and its net
-    0.1 fF/um more terminal wiring on each side."""
-    drawn = drawn_layout().drawn
-    assert drawn.ohm("rx_series", 80.0) == pytest.approx(0.75)
-    assert drawn.coupling("rx_series", 80.0) == pytest.approx(4e-15, rel=1e-6, abs=0)
-    assert drawn.node("ANT", {"rx_series": 80.0, "tx_series": 40.0}) == pytest.approx(34e-15, rel=1e-6, abs=0)
-    assert drawn.node("rx_mid", {"rx_series": 20.0, "rx_shunt1": 40.0}) == pytest.approx(28e-15, rel=1e-6, abs=0)
-
-
-def test_drawn_line_is_its_inductance_with_half_its_capacitance_at_each_end():
-    omega = 2 * 3.141592653589793 * 39e9
-    section, = switch.drawn_line(drawn_layout(), "tx_port", omega)
-    assert section.z == pytest.approx(1j * omega * 50e-12)
-    assert section.ya == section.yb == pytest.approx(1j * omega * 5e-15)
-
-
-def test_drawn_tank_leads():
-    drawn = drawn_layout().drawn
-    assert drawn.tank_h("rx_shunt1") == pytest.approx(3e-12, rel=1e-6, abs=0)
-    assert drawn.branch_h("rx_shunt1") == pytest.approx(1e-12, rel=1e-6, abs=0)
-    with pytest.raises(switch.SwitchError, match="no line, lead or ground named ground_nowhere"):
-        drawn.h("ground_nowhere")
 
 
 # ----------------------------------------------------------------------------
@@ -245,7 +455,32 @@ def test_committed_parasitics_are_current(fresh):
 
 def test_measured_terms_carry_six_places(fresh):
     measured = {name: value for name, value in parasitics.terms(fresh).items() if not name.startswith("line.")}
-    assert len(measured) == 5 * 4 + len(parasitics.RF_NETS) + 3
+    assert len(measured) == 5 * 4 + len(parasitics.RF_NETS) + 3 + 5 * 2 + 10 + 5 * (2 * len(parasitics.RF_NETS) + 4)
     for name, value in measured.items():
         assert value == round(value, 6), f"{name} = {value!r} carries more than six places"
     assert any(value != round(value, 5) for value in measured.values()), "no term needed its sixth place"
+
+
+def test_every_ring_of_the_switch_measured(fresh):
+    """A ring's own branch to the pin is one of its paths, so it can never be below the ring's resistance alone."""
+    assert [ring["role"] for ring in fresh["ring"]] == list(switch.ROLES)
+    assert len({ring["node"] for ring in fresh["ring"]}) == 5
+    for ring in fresh["ring"]:
+        assert 0 < ring["alone_ohm"] <= ring["pin_ohm"]
+
+
+def test_every_internal_entry_of_the_switch(fresh):
+    """Each device's body and gate wiring is part of its RF nets' wiring, and every device has a gate net of its own."""
+    committed = parasitics.read(COMMITTED)
+    for table in (committed, fresh):
+        assert [entry["role"] for entry in table["internal"]] == list(switch.ROLES)
+        assert [entry["body_net"] for entry in table["internal"]] == [parasitics.BODIES[role] for role in switch.ROLES]
+        assert len({entry["gate_net"] for entry in table["internal"]}) == 5
+    wiring = {entry["net"]: entry["wiring_ff"] for entry in fresh["net"]}
+    for net in parasitics.RF_NETS:
+        inner = sum(entry["body_ff"][net] + entry["gate_ff"][net] for entry in fresh["internal"])
+        assert 0 < inner < wiring[net]
+    for entry in fresh["internal"]:
+        for net in parasitics.SIDES[entry["role"]]:
+            if net != parasitics.GROUND:
+                assert entry["body_ff"][net] > 0 and entry["gate_ff"][net] > 0, f"{entry['role']} has no wiring to {net}"

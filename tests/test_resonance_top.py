@@ -6,23 +6,22 @@ import math
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from bonpole import lines, resonance, switch
+from bonpole import lines, ngspice, resonance
 from bonpole.resonance import ResonanceError
 
 ROOT       = Path(__file__).resolve().parents[1]
 SIZING     = ROOT / "designs/tr_switch/sizing.toml"
-PARASITICS = ROOT / "designs/tr_switch/parasitics.toml"
 RESULTS    = ROOT / "designs/tr_switch/resonance.toml"
 LIMITS     = ROOT / "signoff/tr_switch.limits.toml"
 SCHEMATIC  = ROOT / "build/netlist/tr_switch.spice"
 EXTRACTED  = ROOT / "build/extract/tr_switch_full.spice"
 LINES      = ROOT / "build/extract/tr_switch.lines.toml"
 
-RESONANCE_MISS = ("listed miss: the shunt nodes of the extracted switch resonate further than 2 % from 39 GHz "
-                  "(resonance.toml, extracted_top)")
+RESONANCE_MISS = ("listed miss: the shunt nodes of the extracted switch resonate further than 2 % below 39 GHz "
+                  "(XQT, XQR1 and XQR2 at 35.918, 35.291 and 35.004 GHz at tt 27 C and at 35.615, 34.858 and "
+                  "34.413 GHz at ss 125 C, by bonpole resonance on the extraction built at f987898)")
 
 
 def built(path):
@@ -30,8 +29,8 @@ def built(path):
     return path
 
 
-def row(name, ghz):
-    return {"resonator": name, "extracted_ghz": ghz, "target_ghz": 39.0}
+def row(name, ghz, corner="tt", temp=27.0):
+    return {"resonator": name, "extracted_ghz": ghz, "target_ghz": 39.0, "corner": corner, "temp": temp}
 
 
 def inserted():
@@ -70,6 +69,59 @@ def test_only_the_far_node_is_listed(order):
     rows = rows if order == 0 else rows[::-1]
     misses = resonance.off_target(rows)
     assert len(misses) == 1 and misses[0].startswith("XFAR ")
+
+
+def test_miss_names_its_point():
+    misses = resonance.off_target([row("XQ", 39.0), row("XQ", 37.0, "ss", 125.0)])
+    assert misses == ["XQ resonates at 37.000 GHz after extraction at ss 125 C, -5.13 % from 39 GHz (limit 2 %)"]
+
+
+@pytest.mark.parametrize("key, value", [("corner", None), ("temp", None), ("extracted_ghz", None), ("temp", "hot")],
+                         ids=["no_corner", "no_temp", "no_value", "text_temp"])
+def test_garbled_row_fails(key, value):
+    garbled = row("XQ", 39.0)
+    if value is None:
+        del garbled[key]
+    else:
+        garbled[key] = value
+    with pytest.raises(ResonanceError, match="a shunt node row lacks or garbles"):
+        resonance.off_target([garbled])
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+def test_points_of_the_limits():
+    found = [(corner.name, corner.process, corner.vdd, temp) for corner, temp in resonance.top_points(LIMITS)]
+    assert found == [("tt", "tt", 1.2, 27.0), ("ss", "ss", 1.08, 125.0)]
+
+
+def test_limits_without_the_slow_corner_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('name    = "ss"', 'name    = "slow"', 1))
+    assert 'name    = "slow"' in limits.read_text()
+    with pytest.raises(ResonanceError, match="no corner ss"):
+        resonance.top_points(limits)
+
+
+def test_temperature_not_judged_fails():
+    with pytest.raises(ResonanceError, match="no row is judged at 85 C"):
+        resonance.top_points(LIMITS, (("tt", 27.0), ("ss", 85.0)))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ResonanceError, match="absent.toml"):
+        resonance.top_points(tmp_path / "absent.toml")
+
+
+def test_slow_deck(tmp_path):
+    node = resonance.ShuntNode("tx_shunt", "XQT", "XTH", "TX", "transmit", "TX", ("Lline_tx_1",), 39.0)
+    corner = ngspice.point(LIMITS, "ss", 125.0)
+    text = resonance.top_deck(tmp_path / "probed.spice", [node], corner, 125.0).splitlines()
+    for line in (".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_wcs", ".temp 125", "VDD  vdd      0 1.08",
+                 "meas ac tx_shunt_hz when b_tx_shunt=0 rise=1"):
+        assert line in text, line
 
 
 # ----------------------------------------------------------------------------
@@ -135,35 +187,10 @@ def test_results_name_their_sources():
     assert "sizing.toml" in first and "tr_switch_full.spice" in first and "lines.toml" in first
 
 
-def test_results_hold_every_shunt():
-    assert sorted(item["role"] for item in top_rows()) == ["rx_shunt1", "rx_shunt2", "tx_shunt"]
-
-
-def closed_form_ghz(role):
-    """The tool's node with the whole capacitance of its lines on it, as the extracted bench lumps them."""
-    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                RESULTS, PARASITICS)
-    design = switch.read(SIZING)
-    point, layout = inputs.points[switch.TUNE_POINT], inputs.layout
-    width, tank = design.width_um(role), design.tanks[role]
-    net = switch.NODE_NETS[role]
-    lines_f = sum(layout.drawn.line_f[name] for name, owner in switch.LINE_NETS.items() if owner == net)
-
-    def susceptance(frequency):
-        omega = 2 * np.pi * frequency
-        return (switch.node_admittance(point, width, tank, layout, omega, role=role) + 1j * omega * lines_f).imag
-
-    low, high = 20e9, 80e9
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if susceptance(middle) < 0 else (low, middle)
-    return low / 1e9
-
-
-@pytest.mark.parametrize("role", ["tx_shunt", "rx_shunt1", "rx_shunt2"])
-def test_extracted_node_against_closed_form(role):
-    found = next(item for item in top_rows() if item["role"] == role)
-    assert found["extracted_ghz"] == pytest.approx(closed_form_ghz(role), rel=0.05, abs=0)
+def test_results_hold_every_shunt_at_both_points():
+    found = sorted((item["role"], item["corner"], item["temp"]) for item in top_rows())
+    assert found == sorted((role, corner, temp) for role in ("tx_shunt", "rx_shunt1", "rx_shunt2")
+                           for corner, temp in resonance.TOP_POINTS)
 
 
 @pytest.mark.xfail(reason=RESONANCE_MISS, strict=False)

@@ -21,6 +21,7 @@ EXTRACTED = ROOT / "build/extract/tr_switch.spice"
 FULL      = ROOT / "build/extract/tr_switch_full.spice"
 LINES     = ROOT / "build/extract/tr_switch.lines.toml"
 MODEL     = ROOT / "models/inductor2.lib"
+FIT_DRAWN = ROOT / "designs/tr_switch/fit_drawn.toml"
 LIMIT_DB  = 0.5
 
 RX_GROUNDS = ("ground_rx_shunt1", "ground_rx_shunt2", "n_strap_rx_shunt1", "n_strap_rx_shunt2")
@@ -69,9 +70,10 @@ def test_copy_holds_every_line(tmp_path):
         assert parallel == pytest.approx(entry.inductance_ph * 1e-12, rel=1e-3, abs=0), f"{entry.name} is not simulated as listed"
 
 
-GROUNDS_MISS = ("listed miss: on the sizing closed against the drawn switch, leaving the receive grounds out of the "
-                "copy lowered isolation at tt and 27 C (by 0.480 dB in the run of that change), where the tool raises "
-                "it on its planned terms (0.320 dB) and on its drawn terms; the cause is not yet found")
+GROUNDS_MISS = ("listed miss: leaving the receive grounds out of the copy lowers isolation at tt and 27 C (by 0.475 dB "
+                "on the committed sizing of the drawn network's change), where the tool on its planned terms raises it "
+                "(0.320 dB); the drawn network lowers it by 0.440 dB, so the case's premise that the grounds raise "
+                "isolation does not hold for the drawn switch")
 
 
 @pytest.mark.xfail(reason=GROUNDS_MISS, strict=False)
@@ -103,19 +105,16 @@ def test_receive_grounds_raise_isolation_as_predicted(runs):
 # ----------------------------------------------------------------------------
 
 TOOL_BAR_DB = 0.5
-ISOLATION_MISS = ("listed miss: on the drawn terms the tool gives 5 to 6 dB less isolation than ngspice on the "
-                  "extraction at tt and 27 C (50.4 against 56.1 dB in the run of the sizing closure); the cause is not yet found")
 
 
-@pytest.mark.parametrize("figure", ["il_tx_db", "il_rx_db",
-                                    pytest.param("iso_tx_rx_db", marks=pytest.mark.xfail(reason=ISOLATION_MISS, strict=False))])
+@pytest.mark.parametrize("figure", ["il_tx_db", "il_rx_db", "iso_tx_rx_db"])
 def test_tool_on_the_drawn_terms_against_the_extraction(runs, tmp_path, figure):
     """At tt and 27 C, the tool on the parasitics of this very extraction against the bench on it."""
     drawn, _ = runs
     path = tmp_path / "parasitics.toml"
     parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
     inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                ROOT / "designs/tr_switch/resonance.toml", path)
+                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
     values = switch.point_figures(switch.read(SIZING), inputs, ("tt", 27.0))[figure]
     tool = values.max() if figure.startswith("il") else values.min()
     assert abs(tool - drawn[figure]) < TOOL_BAR_DB, f"{figure}: the tool gives {tool:.3f} dB, ngspice {drawn[figure]:.3f} dB"
@@ -129,7 +128,7 @@ def test_receive_grounds_against_the_drawn_tool(runs, tmp_path):
     path = tmp_path / "parasitics.toml"
     parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
     inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                ROOT / "designs/tr_switch/resonance.toml", path)
+                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
     terms = inputs.layout.drawn
     bare = dataclasses.replace(inputs.layout, drawn=dataclasses.replace(terms, line_h={**terms.line_h, **{name: 0.0 for name in RX_GROUNDS}}))
     design = switch.read(SIZING)
@@ -137,3 +136,22 @@ def test_receive_grounds_against_the_drawn_tool(runs, tmp_path):
                  - switch.point_figures(design, inputs, ("tt", 27.0))["iso_tx_rx_db"].min())
     assert simulated > predicted / 2 > 0 and abs(simulated - predicted) < LIMIT_DB, (
         f"taking out the receive grounds raised isolation by {simulated:.3f} dB in ngspice and {predicted:.3f} dB in the tool")
+
+
+def test_receive_grounds_move_isolation_as_the_drawn_tool_predicts(runs, tmp_path):
+    """The four inductances left out of the tool's drawn terms and of the copy move isolation the same way, within
+    a fifth of the bar."""
+    drawn, without = runs
+    simulated = without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"]
+    path = tmp_path / "parasitics.toml"
+    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
+    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
+                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
+    terms = inputs.layout.drawn
+    bare = dataclasses.replace(inputs.layout, drawn=dataclasses.replace(terms, line_h={**terms.line_h, **{name: 0.0 for name in RX_GROUNDS}}))
+    design = switch.read(SIZING)
+    predicted = (switch.point_figures(design, inputs, ("tt", 27.0), layout=bare)["iso_tx_rx_db"].min()
+                 - switch.point_figures(design, inputs, ("tt", 27.0))["iso_tx_rx_db"].min())
+    assert abs(simulated) > 0.1 and predicted * simulated > 0, (simulated, predicted)
+    assert abs(simulated - predicted) < LIMIT_DB / 5, (
+        f"taking out the receive grounds moved isolation by {simulated:.3f} dB in ngspice and {predicted:.3f} dB in the tool")

@@ -22,6 +22,7 @@ EXTRACTION  = ROOT / "designs/tr_switch/extraction.toml"
 RESONANCE   = ROOT / "designs/tr_switch/resonance.toml"
 SIZING      = ROOT / "designs/tr_switch/sizing.toml"
 PARASITICS  = ROOT / "designs/tr_switch/parasitics.toml"
+FIT_DRAWN   = ROOT / "designs/tr_switch/fit_drawn.toml"
 FREQUENCIES = switch.FREQUENCIES_HZ
 
 LOSS      = Row("insertion_loss_tx", "il_tx_db", most=3.0)
@@ -321,8 +322,8 @@ def test_committed_sizing_is_current(tmp_path, capsys):
     output = tmp_path / "sizing.toml"
     # As make size: the committed parasitics of the drawn switch, from the committed sizing
     status = cli.main(["size", "tr_switch", "--limits", str(LIMITS), "--fit", str(FIT), "--extraction", str(EXTRACTION),
-                       "--resonance", str(RESONANCE), "--parasitics", str(PARASITICS), "--start", str(SIZING),
-                       "--output", str(output)])
+                       "--resonance", str(RESONANCE), "--parasitics", str(PARASITICS), "--fit-drawn", str(FIT_DRAWN),
+                       "--start", str(SIZING), "--output", str(output)])
     assert status == 0, capsys.readouterr().err
     fresh, kept = output.read_text().splitlines(), SIZING.read_text().splitlines()
     assert fresh[1:] == kept[1:], "designs/tr_switch/sizing.toml is stale against a fresh bonpole size"
