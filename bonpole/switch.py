@@ -48,9 +48,10 @@ COIL_D_MAX_UM  = 80.0
 TUNE_LEAST_F   = 5e-15          # room for the closure step to move Ctune either way
 SETTLE_TUNE    = 0.002          # a resonance within this of its target keeps its cap in a resize
 # On the drawn terms each shunt with its tank and own wiring, the RF lines left
-# out, resonates at a target of this grid, from 2 % under 39 GHz upwards
-TANK_TARGETS_HZ = tuple(38.2e9 + 1e9 * step for step in range(7))
+# out, resonates at a target of this grid. The bound is 2 % under 39 GHz; the
+# grid starts 0.1 GHz over it, so a cap kept within SETTLE_TUNE stays above.
 TANK_LEAST_HZ  = 38.2e9
+TANK_TARGETS_HZ = tuple(TANK_LEAST_HZ + 0.1e9 + 1e9 * step for step in range(7))
 NODE_POINTS    = (("tt", 27.0), ("ss", 125.0))   # where each node's resonance is held to the extraction
 CAP_MOST_UM    = 30.0
 LINK_W_UM      = 3.0

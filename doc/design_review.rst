@@ -758,7 +758,7 @@ switching bench, to fit the device with and without the model's own layout
 estimate, and to return each isolbox through the drawn VDD wiring (the
 plan's design review, section 6). Rows 36, 37, 39 and 40 are entered with
 the reduction and the switching bench, and row 38 goes with the drawn
-network of the tool.
+network of the tool, entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -795,6 +795,22 @@ network of the tool.
        bench once with a script that was not kept.
      - ``tests/test_reduction.py``; the document Switch benches,
        section 4, with the commands and figures.
+   * - 38
+     - A VDD node per ring had nothing to join. The fit tied every ring to
+       one ideal VDD and returned a two-port whose well return sat in the
+       terminal capacitances, so the 2.5 to 2.9 dB that the VDD wiring
+       moves the isolation at ss and 125 °C stayed out of the tool, which
+       gave 5.0 to 6.0 dB less isolation than the extraction.
+     - major
+     - The device is fitted at ``pre_layout=0`` with its ring as a port
+       (section 13, row 47, made it five ports). ``bonpole parasitics``
+       reduces the extracted VDD wiring to a resistance from each ring to
+       the pin and between each pair of rings, and each ring port joins a
+       VDD node of its own.
+     - ``tests/test_tool_extracted.py`` (isolation within 1 dB at nine
+       points), ``tests/test_drawn_fit.py`` (the fit against an ngspice
+       ``.sp`` run), ``tests/test_parasitics.py`` (a ring network worked
+       by hand) and ``tests/test_switch_drawn.py``.
    * - 39
      - The settle rule on a state's own envelope failed designs that meet
        the row. A turn-on with a 90 % time of 8 ns moved 1.2 % over its
@@ -822,3 +838,145 @@ network of the tool.
        rows at ss and 125 °C.
      - ``tests/test_reduction.py`` (full 2.9822 and 3.3832 dB against
        reduced 2.9788 and 3.3795 dB in the build of commit 84010f0).
+
+
+12. Review of the tank rule
+===========================
+
+A what-if on the extracted switch showed that a shunt node resonating at
+39 GHz is no design rule for this switch (the plan's design review,
+section 7). The plan first made each tank a free variable of the search,
+and the review of that change found the five faults below, which are
+entered with the drawn network of the tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The tank trade (0.06 to 0.16 dB of loss) is smaller than the tool's
+       error on the losses (0.06 to 0.24 dB low), so the tool could rank
+       tanks wrongly and a settled resize could fail a loss row that is
+       met today.
+     - critical
+     - ``make resize`` ends with ``bonpole resize-check``, the sparam bench
+       on the full extraction at ss and 125 °C, which refuses a settled
+       sizing that misses a row. The tool's change in both losses for a
+       change of tank was compared once with the extraction's.
+     - ``tests/test_resize.py`` (rows just past and inside each limit);
+       the resize record; the document Sizing method, section 6.
+   * - 42
+     - A node resonance held to the tool's own prediction fails a right
+       tool and passes a wrong one when the prediction and the bench place
+       the lines differently (36.30 against 35.00 GHz at RX).
+     - major
+     - The tool reads each node as the bench reads it, with the lines,
+       the resonator leads, the couplings and the drive in place, at tt
+       27 °C and at ss 125 °C. The loss comparison at nine points is the
+       check of the network against the layout.
+     - ``tests/test_tool_extracted.py`` (each node within 2 % at both
+       points, and every figure at nine points).
+   * - 43
+     - Nothing bounded how far a tank may be left under its device, so the
+       search could enlarge the receive coils and leave 7 to 10 fF of each
+       receive device untuned, and the case of a node within 2 % of
+       39 GHz would have been dropped.
+     - major
+     - Each device with its tank and own wiring, the RF lines left out,
+       must resonate at 38.2 GHz or above. Each tank is chosen at a target
+       of a grid from 38.2 GHz up, and a target that would tune the whole
+       node past 39 GHz is held to the one below. The 39 GHz case stays in
+       as a listed miss.
+     - ``tests/test_tool_extracted.py`` (tank at or above 38.2 GHz) and
+       ``tests/test_resonance_top.py`` (the listed case, with its figures
+       at both points).
+   * - 44
+     - The inductor Q carries the loss margins. Q = 10 gave 3.087 and
+       3.706 dB of transmit and receive loss on the committed sizing at ss
+       and 125 °C, both past their rows.
+     - major
+     - ``bonpole resize-check`` runs the full extraction with the model at
+       Q = 10 and Q = 20 as well and records their figures with the pass.
+       A Q that misses a row is recorded, not refused, and stands in the
+       crossings row of ``signoff/pending``.
+     - the resize record; ``tests/test_resize.py`` (the model at Q = 10
+       against a hand calculation of its series resistance).
+   * - 45
+     - Searching every coil parameter and Ctune raised the evaluations
+       needed to confirm a stop to about 177 of 200, the search returned
+       silently at its cap, and one Ctune step moved a row by 0.005 dB,
+       far under the 0.05 dB a move needs.
+     - major
+     - Each tank moves on the grid of resonance targets, 1 GHz apart, and
+       Ctune is derived from the target. ``bonpole size`` records whether
+       its search stopped, and ``make resize`` refuses a pass whose search
+       used up its evaluations.
+     - ``tests/test_resize.py`` (a search that did not stop is refused and
+       recorded).
+
+
+13. Review of the drawn network
+===============================
+
+Three more causes of the gap between the tool and the extraction were
+found while the drawn network was built. Each was traced by comparing the
+susceptance of a shunt node in the tool with the resonance bench's reading
+at 30 to 50 GHz, fitted as an inductance and a capacitance. The device fit
+changed from three ports to five (drain, source, ring, body and gate), so
+the change is reviewed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The lines file's insertion puts each resonator's P lead, port leads
+       and N strap on both of the pins that its terminal reaches, the
+       coil's and the cap's, at twice their inductance. The tank's own
+       loop then carries four times those leads, about 95 pH beside coils
+       of 118 to 186 pH, where the drawn cell joins coil and cap before
+       them. The bench's nodes read 13 % more inductance at RX than the
+       tool's physical placement.
+     - major
+     - The tool places the leads as the bench does, so it predicts what
+       signoff simulates. The insertion is not changed in this step, and
+       the physical placement is a listed miss.
+     - ``tests/test_lines.py`` (each resonator lead inserted once, a
+       listed miss with its figures).
+   * - 47
+     - The RF nets' wiring to each device's body and gate (4.3 to 9.5 fF
+       per device and net) counted as capacitance to ground. Those nodes
+       sit behind 10 kΩ and follow the device: taking the wiring out of
+       the extraction moved the node by 45 % of it for the series devices
+       and 65 % for the shunts, and the tool's TX and rx_mid nodes held
+       about 8 fF too much.
+     - major
+     - The device fit exposes body and gate as ports, ``bonpole
+       parasitics`` writes the wiring to each, and the network places it
+       there.
+     - ``tests/test_drawn_fit.py`` (15 branches against a five-port
+       ngspice run), ``tests/test_parasitics.py`` and
+       ``tests/test_tool_extracted.py``.
+   * - 48
+     - The tool read a node with its feeding lines cut and nothing driven,
+       while the bench drives ANT and reads the lines' current. The 3.2 and
+       3.5 fF from TX and rx_mid to ANT then loaded the node in the tool,
+       but hardly in the bench, where the conducting series device holds
+       ANT near the node's voltage.
+     - minor
+     - The tool reads each node as the bench does: ANT driven through
+       50 Ω, TX and RX loaded, the feeding lines' current over the node's
+       voltage.
+     - ``tests/test_tool_extracted.py`` (each node within 2 % at both
+       points).
+

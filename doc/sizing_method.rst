@@ -145,6 +145,29 @@ the source (tt, 27 °C), which is the part of the isolbox that does not grow
 with width.
 The nine runs take about 4 core-seconds.
 
+The kit's ``sg13_lv_nmos`` adds its own estimate of the layout when
+``pre_layout=1``, the default of a schematic, while kpex writes
+``pre_layout=0`` on every extracted device, whose wiring it then holds.
+``bonpole fit-drawn`` therefore fits the same three cells a second time, at
+``pre_layout=0``, into ``designs/tr_switch/fit_drawn.toml``, which the
+network with drawn terms takes (section 4). The pi section above stays the
+fit of the schematic network. At ss and 125 °C a 42 µm device off carries
+8.58 fF across it with ``pre_layout=1`` and 6.28 fF with ``pre_layout=0``.
+
+The second fit is a five-port: drain, source, the isolbox ring (its VDD
+terminal), the body and the gate, against the substrate. The body and gate
+nets of each cell copy become ports of its subcircuit, so their resistors
+stay inside, and every placement has a source on each port at its DC level,
+which is driven in turn. The reciprocal five-port is a complete graph of
+ten branches between the ports and five to the substrate. Each branch is a
+line in the width (the on-state drain to source branch as resistance and
+reactance against 1/W, as above). With body and gate held, almost no
+capacitance lies directly across the device: Coff comes through the gate
+overlaps (17.3 fF from each side at 60 µm, tt and 27 °C) and the junctions
+to the body (13.5 and 14.2 fF), and the body sees 147 fF of deep well to
+the ring. The network eliminates body and gate as inner nodes, so the
+wiring that reaches them can be placed on them.
+
 
 3. Cross-checks
 ===============
@@ -184,6 +207,16 @@ again.
      - tt, 27 °C, 37 to 41 GHz
      - 0.5 dB
      - 0.018 dB
+   * - five-port fit at ``pre_layout=0`` against a five-port ngspice
+       ``.sp`` run of the 60 µm cell, every branch over 1 fF and Ron, on
+       and off
+     - tt, 27 °C, 39 GHz
+     - 5 %
+     - 0.01 %
+   * - the same, drain to source \|S21\| with the ring grounded
+     - tt, 27 °C, 37 to 41 GHz
+     - 0.5 dB
+     - 9e-5 dB
    * - one receive stage (60 µm series, 20 µm grounded shunt) against
        ngspice ``.sp``, \|S21\| in both states
      - tt, 27 °C, 37 to 41 GHz
@@ -206,7 +239,8 @@ again.
      - 0.043 dB
 
 The drawn cells are not among the fitted widths, so the device comparison
-also tests the lines between them. The gate step and the two whole-switch
+also tests the lines between them. The five-port rows are from the run of
+``tests/test_drawn_fit.py`` in the change that built the drawn network. The gate step and the two whole-switch
 rows are from runs of the tests' code in the change that sized the switch.
 The whole-switch comparison fits its point afresh with the code under test,
 so a fault of the fit reaches it. The three planted faults of the tool

@@ -220,6 +220,25 @@ def test_resonator_pin_reaches_two_devices():
     assert "Rext_9 TX TX.P3.MIM 2.4" in text
 
 
+LEAD_MISS = ("listed miss: a resonator's P lead, port leads and N strap reach the coil's and the cap's pins on nodes "
+             "of their own, so each pin takes twice the lead and the tank's own loop carries four times it (about "
+             "95 pH beside coils of 118 to 186 pH in the sizing of the drawn network's change), where the drawn cell "
+             "joins coil and cap before those leads; the tool places them as this insertion does (design review, "
+             "row 46)")
+
+
+@pytest.mark.xfail(reason=LEAD_MISS, strict=False)
+def test_resonator_lead_stays_outside_the_tank_loop():
+    """The coil and the cap of one resonator meet before its P lead, so the lead is one inductor of its own value
+    that both pins share."""
+    text = inserted(entry("tank", 21.0, "XQ.P"))
+    added = inductors(text)
+    assert len(added) == 1, f"the lead is {len(added)} inductors: {sorted(added)}"
+    new, henry = next(iter(added.values()))
+    assert henry == pytest.approx(21e-12, rel=1e-6, abs=0)
+    assert nodes(text, "X$11")[0] == nodes(text, "X$12")[0] == new
+
+
 def test_good_file_inserted():
     text = lines.insert(EXTRACTED, lines.read(CASES / "good.toml"), schematic(), (), "extracted.spice")
     names = [row.split()[0] for row in text.splitlines() if row.startswith("Lline_")]

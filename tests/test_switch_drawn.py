@@ -210,7 +210,7 @@ def test_body_and_gate_wiring_lands_on_the_device():
 # Tanks on the drawn terms
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("target", [38.2e9, 41.2e9])
+@pytest.mark.parametrize("target", [38.3e9, 41.3e9])
 def test_tuned_tank_resonates_at_its_target(target):
     inputs = made_up_inputs()
     spiral = Spiral(3.0, 2.1, 60.0, 1)
@@ -252,7 +252,7 @@ def test_bare_tank_by_hand():
     assert found == pytest.approx(low, rel=1e-3)
 
 
-@pytest.mark.parametrize("frequency, index", [(38.2e9, 0), (38.69e9, 0), (38.71e9, 1), (50e9, 6), (30e9, 0)])
+@pytest.mark.parametrize("frequency, index", [(38.3e9, 0), (38.79e9, 0), (38.81e9, 1), (50e9, 6), (30e9, 0)])
 def test_target_index_is_the_nearest_level(frequency, index):
     assert switch.target_index(frequency) == index
 
@@ -276,3 +276,9 @@ def test_ladder_refuses_drawn_terms():
     inputs = made_up_inputs()
     with pytest.raises(switch.SwitchError, match="drawn_circuit"):
         switch.network(made_up_design(), None, 1.0, inputs.layout, True)
+
+
+def test_kept_tank_stays_over_the_bound():
+    """A cap kept within the settle bar of the lowest target still resonates at 38.2 GHz or above."""
+    assert switch.TANK_TARGETS_HZ[0] * (1 - switch.SETTLE_TUNE) >= switch.TANK_LEAST_HZ
+    assert np.allclose(np.diff(switch.TANK_TARGETS_HZ), 1e9, rtol=1e-12, atol=0)
