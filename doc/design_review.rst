@@ -944,7 +944,7 @@ the change is reviewed here.
        and N strap on both of the pins that its terminal reaches, the
        coil's and the cap's, at twice their inductance. The tank's own
        loop then carries four times those leads, about 95 pH beside coils
-       of 118 to 186 pH, where the drawn cell joins coil and cap before
+       of 115 to 183 pH, where the drawn cell joins coil and cap before
        them. The bench's nodes read 13 % more inductance at RX than the
        tool's physical placement.
      - major

@@ -266,169 +266,280 @@ every layout term of the network with its drawn value:
 - the resistance in series with each resonator's coil, from the coil's lead
   piece to the rest of its nets (1.4 Ω, mostly the two TopVia2 cuts on each
   side);
-- the wiring capacitance of each RF net to every net but the RF nets.
+- the wiring capacitance of each RF net to every net but the RF nets, and
+  the part of it that reaches each device's body and gate;
+- the VDD wiring from each isolbox ring to the VDD pin and between rings,
+  reduced exactly onto the five rings and the pin.
 
-With that file ``bonpole size`` uses the drawn terms in place of the planned
-ones. Each RF line, port stub and link lead is a pi section of its drawn
-inductance with its substrate capacitance (by the inductor model's area and
-edge values) half at each end, and the rest of its net's capacitance sits at
-the net's node. Each device carries its own drawn wiring resistance and
-coupling, scaled as 1/width and as width when it is sized to another width,
-and each net's capacitance moves by the cell's terminal wiring per µm for
-each width change. Each resonator is tuned against its node as drawn: the
-device, the net's capacitance, its own leads of the lines file and its coil
-resistance. The drawn lines are the floorplan's, so their planned lengths are
-not searched.
+With that file, and the device fit at ``pre_layout=0`` of section 2,
+``bonpole size`` uses the drawn terms in place of the planned ones and
+solves the switch by nodes (``twoport.Circuit``), as the sparam bench sees
+the extraction:
+
+- every RF net is one node holding its whole wiring capacitance, RF lines
+  included, less the part that reaches the devices' bodies and gates;
+- every line of the lines file is a bare inductance between the terminal
+  where the bench inserts it and its net, in series with the device's side
+  resistance where it sits at a device;
+- every device is its five-port fit, with the extracted wiring from each RF
+  net to its body and to its gate on those ports;
+- each isolbox ring is a VDD node of its own, joined to the VDD pin (AC
+  ground) and to every other ring through the extracted VDD wiring reduced
+  to one resistance per pair (``[[ring]]`` and ``[[ring_link]]`` of
+  ``parasitics.toml``; each ring is 3.8 to 4.7 Ω from the pin with the
+  others left open);
+- each resonator's P lead, port leads and N strap are placed on the coil's
+  and on the cap's pin at twice their inductance, as the lines file's
+  insertion places them (the document Design review, row 46), with the cap
+  lead in the coil's branch and the coil's wiring resistance.
+
+Each device carries its own drawn side resistances and coupling, scaled as
+1/width and as width when it is sized to another width, its body and gate
+wiring scales with width, and each net's capacitance moves by the cell's
+terminal wiring per µm for each width change. The drawn lines are the
+floorplan's, so their planned lengths are not searched.
+
+Each shunt's tank is chosen at a resonance target of a grid 1 GHz apart,
+from 38.3 GHz up: the device off with its tank and own wiring, the RF lines
+left out, resonates at the target, and of the coils whose Ctune is then
+drawable with 5 fF or more the largest is taken. The grid starts 0.1 GHz
+over the bound of 38.2 GHz, so a cap kept within 0.2 % of its target never
+falls under it. A target that would also tune the node's whole wiring,
+lines included, past 39 GHz is held to the one below. The first ``make
+resize`` of this change ran with the grid from 38.2 GHz and kept the
+receive shunt at RX at 38.193 GHz, which the tank test failed, so the grid
+was moved.
 
 ``make resize`` repeats build, extraction, parasitics and sizing. A pass
-starts from the committed sizing, moves a finger count or the link coil only
-for more than 0.05 dB of objective, keeps a shunt's coil while its fingers
-stay, and keeps its cap side while the resonance on the drawn terms lies
-within 0.2 % of 39 GHz. Before ``make resize`` existed, two passes were run
-by hand from the planned sizing (``bonpole size`` with the drawn terms of
-the first drawing, then of the second); ``make resize`` then took three
-passes, recorded in the ``designs/tr_switch/resize.toml`` of the commit that
-built it: the first moved two finger counts, two coils and three caps, the
-second one cap, and the third nothing. The first stiffer VDD feed of the
-document Switch layout (section 1) was drawn before the two hand passes;
-each of the two later ones was followed by ``make resize``, which settled in
-one pass that moved nothing, and the committed ``resize.toml`` holds the
-last of them. The settled pair is committed, and two tests in ``make test`` hold
-it: ``bonpole size`` on the committed fit and parasitics gives the committed
-``sizing.toml`` exactly, and the parasitics of CI's own extraction lie
-within 5 % of the committed file in every term.
+starts from the committed sizing, moves a finger count, a tank target or the
+link coil only for more than 0.05 dB of objective, keeps a shunt's coil
+while its fingers and target stay, and keeps its cap side while its tank
+resonates within 0.2 % of the target. A pass whose search used up its 200
+evaluations is refused. Once settled, ``bonpole resize-check`` runs the
+sparam bench on the full extraction at ss and 125 °C and refuses a sizing
+that misses a row there, and runs the same bench with the inductor model at
+Q = 10 and Q = 20. The committed ``resize.toml`` holds both runs of this
+change: run 4 settled in three passes (the transmit shunt went from 36 to
+28 fingers and its coil and cap, and the RX coil and cap, moved), and run 5,
+with the grid moved, retuned three caps and settled in two. The settled
+pair is committed, and two tests in ``make test`` hold it: ``bonpole size``
+on the committed fits and parasitics gives the committed ``sizing.toml``
+exactly, and the parasitics of CI's own extraction lie within 5 % of the
+committed file in every term.
 
-The table below compares, for the settled switch with the stiff VDD feed
-of the document Switch layout (section 1), the worst figure of each row
-after extraction (ngspice on the extraction with its lines, the ``signoff
-run --only spec`` after the last ``make resize``) with the tool on the
-committed drawn terms at the same point. Every worst point is ss and
+The table below compares the tool on the committed drawn terms with the
+sparam bench on the reduced extraction with its lines, as
+``tests/test_tool_extracted.py`` runs them, for the settled sizing of run 5
+(its code run once by hand on that build). Every worst point is ss and
 125 °C on both sides.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 14 14 36
+   :widths: 20 13 13 13 13 28
 
    * - Row
      - Tool, dB
      - Extracted, dB
      - Difference, dB
+     - Bar, dB
      - Over the nine points
    * - insertion_loss_tx
-     - 2.739
-     - 2.982
-     - −0.24
-     - the tool lower by 0.18 to 0.24 dB
+     - 2.765
+     - 2.852
+     - −0.087
+     - 0.5
+     - −0.064 to −0.111
    * - insertion_loss_rx
-     - 3.197
-     - 3.383
-     - −0.19
-     - the tool lower by 0.06 to 0.19 dB
+     - 3.267
+     - 3.415
+     - −0.148
+     - 0.5
+     - −0.121 to −0.174
    * - isolation_tx
-     - 45.909
-     - 50.945
-     - −5.04
-     - the tool lower by 5.04 to 6.03 dB
+     - 50.799
+     - 50.701
+     - +0.097
+     - 1.0
+     - −0.102 to +0.097
    * - return_loss_tx
-     - 11.368
-     - 11.261
-     - +0.11
-     - +0.11 to +0.55 dB
+     - 11.991
+     - 12.135
+     - −0.144
+     - 0.5
+     - −0.139 to −0.198
    * - return_loss_rx
-     - 10.435
-     - 11.431
-     - −1.00
-     - the tool lower by 1.00 to 1.50 dB
-   * - off_tx (derived)
-     - 23.937
-     - 25.061
-     - −1.12
-     - the tool lower by 1.12 to 1.53 dB
-   * - off_rx (derived)
-     - 39.812
-     - 43.404
-     - −3.59
-     - the tool lower by 3.59 to 4.59 dB
+     - 10.988
+     - 11.286
+     - −0.299
+     - 0.5
+     - −0.462 to +0.297
 
-The insertion losses meet the 0.5 dB target. Isolation and the receive
-return loss miss it, both on the safe side: the tool gives 5.0 to 6.0 dB
-less isolation and up to 1.5 dB less return loss than ngspice. The
-isolation gap grew from 2.8 to 5.0 dB when the VDD feed was made stiffer,
-which the tool, with its ring on an ideal VDD, does not see; the cause of
-the gap is not yet found and it is a listed miss.
-``tests/test_sparam_extracted.py`` runs the comparison at tt and 27 °C, the
-isolation case as a listed miss.
+Every figure lies within its bar at every point. The tool still reads both
+insertion losses 0.06 to 0.17 dB low, about the loss that the extraction's
+wiring puts in the resonators and lines beyond the terms of the network.
+``make resize`` therefore ends on the full extraction, where the settled
+sizing gave 2.856 and 3.419 dB at ss and 125 °C, against limits of 3.0 and
+3.5 dB. The receive return loss is the figure closest to its bar
+(−0.462 dB at ff and 125 °C).
+
+The tool's change in the losses for a change of tank was compared once with
+the extraction's (``benches/sparam/tank_change.py``, run by hand on the
+build of run 5 at ss and 125 °C). The coil and cap of the extraction were
+set to the new tank in a copy of the reduced netlist, the rest of the
+wiring left as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Change
+     - Figure
+     - Tool, dB
+     - ngspice, dB
+     - Difference, dB
+   * - RX tank one step up (coil 44.59 to 42.59 µm)
+     - insertion_loss_rx
+     - +0.0633
+     - +0.0656
+     - −0.0023
+   * - same
+     - return_loss_rx
+     - −0.4455
+     - −0.4478
+     - +0.0023
+   * - TX tank one step down (coil 64.59 to 67.59 µm)
+     - insertion_loss_tx
+     - +0.0126
+     - +0.0124
+     - +0.0002
+   * - same
+     - return_loss_tx
+     - −0.3233
+     - −0.3247
+     - +0.0014
+
+Both agree within 0.003 dB, against the 0.03 dB that a ranking of tanks
+needs.
+
+The tanks' losses rest on the inductor model's Q of 15. The check of run 5
+gave, on the full extraction at ss and 125 °C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Q
+     - insertion_loss_tx, dB
+     - insertion_loss_rx, dB
+     - isolation_tx, dB
+     - return_loss_rx, dB
+   * - 10
+     - 2.968
+     - 3.746
+     - 50.990
+     - 11.530
+   * - 15
+     - 2.856
+     - 3.419
+     - 50.766
+     - 11.295
+   * - 20
+     - 2.799
+     - 3.250
+     - 50.650
+     - 11.173
+
+At Q = 10 the receive loss misses its row of 3.5 dB, which stands in the
+crossings row of ``signoff/pending``.
+
 
 5. Resonance after extraction
 =============================
 
 ``bonpole resonance`` simulates each shunt node of the extracted switch, with
-its lines file, at tt and 27 °C (``benches/resonator/top.spice``), and writes
-the figures as the ``extracted_top`` tables of
-``designs/tr_switch/resonance.toml``. One switch is driven at ANT in each
-mode, so that each shunt device is off. The node's admittance is the current
-that its RF lines carry into the node over the node's voltage, which leaves
-the series devices and the rest of the switch outside and keeps the device,
-the resonator with its leads and straps, and the node's wiring inside. The
-node resonates where its susceptance rises through zero.
+its lines file, at tt and 27 °C and at ss and 125 °C
+(``benches/resonator/top.spice``), and writes the figures as the
+``extracted_top`` tables of ``designs/tr_switch/resonance.toml``. One switch
+is driven at ANT through 50 Ω in each mode, TX and RX loaded with 50 Ω, so
+that each shunt device is off. The node's admittance is the current that its
+RF lines carry into the node over the node's voltage, and the node
+resonates where its susceptance rises through zero. The tool reads each node
+the same way in its drawn network (``switch.node_resonance_hz``), with the
+lines, the resonator leads, the couplings and the drive in place.
 
-The table below gives the nodes of the committed sizing (the ``make`` run of
-the sizing closure, before its ``signoff run``).
+The table below gives the nodes of the committed sizing, from the build of
+run 5 of ``make resize``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 14 12 14 15 15 14 16
 
    * - Resonator
      - Node
+     - Point
      - Tool, GHz
      - Extracted, GHz
      - Error
-     - Tool with line C, GHz
+     - Tank alone, GHz
    * - XQT
      - TX
-     - 38.933
-     - 35.918
-     - −7.90 %
-     - 35.98
+     - tt, 27 °C
+     - 38.383
+     - 38.329
+     - +0.14 %
+     - 42.31
    * - XQR1
      - rx_mid
-     - 38.948
-     - 35.291
-     - −9.51 %
-     - 35.52
+     - tt, 27 °C
+     - 35.350
+     - 35.357
+     - −0.02 %
+     - 39.31
    * - XQR2
      - RX
-     - 39.007
-     - 35.004
-     - −10.25 %
-     - 36.30
+     - tt, 27 °C
+     - 35.398
+     - 35.414
+     - −0.04 %
+     - 38.31
+   * - XQT
+     - TX
+     - ss, 125 °C
+     - 38.093
+     - 38.038
+     - +0.15 %
+     -
+   * - XQR1
+     - rx_mid
+     - ss, 125 °C
+     - 34.922
+     - 34.926
+     - −0.01 %
+     -
+   * - XQR2
+     - RX
+     - ss, 125 °C
+     - 34.804
+     - 34.817
+     - −0.04 %
+     -
 
-Every node misses the 2 % of the sizing closure. The tool tunes each node
-without the capacitance of its RF lines (13.3, 16.0 and 17.6 fF), which the
-extracted bench puts on the node whole, because the lines file puts each
-line's inductance at its far terminal. Added to the tool's node, that
-capacitance gives the last column, within 0.2 to 3.7 % of the extraction.
-``tests/test_resonance_top.py`` holds the extracted nodes within 5 % of this
-closed form and keeps the 2 % case as a listed miss.
+The last column is the device with its tank and own wiring, the RF lines
+left out, at tt and 27 °C, which the tank rule holds at 38.2 GHz or above.
+``tests/test_tool_extracted.py`` holds every node within 2 % of the
+extraction at both points and every tank at 38.2 GHz or above.
 
-Three changes of the tuning were run against it, and none was adopted:
+The node need not resonate at 39 GHz, and the two receive nodes do not: the
+link path with its coil and about 153 pH of drawn line takes the lines'
+capacitance into a pi section, and the search found more loss in receive
+coils small enough to tune that capacitance as well. The earlier case that
+held every whole node within 2 % of 39 GHz stays in
+``tests/test_resonance_top.py`` as a listed miss with these figures.
 
-1. Tuned against the whole line capacitance, ``bonpole size`` found no
-   design that meets every row (insertion_loss_rx 3.956 dB and
-   return_loss_rx 9.08 dB at ss and 125 °C in the tool).
-2. With each drawn line also lumped as the bench lumps it, the search met
-   no design either (return_loss_rx 9.64 dB at ff and −40 °C). For the
-   committed sizing this network gave 9.90 and 9.48 dB of return loss
-   against 11.26 and 11.43 dB after extraction, further off than the pi
-   sections.
-3. Tuned against half of it, the share that a pi section puts at the node,
-   ``make resize`` settled in three passes at 21, 44, 22, 22 and 74
-   fingers with coils of 55.59, 76.59 and 42.59 µm. The nodes then came to
-   37.35, 36.78 and 36.07 GHz (−4.2, −5.7 and −7.5 %), and
-   ``signoff run --only spec`` failed insertion_loss_tx at 3.036 dB (ss,
-   125 °C), where the tool had promised 2.725 dB.
-
-The committed sizing meets every sparam row after extraction at the nine
-points, so it is kept, and the resonance stands in ``signoff/pending`` as
-unmet.
+Three closed-form causes of the earlier gap between the tool and these
+nodes were found by fitting the susceptance of a node at 30 to 50 GHz as an
+inductance and a capacitance on both sides (the document Design review,
+rows 46 to 48). The bench's split of the resonator leads added about 13 %
+of inductance at RX, the wiring to the bodies and gates counted as
+capacitance to ground added about 8 fF at TX and rx_mid, and the tool's
+reading without the drive loaded those nodes with their coupling to ANT.

@@ -222,7 +222,7 @@ def test_resonator_pin_reaches_two_devices():
 
 LEAD_MISS = ("listed miss: a resonator's P lead, port leads and N strap reach the coil's and the cap's pins on nodes "
              "of their own, so each pin takes twice the lead and the tank's own loop carries four times it (about "
-             "95 pH beside coils of 118 to 186 pH in the sizing of the drawn network's change), where the drawn cell "
+             "95 pH beside coils of 115 to 183 pH in the sizing settled on the drawn network), where the drawn cell "
              "joins coil and cap before those leads; the tool places them as this insertion does (design review, "
              "row 46)")
 
