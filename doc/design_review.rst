@@ -869,7 +869,7 @@ entered with the drawn network of the tool.
        sizing that misses a row. The tool's change in both losses for a
        change of tank was compared once with the extraction's.
      - ``tests/test_resize.py`` (rows just past and inside each limit);
-       the resize record; the document Sizing method, section 6.
+       the resize record; the document Sizing method, section 4.
    * - 42
      - A node resonance held to the tool's own prediction fails a right
        tool and passes a wrong one when the prediction and the bench place

@@ -464,3 +464,142 @@ The median ratio of the pairs was 29.5, so the 1,800 ngspice runs of the
 same search would take about 61 times as long as the tool (about 300
 core-seconds), before any fit. The tool's run includes the 13 evaluations
 of its record and the writing of ``sizing.toml``.
+
+
+10. Sizing on the drawn network
+===============================
+
+The committed sizing is the one that ``make resize`` settled on the drawn
+network of the document Sizing method, section 4 (run 5 of
+``designs/tr_switch/resize.toml``). Its search from the earlier committed
+sizing stopped after 77 evaluations. The sizes are given in the table below,
+with the row whose margin falls most when the size moves one finger the
+worse way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 12 40
+
+   * - Device
+     - W (µm)
+     - Fingers
+     - R_G (Ω)
+     - R_B (Ω)
+     - Bound by
+   * - tx_series
+     - 38
+     - 19
+     - 10000
+     - 10000
+     - off_tx, ss 125 °C 41 GHz (0.35 dB a finger)
+   * - tx_shunt
+     - 56
+     - 28
+     - 10000
+     - 10000
+     - off_tx, ss 125 °C 41 GHz (0.21 dB)
+   * - rx_series
+     - 42
+     - 21
+     - 10000
+     - 10000
+     - isolation_tx, ss 125 °C 39.5 GHz (0.49 dB)
+   * - rx_shunt1
+     - 78
+     - 39
+     - 7510
+     - 10000
+     - isolation_tx, ss 125 °C 39.5 GHz (0.26 dB)
+   * - rx_shunt2
+     - 150
+     - 75
+     - 3920
+     - 10000
+     - isolation_tx, ss 125 °C 39 GHz (0.13 dB)
+
+The tanks are chosen on the grid of resonance targets. The transmit tank
+sits four steps up, where the TX node as a whole comes to 38.4 GHz, and the
+receive tanks sit one step and no step up, where their nodes stay near
+35.4 GHz. The table below gives each tank with the resonance of its device,
+tank and own wiring (the tank rule holds it at 38.2 GHz or above) and of its
+whole node, both at tt and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Resonator
+     - Geometry
+     - Target, GHz
+     - Tank, GHz
+     - Node, GHz
+   * - resonator_tx_shunt
+     - d 64.59 µm, 1 turn, 179.2 pH, cap 1.935 µm (5.93 fF)
+     - 42.3
+     - 42.31
+     - 38.38
+   * - resonator_rx_shunt1
+     - d 65.59 µm, 1 turn, 182.5 pH, cap 2.26 µm (8.02 fF)
+     - 39.3
+     - 39.31
+     - 35.35
+   * - resonator_rx_shunt2
+     - d 44.59 µm, 1 turn, 115.0 pH, cap 1.98 µm (6.20 fF)
+     - 38.3
+     - 38.31
+     - 35.40
+
+The link coil stays at d 19.59 µm (43.3 pH). The worst point of every row
+in the tool, and on the full extraction at ss and 125 °C (``bonpole
+resize-check`` at the end of run 5), is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 14 28
+
+   * - Row
+     - Limit (dB)
+     - Tool (dB)
+     - Extracted (dB)
+     - Tool's point
+   * - insertion_loss_tx
+     - at most 3.0
+     - 2.765
+     - 2.856
+     - ss 125 °C 41 GHz
+   * - insertion_loss_rx
+     - at most 3.5
+     - 3.267
+     - 3.419
+     - ss 125 °C 37 GHz
+   * - isolation_tx
+     - at least 25
+     - 50.799
+     - 50.766
+     - ss 125 °C 39 GHz
+   * - return_loss_tx
+     - at least 10
+     - 11.991
+     - 12.133
+     - ss 125 °C 41 GHz
+   * - return_loss_rx
+     - at least 10
+     - 10.988
+     - 11.295
+     - ss 125 °C 41 GHz
+   * - off_tx (derived)
+     - at least 23
+     - 24.004
+     - 23.682
+     - ss 125 °C 41 GHz
+   * - off_rx (derived)
+     - at least 23
+     - 43.510
+     - 43.316
+     - ss 125 °C 37 GHz
+
+The least margin after extraction is 0.081 dB on insertion_loss_rx, where
+the earlier sizing had 0.117 dB, and insertion_loss_tx gained from 0.018 to
+0.144 dB. The search raised the least margin in the tool from 0.11 to
+0.23 dB, and the receive loss that it gave up is the figure that the tool
+reads 0.15 dB low.
