@@ -338,6 +338,11 @@ def read_rings(path, corners, temperatures):
         fitted = drawn_fit.read(path)
     except (drawn_fit.DrawnFitError, OSError) as error:
         raise SwitchError(str(error)) from None
+    return at_every_point(fitted, corners, temperatures, path)
+
+
+def at_every_point(fitted, corners, temperatures, path):
+    """{(corner, temp): fitted point} at every point of the limits; a point that the fit lacks fails."""
     found = {}
     for corner in corners:
         for temp in temperatures:
@@ -357,14 +362,8 @@ def read_inputs(limits, fit_path, extraction, resonance, drawn=None, fit_drawn=N
         fitted = fit.read(fit_path)
     except fit.FitError as error:
         raise SwitchError(str(error)) from None
-    points, caps = {}, {}
-    for corner in corners:
-        for temp in temperatures:
-            point = fitted.get((corner.name, float(temp)))
-            if point is None:
-                raise SwitchError(f"{fit_path}: holds no fitted point {corner.name} {temp:g} C")
-            points[corner.name, float(temp)] = point
-            caps[corner.name, float(temp)] = CAP_CORNER[corner.cap]
+    points = at_every_point(fitted, corners, temperatures, fit_path)
+    caps = {(corner.name, float(temp)): CAP_CORNER[corner.cap] for corner in corners for temp in temperatures}
     layout = planned_layout(extraction, resonance)
     if drawn is None:
         return Inputs(points, caps, read_rows(limits), layout)

@@ -107,51 +107,47 @@ def test_receive_grounds_raise_isolation_as_predicted(runs):
 TOOL_BAR_DB = 0.5
 
 
+@pytest.fixture(scope="module")
+def drawn_inputs(tmp_path_factory):
+    """The tool's inputs on the parasitics of this very extraction."""
+    path = tmp_path_factory.mktemp("drawn_terms") / "parasitics.toml"
+    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
+    return switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
+                              ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
+
+
 @pytest.mark.parametrize("figure", ["il_tx_db", "il_rx_db", "iso_tx_rx_db"])
-def test_tool_on_the_drawn_terms_against_the_extraction(runs, tmp_path, figure):
+def test_tool_on_the_drawn_terms_against_the_extraction(runs, drawn_inputs, figure):
     """At tt and 27 C, the tool on the parasitics of this very extraction against the bench on it."""
     drawn, _ = runs
-    path = tmp_path / "parasitics.toml"
-    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
-    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
-    values = switch.point_figures(switch.read(SIZING), inputs, ("tt", 27.0))[figure]
+    values = switch.point_figures(switch.read(SIZING), drawn_inputs, ("tt", 27.0))[figure]
     tool = values.max() if figure.startswith("il") else values.min()
     assert abs(tool - drawn[figure]) < TOOL_BAR_DB, f"{figure}: the tool gives {tool:.3f} dB, ngspice {drawn[figure]:.3f} dB"
 
 
-@pytest.mark.xfail(reason=GROUNDS_MISS, strict=False)
-def test_receive_grounds_against_the_drawn_tool(runs, tmp_path):
-    """The same four inductances left out of the tool's drawn terms, like for like with the copy."""
+def ground_change(runs, inputs):
+    """(ngspice, tool) change of isolation at tt and 27 C with the four receive grounds left out of both."""
     drawn, without = runs
-    simulated = without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"]
-    path = tmp_path / "parasitics.toml"
-    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
-    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
     terms = inputs.layout.drawn
     bare = dataclasses.replace(inputs.layout, drawn=dataclasses.replace(terms, line_h={**terms.line_h, **{name: 0.0 for name in RX_GROUNDS}}))
     design = switch.read(SIZING)
     predicted = (switch.point_figures(design, inputs, ("tt", 27.0), layout=bare)["iso_tx_rx_db"].min()
                  - switch.point_figures(design, inputs, ("tt", 27.0))["iso_tx_rx_db"].min())
+    return without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"], predicted
+
+
+@pytest.mark.xfail(reason=GROUNDS_MISS, strict=False)
+def test_receive_grounds_against_the_drawn_tool(runs, drawn_inputs):
+    """The same four inductances left out of the tool's drawn terms, like for like with the copy."""
+    simulated, predicted = ground_change(runs, drawn_inputs)
     assert simulated > predicted / 2 > 0 and abs(simulated - predicted) < LIMIT_DB, (
         f"taking out the receive grounds raised isolation by {simulated:.3f} dB in ngspice and {predicted:.3f} dB in the tool")
 
 
-def test_receive_grounds_move_isolation_as_the_drawn_tool_predicts(runs, tmp_path):
+def test_receive_grounds_move_isolation_as_the_drawn_tool_predicts(runs, drawn_inputs):
     """The four inductances left out of the tool's drawn terms and of the copy move isolation the same way, within
     a fifth of the bar."""
-    drawn, without = runs
-    simulated = without["iso_tx_rx_db"] - drawn["iso_tx_rx_db"]
-    path = tmp_path / "parasitics.toml"
-    parasitics.write(path, parasitics.measure(FULL, LINES), str(FULL), str(LINES))
-    inputs = switch.read_inputs(LIMITS, ROOT / "designs/tr_switch/fit.toml", ROOT / "designs/tr_switch/extraction.toml",
-                                ROOT / "designs/tr_switch/resonance.toml", path, FIT_DRAWN)
-    terms = inputs.layout.drawn
-    bare = dataclasses.replace(inputs.layout, drawn=dataclasses.replace(terms, line_h={**terms.line_h, **{name: 0.0 for name in RX_GROUNDS}}))
-    design = switch.read(SIZING)
-    predicted = (switch.point_figures(design, inputs, ("tt", 27.0), layout=bare)["iso_tx_rx_db"].min()
-                 - switch.point_figures(design, inputs, ("tt", 27.0))["iso_tx_rx_db"].min())
+    simulated, predicted = ground_change(runs, drawn_inputs)
     assert abs(simulated) > 0.1 and predicted * simulated > 0, (simulated, predicted)
     assert abs(simulated - predicted) < LIMIT_DB / 5, (
         f"taking out the receive grounds moved isolation by {simulated:.3f} dB in ngspice and {predicted:.3f} dB in the tool")
