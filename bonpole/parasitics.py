@@ -412,8 +412,8 @@ def measure(extracted, lines_path, cell=CELL):
     inductances = [{"name": entry.name, "kind": entry.kind, "metal": entry.metal, "terminals": list(entry.terminals),
                     "length_um": entry.length_um, "width_um": entry.width_um, "inductance_ph": entry.inductance_ph}
                    for entry in table.entries]
-    return {"device": devices, "resonator": resonators, "net": nets, "internal": internals, "ring": rings, "ring_link": links,
-            "line": inductances}
+    return {"ring_links": len(links), "device": devices, "resonator": resonators, "net": nets, "internal": internals,
+            "ring": rings, "ring_link": links, "line": inductances}
 
 
 def write(path, table, extracted, lines_path):
@@ -482,6 +482,10 @@ def read(path):
             raise ParasiticsError(f"{path}: the ring link {first} to {second} is not a pair of roles in the order {', '.join(roles)}")
     if len(set(pairs)) != len(pairs):
         raise ParasiticsError(f"{path} holds a ring link twice")
+    # A pair with no path of its own has no link, so the count is written apart and a lost link is caught
+    count = table.get("ring_links")
+    if isinstance(count, bool) or not isinstance(count, int) or count != len(pairs):
+        raise ParasiticsError(f"{path} holds {len(pairs)} ring links where ring_links says {count!r}")
     for name, value in found.items():
         if name.startswith("ring") and value <= 0:
             raise ParasiticsError(f"{path}: {name} must be above 0, not {value!r}")

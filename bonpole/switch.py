@@ -367,8 +367,25 @@ def read_inputs(limits, fit_path, extraction, resonance, drawn=None, fit_drawn=N
     layout = planned_layout(extraction, resonance)
     if drawn is None:
         return Inputs(points, caps, read_rows(limits), layout)
-    layout = replace(layout, drawn=read_drawn(drawn, layout.wiring_f_um))
-    return Inputs(points, caps, read_rows(limits), layout, read_rings(fit_drawn, corners, temperatures))
+    rings = read_rings(fit_drawn, corners, temperatures)
+    layout = replace(layout, drawn=read_drawn(drawn, drawn_wiring_f_um(resonance, rings[TUNE_POINT])))
+    return Inputs(points, caps, read_rows(limits), layout, rings)
+
+
+def drawn_wiring_f_um(resonance, ring_point, cell="resonator_w60"):
+    """Terminal wiring per um of the extracted device cell against the five-port fit at pre_layout=0: its
+    drain with source and ring grounded, less the same of the bare device, over its width."""
+    table = tomlfile.read(resonance, SwitchError)
+    found = [entry for entry in table.get("resonator", []) if isinstance(entry, dict) and entry.get("cell") == cell]
+    if len(found) != 1:
+        raise SwitchError(f"{resonance}: holds {len(found)} resonators named {cell}, not one")
+    device = found[0].get("device", "")
+    width = float(device.rpartition("_w")[2]) if device.startswith("switch_fet_w") else None
+    if not width:
+        raise SwitchError(f"{resonance}: the {cell} resonator names no device cell of a width")
+    y = ring_point.admittance(width, False, [TUNE_HZ], ports=("d", "s", "r"))[0, 0, 0]
+    bare = y.imag / (2 * np.pi * TUNE_HZ)
+    return (_number(found[0], "extracted_device_ff", resonance) * 1e-15 - bare) / width
 
 
 # ----------------------------------------------------------------------------
@@ -549,13 +566,17 @@ def add_tank(circuit, layout, role, tank, capacitance, omega, net, back=None):
     circuit.add(cap_n, back, 1 / (1j * omega * strap), f"tank:{role}")
 
 
-def add_device(circuit, ring_point, drawn, role, width_um, on, frequencies, nets=None):
+def add_device(circuit, ring_point, drawn, role, width_um, on, frequencies, nets=None, gate_ohm=RESISTOR_MOST):
     """A device's five-port fit with the wiring capacitance that reaches its body and gate; its terminals.
 
-    nets renames the RF nets of that wiring, and an RF net it leaves out is taken as ground."""
+    nets renames the RF nets of that wiring, and an RF net it leaves out is taken as ground. The fit holds the
+    gate behind RESISTOR_MOST, so a gate resistor sized to gate_ohm scales the conductance of that branch."""
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
     terminals = tuple(f"{role}.{port}" for port in ("d", "s", "ring", "b", "g"))
     circuit.add_block(terminals, ring_point.admittance(width_um, on, frequencies), f"device:{role}")
+    if gate_ohm != RESISTOR_MOST:
+        resistor = ring_point.branches(width_um, on, frequencies)["g0"].real
+        circuit.add(terminals[4], None, resistor * (RESISTOR_MOST / gate_ohm - 1) + 0j, f"gate:{role}")
     for (port, net), farad in drawn.internal(role, width_um).items():
         if port == "bg":
             circuit.add(terminals[3], terminals[4], 1j * omega * farad, f"internal:{role}")
@@ -591,7 +612,8 @@ def drawn_circuit(design, inputs, key, transmit, frequencies=FREQUENCIES_HZ, fau
 
     # Devices and their rings
     for role in ROLES:
-        terminals = add_device(circuit, rings[key], drawn, role, width[role], conducting[role], frequencies)
+        terminals = add_device(circuit, rings[key], drawn, role, width[role], conducting[role], frequencies,
+                               gate_ohm=gate_ohm(inputs, width[role]))
         circuit.add(terminals[0], DRAIN_NETS[role], np.full_like(omega, 1 / drawn.drain(role, width[role]), dtype=complex),
                     f"drain:{role}")
         source = drawn.source(role, width[role]) + 1j * omega * drawn.h(SOURCE_LINES[role])
@@ -811,7 +833,7 @@ def choose_tank(point, width_um, layout, candidates):
 # Resonators on the drawn terms
 # ----------------------------------------------------------------------------
 
-def stage_admittance(ring_point, width_um, layout, role, omega, wiring_f, tank=None, cap_farad=None):
+def stage_admittance(ring_point, width_um, layout, role, omega, wiring_f, tank=None, cap_farad=None, gate=RESISTOR_MOST):
     """Admittance into a shunt's node with its device off: the five-port with its drain and source wiring,
     its ring to AC ground through the VDD wiring, its ground strap, the tank with its coil's substrate
     capacitance, and wiring_f at the node."""
@@ -819,7 +841,8 @@ def stage_admittance(ring_point, width_um, layout, role, omega, wiring_f, tank=N
     frequencies = np.atleast_1d(omega) / (2 * np.pi)
     omega = 2 * np.pi * frequencies
     circuit = twoport.Circuit()
-    d, s, ring, _, _ = add_device(circuit, ring_point, drawn, role, width_um, False, frequencies, {NODE_NETS[role]: "node"})
+    d, s, ring, _, _ = add_device(circuit, ring_point, drawn, role, width_um, False, frequencies, {NODE_NETS[role]: "node"},
+                                  gate)
     circuit.add(d, "node", np.full_like(omega, 1 / drawn.drain(role, width_um), dtype=complex))
     circuit.add(s, None, 1 / (drawn.source(role, width_um) + 1j * omega * drawn.h(SOURCE_LINES[role])))
     circuit.add(ring, None, np.full_like(omega, 1 / drawn.ring_to_ground(role), dtype=complex))
@@ -841,40 +864,46 @@ def own_wiring_f(layout, role, width_um):
     return max(found, 0.0)
 
 
-def drawn_tuning_f(ring_point, width_um, spiral, layout, role, target_hz):
+def drawn_tuning_f(ring_point, width_um, spiral, layout, role, target_hz, gate=RESISTOR_MOST):
     """Ctune that puts the device with its tank and own wiring at target_hz."""
     omega = 2 * np.pi * target_hz
-    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um))[0]
+    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um), gate=gate)[0]
     return newton_capacitance(lambda capacitance: rest + split_tank(layout, role, spiral, capacitance, omega))
 
 
-def choose_drawn_tank(ring_point, width_um, layout, candidates, role, target_hz):
+def choose_drawn_tank(ring_point, width_um, layout, candidates, role, target_hz, gate=RESISTOR_MOST):
     omega = 2 * np.pi * target_hz
-    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um))[0]
+    rest = stage_admittance(ring_point, width_um, layout, role, omega, own_wiring_f(layout, role, width_um), gate=gate)[0]
     return largest_tank(lambda spiral: newton_capacitance(lambda capacitance: rest + split_tank(layout, role, spiral,
                                                                                                 capacitance, omega)),
                         candidates, f"the {width_um:g} um {role} at {target_hz / 1e9:g} GHz")
 
 
-def drawn_tank_hz(ring_point, width_um, tank, layout, role):
+def drawn_tank_hz(ring_point, width_um, tank, layout, role, gate=RESISTOR_MOST):
     """Where the device with its tank and own wiring, the RF lines left out, resonates."""
     wiring = own_wiring_f(layout, role, width_um)
     return zero_crossing(lambda frequency: stage_admittance(ring_point, width_um, layout, role, 2 * np.pi * frequency,
-                                                            wiring, tank)[0].imag,
+                                                            wiring, tank, gate=gate)[0].imag,
                          what=f"the {width_um:g} um {role} with its tank")
 
 
-def whole_node_hz(ring_point, width_um, tank, layout, role):
+def whole_node_hz(ring_point, width_um, tank, layout, role, gate=RESISTOR_MOST):
     """The same stage with the whole grounded wiring of its net, RF lines included: near where the node
     resonates in the switch."""
     wiring = layout.drawn.grounded(NODE_NETS[role], {role: width_um})
     return zero_crossing(lambda frequency: stage_admittance(ring_point, width_um, layout, role, 2 * np.pi * frequency,
-                                                            wiring, tank)[0].imag,
+                                                            wiring, tank, gate=gate)[0].imag,
                          what=f"the {width_um:g} um {role} with its tank and net")
 
 
 def tank_resonance_hz(design, inputs, role, key=TUNE_POINT):
-    return drawn_tank_hz(inputs.rings[key], design.width_um(role), design.tanks[role], inputs.layout, role)
+    width = design.width_um(role)
+    return drawn_tank_hz(inputs.rings[key], width, design.tanks[role], inputs.layout, role, gate_ohm(inputs, width))
+
+
+def gate_ohm(inputs, width_um):
+    """The gate resistor that the record sizes for a device of width_um."""
+    return resistors(inputs, width_um)["gate"]["ohms"]
 
 
 def target_index(frequency_hz):
@@ -910,9 +939,11 @@ class Search:
             if self.drawn():
                 # A target that would tune the lines' capacitance past 39 GHz as well is held to the one below it
                 ring_point, width = self.inputs.rings[TUNE_POINT], fingers * FINGER_UM
+                gate = gate_ohm(self.inputs, width)
                 found = (self.kept_tank(fingers, role, target)
-                         or choose_drawn_tank(ring_point, width, self.inputs.layout, self.candidates, role, TANK_TARGETS_HZ[target]))
-                if target > 0 and whole_node_hz(ring_point, width, found, self.inputs.layout, role) > TUNE_HZ:
+                         or choose_drawn_tank(ring_point, width, self.inputs.layout, self.candidates, role,
+                                              TANK_TARGETS_HZ[target], gate))
+                if target > 0 and whole_node_hz(ring_point, width, found, self.inputs.layout, role, gate) > TUNE_HZ:
                     found = self.tank(fingers, role, target - 1)
                 self.tanks[key] = found
             else:
@@ -927,9 +958,10 @@ class Search:
             return None
         layout, ring_point = self.inputs.layout, self.inputs.rings[TUNE_POINT]
         tank, width, wanted = self.start.tanks[role], fingers * FINGER_UM, TANK_TARGETS_HZ[target]
-        if abs(drawn_tank_hz(ring_point, width, tank, layout, role) / wanted - 1) <= SETTLE_TUNE:
+        gate = gate_ohm(self.inputs, width)
+        if abs(drawn_tank_hz(ring_point, width, tank, layout, role, gate) / wanted - 1) <= SETTLE_TUNE:
             return tank
-        capacitance = drawn_tuning_f(ring_point, width, tank.spiral, layout, role, wanted)
+        capacitance = drawn_tuning_f(ring_point, width, tank.spiral, layout, role, wanted, gate)
         if capacitance < TUNE_LEAST_F or inductor.cmim_side_um(capacitance) > CAP_MOST_UM:
             return None
         return Tank(tank.spiral, inductor.cmim_side_um(capacitance))
@@ -1222,16 +1254,20 @@ def record(design, rows, search, inputs, generator):
             table_["line"].append({"name": name, "metal": LINE_METAL, "length_um": design.lines[name],
                                    "width_um": LINE_WIDTH_UM, "inductance_ph": layout.drawn.h(name) * 1e12,
                                    "capacitance_ff": layout.drawn.line_f[name] * 1e15,
-                                   "bound": "drawn: the inductance and capacitance of parasitics.toml; the planned "
+                                   "bound": "drawn: the inductance of parasitics.toml, the capacitance by the inductor "
+                                            "model's area and edge values on its drawn length and width; the planned "
                                             "length is carried, not used"})
         for name in LINE_NETS:
             if name not in TUNED_LINES:
                 table_["line"].append({"name": name, "metal": LINE_METAL, "inductance_ph": layout.drawn.h(name) * 1e12,
-                                       "capacitance_ff": layout.drawn.line_f[name] * 1e15, "bound": "drawn"})
+                                       "capacitance_ff": layout.drawn.line_f[name] * 1e15,
+                                       "bound": "drawn: the inductance of parasitics.toml, the capacitance by the "
+                                                "inductor model's area and edge values"})
         table_["assumption"] = {
-            "wiring_ff_um":       layout.wiring_f_um * 1e15,
+            "wiring_ff_um":       layout.drawn.wiring_f_um * 1e15,
             "bleed_ohm":          design.bleed_ohm,
-            "drawn_terms":        "parasitics.toml; wiring_ff_um moves a net's capacitance with a device's width",
+            "drawn_terms":        "parasitics.toml; wiring_ff_um, the extracted 60 um cell's drain over the five-port "
+                                  "fit's, moves a net's capacitance with a device's width",
         }
     for worst in rows.values():
         limit = worst.row.least if worst.row.least is not None else worst.row.most

@@ -889,9 +889,9 @@ entered with the drawn network of the tool.
      - major
      - Each device with its tank and own wiring, the RF lines left out,
        must resonate at 38.2 GHz or above. Each tank is chosen at a target
-       of a grid from 38.2 GHz up, and a target that would tune the whole
-       node past 39 GHz is held to the one below. The 39 GHz case stays in
-       as a listed miss.
+       of a grid from 38.3 GHz up, 0.1 GHz over the bound, and a target that
+       would tune the whole node past 39 GHz is held to the one below. The
+       39 GHz case stays in as a listed miss.
      - ``tests/test_tool_extracted.py`` (tank at or above 38.2 GHz) and
        ``tests/test_resonance_top.py`` (the listed case, with its figures
        at both points).
@@ -924,11 +924,14 @@ entered with the drawn network of the tool.
 ===============================
 
 Three more causes of the gap between the tool and the extraction were
-found while the drawn network was built. Each was traced by comparing the
-susceptance of a shunt node in the tool with the resonance bench's reading
-at 30 to 50 GHz, fitted as an inductance and a capacitance. The device fit
-changed from three ports to five (drain, source, ring, body and gate), so
-the change is reviewed here.
+found while the drawn network was built (rows 46 to 48). Each was traced by
+comparing the susceptance of a shunt node in the tool with the resonance
+bench's reading at 30 to 50 GHz, fitted as an inductance and a capacitance.
+The device fit changed from three ports to five (drain, source, ring, body
+and gate). One reviewer then read the change against the plan and its
+requirements, ran the tool and the sparam bench at the nine points, and
+reported ten faults (rows 49 to 58), which were checked against the code
+and the data.
 
 .. list-table::
    :header-rows: 1
@@ -979,4 +982,81 @@ the change is reviewed here.
        voltage.
      - ``tests/test_tool_extracted.py`` (each node within 2 % at both
        points).
+   * - 49
+     - The tank rule names no point. Held at tt and 27 °C, where every tank
+       is tuned, the receive shunt at RX sits at 38.31 GHz; with the cap
+       corner its tank falls to 37.57 GHz at ss and 125 °C.
+     - minor
+     - The rule is held at the tuning point, tt and 27 °C, and the spread
+       over the nine points (37.57 to 42.79 GHz over the three tanks) is
+       stated in the document Sizing method, section 5.
+     - ``tests/test_tool_extracted.py`` (each tank at tt and 27 °C).
+   * - 50
+     - The case that held each whole node within 2 % of 39 GHz was left only
+       as an xfail test, out of ``signoff/pending``.
+     - major
+     - The case is back in the sizing row of ``signoff/pending`` with its
+       figures, and the xfail stays as the listed miss.
+     - ``signoff/pending``; ``tests/test_resonance_top.py``.
+   * - 51
+     - The derived rows were not compared with the extraction, and the tool
+       reads off_tx 0.31 to 0.33 dB high at the nine points (24.004 against
+       23.672 dB at ss and 125 °C), on the row that sizes both transmit
+       devices.
+     - minor
+     - off_tx and off_rx join the nine-point comparison with a bar of 1 dB.
+     - ``tests/test_tool_extracted.py``.
+   * - 52
+     - Every device kept the fit's 10 kΩ gate resistor, though the first and
+       second receive shunts are sized at 7.51 and 3.92 kΩ.
+     - minor
+     - The gate branch's conductance is scaled to the sized resistor. It
+       moved the receive loss by 0.008 dB and no size.
+     - ``tests/test_switch.py`` (the committed sizing reproduced).
+   * - 53
+     - The terminal wiring per µm that moves a net's capacitance with a
+       device's width was taken against the ``pre_layout=1`` device
+       (0.116 fF/µm), not the fit that the drawn network uses.
+     - minor
+     - It is taken against the five-port fit, 0.183 fF/µm. No size moved.
+     - ``tests/test_switch.py`` (the committed sizing reproduced).
+   * - 54
+     - ``sizing.toml`` said that the line capacitance left out for the tank
+       rule comes from ``parasitics.toml``, which holds none.
+     - minor
+     - The record says it is the inductor model's estimate on the drawn
+       length and width.
+     - the committed ``sizing.toml``.
+   * - 55
+     - Three checks could not fail: the body check of the five-port fit
+       reads a node held by its own port source, the committed
+       ``fit_drawn.toml`` was compared with the file that ``make`` had just
+       written, and no test tied the resize record to the committed
+       sizing.
+     - minor
+     - The committed file is also read from the commit and compared with a
+       fresh fit, and a test holds the last pass of the record, settled
+       and clean on the full extraction, to the committed sizing. The body
+       check is left as it is and named as a miss.
+     - ``tests/test_drawn_fit.py`` and ``tests/test_resize.py``.
+   * - 56
+     - A ``parasitics.toml`` without its ring links read, and the tool then
+       returned each ring to the pin alone.
+     - minor
+     - The file holds the count of its links, and a file whose links
+       differ from it is refused.
+     - ``tests/test_parasitics.py``.
+   * - 57
+     - Figures in the documents disagreed with the code or named no run.
+     - minor
+     - Each was corrected or given its run.
+     - the documents Sizing method and Switch sizing; ``signoff/pending``.
+   * - 58
+     - The tool copies the bench's lead placement of row 46, so its node
+       agreement is with the bench, and the tank-change comparison shares
+       the coil and cap models on both sides.
+     - minor
+     - None in this step; row 46 stays a listed miss, and the comparison is
+       stated as a check of the network around the tank.
+     - ``tests/test_lines.py`` (listed miss).
 

@@ -152,7 +152,8 @@ The kit's ``sg13_lv_nmos`` adds its own estimate of the layout when
 ``pre_layout=0``, into ``designs/tr_switch/fit_drawn.toml``, which the
 network with drawn terms takes (section 4). The pi section above stays the
 fit of the schematic network. At ss and 125 °C a 42 µm device off carries
-8.58 fF across it with ``pre_layout=1`` and 6.28 fF with ``pre_layout=0``.
+8.58 fF across it with ``pre_layout=1`` and 6.28 fF with ``pre_layout=0``
+(the committed ``fit.toml`` and ``fit_drawn.toml`` of this change).
 
 The second fit is a five-port: drain, source, the isolbox ring (its VDD
 terminal), the body and the gate, against the substrate. The body and gate
@@ -286,7 +287,7 @@ the extraction:
 - each isolbox ring is a VDD node of its own, joined to the VDD pin (AC
   ground) and to every other ring through the extracted VDD wiring reduced
   to one resistance per pair (``[[ring]]`` and ``[[ring_link]]`` of
-  ``parasitics.toml``; each ring is 3.8 to 4.7 Ω from the pin with the
+  ``parasitics.toml``; each ring is 3.75 to 4.66 Ω from the pin with the
   others left open);
 - each resonator's P lead, port leads and N strap are placed on the coil's
   and on the cap's pin at twice their inductance, as the lines file's
@@ -296,7 +297,10 @@ the extraction:
 Each device carries its own drawn side resistances and coupling, scaled as
 1/width and as width when it is sized to another width, its body and gate
 wiring scales with width, and each net's capacitance moves by the cell's
-terminal wiring per µm for each width change. The drawn lines are the
+terminal wiring per µm for each width change (0.183 fF/µm, the extracted
+60 µm cell's drain against the five-port fit's). The fit holds each gate
+behind 10 kΩ, so the gate branch's conductance is scaled to the device's
+sized gate resistor. The drawn lines are the
 floorplan's, so their planned lengths are not searched.
 
 Each shunt's tank is chosen at a resonance target of a grid 1 GHz apart,
@@ -330,8 +334,9 @@ committed file in every term.
 The table below compares the tool on the committed drawn terms with the
 sparam bench on the reduced extraction with its lines, as
 ``tests/test_tool_extracted.py`` runs them, for the settled sizing of run 5
-(its code run once by hand on that build). Every worst point is ss and
-125 °C on both sides.
+(its bench and tool functions run once by hand on that build, after the
+gate resistor and wiring terms of the document Design review, rows 52 and
+53). Every worst point is ss and 125 °C on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -350,17 +355,17 @@ sparam bench on the reduced extraction with its lines, as
      - 0.5
      - −0.064 to −0.111
    * - insertion_loss_rx
-     - 3.267
+     - 3.275
      - 3.415
-     - −0.148
+     - −0.140
      - 0.5
-     - −0.121 to −0.174
+     - −0.116 to −0.161
    * - isolation_tx
-     - 50.799
+     - 50.801
      - 50.701
-     - +0.097
+     - +0.100
      - 1.0
-     - −0.102 to +0.097
+     - −0.100 to +0.100
    * - return_loss_tx
      - 11.991
      - 12.135
@@ -368,11 +373,23 @@ sparam bench on the reduced extraction with its lines, as
      - 0.5
      - −0.139 to −0.198
    * - return_loss_rx
-     - 10.988
+     - 10.995
      - 11.286
-     - −0.299
+     - −0.292
      - 0.5
-     - −0.462 to +0.297
+     - −0.446 to +0.298
+   * - off_tx (derived)
+     - 24.004
+     - 23.672
+     - +0.332
+     - 1.0
+     - +0.311 to +0.332
+   * - off_rx (derived)
+     - 43.504
+     - 43.287
+     - +0.217
+     - 1.0
+     - +0.133 to +0.217
 
 Every figure lies within its bar at every point. The tool still reads both
 insertion losses 0.06 to 0.17 dB low, about the loss that the extraction's
@@ -380,7 +397,9 @@ wiring puts in the resonators and lines beyond the terms of the network.
 ``make resize`` therefore ends on the full extraction, where the settled
 sizing gave 2.856 and 3.419 dB at ss and 125 °C, against limits of 3.0 and
 3.5 dB. The receive return loss is the figure closest to its bar
-(−0.462 dB at ff and 125 °C).
+(−0.446 dB at ff and 125 °C). The tool reads off_tx, the row that bounds
+both transmit devices, 0.31 to 0.33 dB high, so its 1.0 dB margin there is
+0.67 dB on the extraction.
 
 The tool's change in the losses for a change of tank was compared once with
 the extraction's (``benches/sparam/tank_change.py``, run by hand on the
@@ -419,7 +438,9 @@ wiring left as drawn.
      - +0.0014
 
 Both agree within 0.003 dB, against the 0.03 dB that a ranking of tanks
-needs.
+needs. Both sides share the coil and cap models, so the comparison checks
+the network around the tank (device, wiring, leads and lines), not the
+inductor model.
 
 The tanks' losses rest on the inductor model's Q of 15. The check of run 5
 gave, on the full extraction at ss and 125 °C:
@@ -526,6 +547,10 @@ run 5 of ``make resize``.
 
 The last column is the device with its tank and own wiring, the RF lines
 left out, at tt and 27 °C, which the tank rule holds at 38.2 GHz or above.
+The rule is held at that point, where every tank is tuned. Over the nine
+points, with the cap corner of each, the three tanks spread from 37.57 GHz
+(the receive shunt at RX at ss and 125 °C) to 42.79 GHz (the transmit shunt
+at ff and −40 °C), by ``switch.stage_admittance`` on the committed terms.
 ``tests/test_tool_extracted.py`` holds every node within 2 % of the
 extraction at both points and every tank at 38.2 GHz or above.
 

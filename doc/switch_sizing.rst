@@ -569,12 +569,12 @@ resize-check`` at the end of run 5), is given below.
      - ss 125 °C 41 GHz
    * - insertion_loss_rx
      - at most 3.5
-     - 3.267
+     - 3.275
      - 3.419
      - ss 125 °C 37 GHz
    * - isolation_tx
      - at least 25
-     - 50.799
+     - 50.801
      - 50.766
      - ss 125 °C 39 GHz
    * - return_loss_tx
@@ -584,7 +584,7 @@ resize-check`` at the end of run 5), is given below.
      - ss 125 °C 41 GHz
    * - return_loss_rx
      - at least 10
-     - 10.988
+     - 10.995
      - 11.295
      - ss 125 °C 41 GHz
    * - off_tx (derived)
@@ -594,12 +594,14 @@ resize-check`` at the end of run 5), is given below.
      - ss 125 °C 41 GHz
    * - off_rx (derived)
      - at least 23
-     - 43.510
+     - 43.504
      - 43.316
      - ss 125 °C 37 GHz
 
 The least margin after extraction is 0.081 dB on insertion_loss_rx, where
 the earlier sizing had 0.117 dB, and insertion_loss_tx gained from 0.018 to
-0.144 dB. The search raised the least margin in the tool from 0.11 to
-0.23 dB, and the receive loss that it gave up is the figure that the tool
-reads 0.15 dB low.
+0.144 dB (the earlier figures from ``bonpole resize-check`` run by hand on
+the build of commit f987898). On the drawn network the search raised the
+least margin in the tool from 0.11 dB, the earlier sizing's (commit
+fc60b71), to 0.23 dB, and the receive loss that it gave up is the figure
+that the tool reads 0.15 dB low.

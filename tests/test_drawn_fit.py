@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -443,8 +444,21 @@ def fitted(tmp_path_factory):
     return drawn_fit.fit_point(typical(), TEMP, cells, netlists, tmp_path_factory.mktemp("fit_drawn"))
 
 
-def test_committed_file_is_current(fitted):
-    committed = drawn_fit.read(DRAWN_TOML)[typical().name, TEMP]
+def committed_copy(folder):
+    """The fit_drawn.toml of the commit, which make may have rewritten in the tree before the tests run."""
+    done = subprocess.run(["git", "-C", str(ROOT), "show", f"HEAD:{DRAWN_TOML.relative_to(ROOT)}"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"git cannot show the committed {DRAWN_TOML.name}: {done.stderr.strip()}")
+    path = Path(folder) / DRAWN_TOML.name
+    path.write_text(done.stdout)
+    return path
+
+
+@pytest.mark.parametrize("which", ["tree", "commit"])
+def test_committed_file_is_current(fitted, tmp_path, which):
+    source = DRAWN_TOML if which == "tree" else committed_copy(tmp_path)
+    committed = drawn_fit.read(source)[typical().name, TEMP]
     for key in drawn_fit.LINE_KEYS:
         fresh, stored = fitted.lines[key], committed.lines[key]
         for part in ("slope", "fixed"):

@@ -311,6 +311,7 @@ def test_role_without_a_device_fails():
 # ----------------------------------------------------------------------------
 
 TABLE = {
+    "ring_links": 10,
     "device": [{"role": role, "fingers": 20, "drain_net": "ANT", "source_net": "TX", "drain_ohm": 1.0, "source_ohm": 1.0, "coupling_ff": 2.0}
                for role in switch.ROLES],
     "resonator": [{"role": role, "coil_ohm": 1.4} for role in switch.SHUNTS],
@@ -399,6 +400,10 @@ def test_parasitics_file_read(tmp_path):
     (lambda table: table["ring_link"][0].update(second="tx_series"), "not a pair of roles in the order"),
     (lambda table: table["ring_link"][0].update(second="nokit"), "not a pair of roles in the order"),
     (lambda table: table["ring_link"].append(dict(table["ring_link"][0])), "holds a ring link twice"),
+    (lambda table: table.pop("ring_link"), "holds 0 ring links where ring_links says 10"),
+    (lambda table: table["ring_link"].pop(), "holds 9 ring links where ring_links says 10"),
+    (lambda table: table.pop("ring_links"), "holds 10 ring links where ring_links says None"),
+    (lambda table: table.update(ring_links=True), "holds 10 ring links where ring_links says True"),
     (lambda table: table.pop("internal"), "lacks internal.rx_series.body_ff.ANT, "),
     (lambda table: table["internal"].pop(), "lacks internal.rx_shunt2.body_ff.ANT, "),
     (lambda table: table["internal"][1]["gate_ff"].pop("RX"), "lacks internal.tx_shunt.gate_ff.RX$"),

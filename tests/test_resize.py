@@ -322,3 +322,21 @@ def test_the_default_model_is_the_committed_one():
     assert inductor.library() == (ROOT / "models/inductor2.lib").read_text()
     with pytest.raises(inductor.InductorError, match="needs a positive Q"):
         inductor.library(0.0)
+
+
+# ----------------------------------------------------------------------------
+# The committed record
+# ----------------------------------------------------------------------------
+
+def test_committed_record_ends_on_the_committed_sizing():
+    """The last pass of the last run of make resize settled on the committed sizing, and its check on the full
+    extraction missed no row."""
+    passes = resize.read_record(ROOT / "designs/tr_switch/resize.toml")
+    assert passes, "designs/tr_switch/resize.toml holds no pass"
+    last_run = max(entry["run"] for entry in passes)
+    last = [entry for entry in passes if entry["run"] == last_run][-1]
+    assert last["settled"] is True and last["search_stopped"] is True, last
+    assert last.get("extracted_misses") == [], f"run {last_run} ends without a clean check on the full extraction"
+    committed = resize.sizes(switch.read(SIZING))
+    recorded = {name: last[name.replace(".", "_")] for name in committed}
+    assert recorded == committed, "the committed sizing is not the one that make resize settled on"

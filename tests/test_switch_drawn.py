@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from bonpole import drawn_fit, inductor, switch, twoport
+from bonpole import drawn_fit, fit, inductor, switch, twoport
 from bonpole.inductor import Spiral
 
 OMEGA  = 2 * math.pi * 39e9
@@ -118,7 +118,16 @@ def made_up_inputs(ring_ohm=4.0, link_ohm=20.0, point=None, internal=None):
     layout = switch.Layout(True, drawn=drawn)
     keys = [("tt", 27.0), ("ss", 125.0)]
     point = point or MadeUpDevice()
-    return switch.Inputs({key: None for key in keys}, {key: 1.0 for key in keys}, (), layout, {key: point for key in keys})
+    return switch.Inputs({key: GATE_FIT for key in keys}, {key: 1.0 for key in keys}, (), layout, {key: point for key in keys})
+
+
+class GateFit:
+    """Gate and terminal capacitance of 1 fF/um on and off, which sizes a 40 um gate resistor at 10 kohm."""
+    cgate_on = cgate_off = fit.Line(1.0, 0.0, 0.0)
+    cterm_on_d = cterm_on_s = cterm_off_d = cterm_off_s = fit.Line(0.5, 0.0, 0.0)
+
+
+GATE_FIT = GateFit()
 
 
 def made_up_design():
@@ -282,3 +291,33 @@ def test_kept_tank_stays_over_the_bound():
     """A cap kept within the settle bar of the lowest target still resonates at 38.2 GHz or above."""
     assert switch.TANK_TARGETS_HZ[0] * (1 - switch.SETTLE_TUNE) >= switch.TANK_LEAST_HZ
     assert np.allclose(np.diff(switch.TANK_TARGETS_HZ), 1e9, rtol=1e-12, atol=0)
+
+
+def test_sized_gate_resistor_scales_the_gate_branch():
+    """At 150 um the made-up gate fit sizes 6660 ohm (1 ns over 150 fF, rounded down to 10 ohm), so the gate branch
+    of 100 uS through the fit's 10 kohm gains 100 uS (10000 / 6660 - 1) = 50.15 uS; at 40 um it keeps 10 kohm."""
+    inputs = made_up_inputs()
+    assert switch.gate_ohm(inputs, 40.0) == switch.RESISTOR_MOST
+    assert switch.gate_ohm(inputs, 150.0) == 6660.0
+    wide = switch.replace(made_up_design(), fingers={**made_up_design().fingers, "rx_shunt2": 75})
+    circuit = switch.drawn_circuit(wide, inputs, ("tt", 27.0), True)
+    added = [value for tag, _, value in circuit.elements if tag.startswith("gate:")]
+    assert [tag for tag, _, _ in circuit.elements if tag.startswith("gate:")] == ["gate:rx_shunt2"]
+    assert added[0][..., 0, 0].real == pytest.approx(np.full(9, 1e-4 * (10000 / 6660 - 1)), rel=1e-9, abs=0)
+
+
+def test_wiring_per_width_against_the_pi_section():
+    """The extracted 60 um cell's drain less the bare device's, with source and ring grounded, over 60 um: the
+    same bare device worked from the fit's pi section, Y of the drain with the source grounded."""
+    from pathlib import Path
+    from bonpole import tomlfile
+    root = Path(__file__).resolve().parents[1]
+    ring_point = drawn_fit.read(root / "designs/tr_switch/fit_drawn.toml")[switch.TUNE_POINT]
+    entry = next(entry for entry in tomlfile.read(root / "designs/tr_switch/resonance.toml")["resonator"]
+                 if entry["cell"] == "resonator_w60")
+    pi = ring_point.pi(60.0, False, [switch.TUNE_HZ])
+    bare = (pi.ya[0] + 1 / pi.z[0]).imag / (2 * math.pi * switch.TUNE_HZ)
+    by_hand = (entry["extracted_device_ff"] * 1e-15 - bare) / 60.0
+    found = switch.drawn_wiring_f_um(root / "designs/tr_switch/resonance.toml", ring_point)
+    assert found == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert 0.1e-15 < found < 0.3e-15

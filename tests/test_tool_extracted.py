@@ -34,6 +34,8 @@ BARS_DB = {
     "iso_tx_rx_db": 1.0,
     "rl_tx_db":     0.5,
     "rl_rx_db":     0.5,
+    "off_tx_db":    1.0,
+    "off_rx_db":    1.0,
 }
 
 
