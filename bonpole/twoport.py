@@ -311,18 +311,25 @@ def nodal_s(switch, z0=Z0):
     junction = netlist.place(switch.feed, 0, False)
     netlist.place(switch.ant, junction, False)
     ports = [0, netlist.place(switch.tx, junction, False), netlist.place(switch.rx, junction, False)]
-    inner = [node for node in range(netlist.nodes) if node not in ports]
 
-    y = netlist.matrix()
-    y_ports = np.take(np.take(y, ports, axis=-2), ports, axis=-1)
+    return s_of_y(reduced(netlist.matrix(), ports), z0)
+
+
+def reduced(y, outer):
+    """The (..., n, n) admittance matrix y seen at the nodes outer, every other node eliminated."""
+    inner = [node for node in range(y.shape[-1]) if node not in outer]
+    y_ports = np.take(np.take(y, outer, axis=-2), outer, axis=-1)
     if inner:
         y_inner = np.take(np.take(y, inner, axis=-2), inner, axis=-1)
-        y_across = np.take(np.take(y, ports, axis=-2), inner, axis=-1)
-        y_back = np.take(np.take(y, inner, axis=-2), ports, axis=-1)
+        y_across = np.take(np.take(y, outer, axis=-2), inner, axis=-1)
+        y_back = np.take(np.take(y, inner, axis=-2), outer, axis=-1)
         y_ports = y_ports - y_across @ np.linalg.solve(y_inner, y_back)
+    return y_ports
 
-    identity = np.eye(3)
-    return (identity - z0 * y_ports) @ np.linalg.inv(identity + z0 * y_ports)
+
+def s_of_y(y, z0=Z0):
+    identity = np.eye(y.shape[-1])
+    return (identity - z0 * y) @ np.linalg.inv(identity + z0 * y)
 
 
 # ----------------------------------------------------------------------------
@@ -424,18 +431,7 @@ class Circuit:
         missing = [port for port in ports if port not in self.nodes]
         if missing:
             raise ValueError(f"the circuit has no node {', '.join(missing)}")
-        y = self.matrix(leave_out)
-        outer = [self.nodes[port] for port in ports]
-        inner = [index for index in range(len(self.nodes)) if index not in outer]
-        y_ports = np.take(np.take(y, outer, axis=-2), outer, axis=-1)
-        if inner:
-            y_inner = np.take(np.take(y, inner, axis=-2), inner, axis=-1)
-            y_across = np.take(np.take(y, outer, axis=-2), inner, axis=-1)
-            y_back = np.take(np.take(y, inner, axis=-2), outer, axis=-1)
-            y_ports = y_ports - y_across @ np.linalg.solve(y_inner, y_back)
-        return y_ports
+        return reduced(self.matrix(leave_out), [self.nodes[port] for port in ports])
 
     def s(self, ports, z0=Z0, leave_out=()):
-        y = self.port_admittance(ports, leave_out)
-        identity = np.eye(len(ports))
-        return (identity - z0 * y) @ np.linalg.inv(identity + z0 * y)
+        return s_of_y(self.port_admittance(ports, leave_out), z0)
