@@ -292,13 +292,7 @@ def deck(corner, temp, cells, netlists):
     lines.append(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
     for name, _, _ in placements(cells):
         for port in PORTS:
-            current = f"-i(v{port}{name})"
-            lines += [
-                f"let part = real({current})",
-                f'echo "{name}_i{port}_re = $&part"',
-                f"let part = imag({current})",
-                f'echo "{name}_i{port}_im = $&part"',
-            ]
+            lines += fit.current_echoes(name, port)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -308,12 +302,7 @@ def deck(corner, temp, cells, netlists):
 # ----------------------------------------------------------------------------
 
 def check_bodies(figures, cells):
-    for placed, _, _ in placements(cells):
-        name = f"body_{placed}"
-        if name not in figures:
-            raise DrawnFitError(f"{name} was not printed")
-        if abs(figures[name]) > fit.BODY_LIMIT_V:
-            raise DrawnFitError(f"{name} is {figures[name]:.4g} V, more than {fit.BODY_LIMIT_V * 1e3:g} mV from 0 V")
+    fit.check_bodies(figures, cells, [placed for placed, _, _ in placements(cells)], DrawnFitError)
 
 
 def port_matrix(figures, fet, state):

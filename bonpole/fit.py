@@ -136,13 +136,7 @@ def deck(corner, temp, cells, netlists):
         if drive == GATE:
             continue
         for port in DRIVES:
-            current = f"-i(v{port}{name})"
-            lines += [
-                f"let part = real({current})",
-                f'echo "{name}_i{port}_re = $&part"',
-                f"let part = imag({current})",
-                f'echo "{name}_i{port}_im = $&part"',
-            ]
+            lines += current_echoes(name, port)
 
     lines.append(f"ac lin 1 {GATE_FREQUENCY_HZ:g} {GATE_FREQUENCY_HZ:g}")
     for name, _, drive in placements(cells):
@@ -152,17 +146,25 @@ def deck(corner, temp, cells, netlists):
     return "\n".join(lines)
 
 
+def current_echoes(name, port):
+    """Control lines that print the real and imaginary parts of the current into one port of a placement."""
+    current = f"-i(v{port}{name})"
+    return [f"let part = real({current})", f'echo "{name}_i{port}_re = $&part"',
+            f"let part = imag({current})", f'echo "{name}_i{port}_im = $&part"']
+
+
 # ----------------------------------------------------------------------------
 # Y parameters to lines
 # ----------------------------------------------------------------------------
 
-def check_bodies(figures, cells):
-    for placed, _, _ in placements(cells):
+def check_bodies(figures, cells, names=None, error=FitError):
+    """Every placement's body printed and within BODY_LIMIT_V of 0 V; names default to this deck's placements."""
+    for placed in names if names is not None else [placed for placed, _, _ in placements(cells)]:
         name = f"body_{placed}"
         if name not in figures:
-            raise FitError(f"{name} was not printed")
+            raise error(f"{name} was not printed")
         if abs(figures[name]) > BODY_LIMIT_V:
-            raise FitError(f"{name} is {figures[name]:.4g} V, more than {BODY_LIMIT_V * 1e3:g} mV from 0 V")
+            raise error(f"{name} is {figures[name]:.4g} V, more than {BODY_LIMIT_V * 1e3:g} mV from 0 V")
 
 
 def admittances(figures, fet, state):

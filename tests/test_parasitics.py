@@ -142,20 +142,26 @@ def test_ring_wiring_against_the_star_mesh():
     assert links["tx_shunt", "rx_series"] == pytest.approx(60.0, rel=1e-9)
 
 
-def test_ring_wiring_in_either_order(tmp_path):
-    """Isolboxes listed backwards, every resistor turned round and the roles asked backwards give the same figures."""
-    lines = RINGS.read_text().splitlines()
-    boxes = [line for line in lines if line.startswith("X$")]
+def turned_copy(source, tmp_path, element):
+    """A copy of a case with its instances listed backwards and each element of the prefix given turned round."""
+    lines = source.read_text().splitlines()
+    instances = [line for line in lines if line.startswith("X$")]
     turned = []
     for line in lines:
         if line.startswith("X$"):
-            line = boxes.pop()
-        elif line.startswith("Rext_"):
-            name, a, b, ohm = line.split()
-            line = f"{name} {b} {a} {ohm}"
+            line = instances.pop()
+        elif line.startswith(element):
+            name, a, b, value = line.split()
+            line = f"{name} {b} {a} {value}"
         turned.append(line)
     path = tmp_path / "turned.spice"
     path.write_text("\n".join(turned) + "\n")
+    return path
+
+
+def test_ring_wiring_in_either_order(tmp_path):
+    """Isolboxes listed backwards, every resistor turned round and the roles asked backwards give the same figures."""
+    path = turned_copy(RINGS, tmp_path, "Rext_")
     assert ring_figures(parasitics.read_extraction(path), RING_ROLES[::-1]) == ring_figures(parasitics.read_extraction(RINGS))
 
 
@@ -245,18 +251,7 @@ def test_body_and_gate_wiring_by_hand():
 
 def test_body_and_gate_wiring_in_either_order(tmp_path):
     """Devices listed backwards, every capacitor turned round and the roles asked backwards give the same entries."""
-    lines = INTERNAL.read_text().splitlines()
-    devices = [line for line in lines if line.startswith("X$")]
-    turned = []
-    for line in lines:
-        if line.startswith("X$"):
-            line = devices.pop()
-        elif line.startswith("Cext_"):
-            name, a, b, farad = line.split()
-            line = f"{name} {b} {a} {farad}"
-        turned.append(line)
-    path = tmp_path / "turned.spice"
-    path.write_text("\n".join(turned) + "\n")
+    path = turned_copy(INTERNAL, tmp_path, "Cext_")
     extraction = parasitics.read_extraction(INTERNAL)
     assert parasitics.internal(parasitics.read_extraction(path), DEVICES[::-1]) == parasitics.internal(extraction, DEVICES)
 

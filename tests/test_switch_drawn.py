@@ -321,3 +321,16 @@ def test_wiring_per_width_against_the_pi_section():
     found = switch.drawn_wiring_f_um(root / "designs/tr_switch/resonance.toml", ring_point)
     assert found == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert 0.1e-15 < found < 0.3e-15
+
+
+def test_tank_on_a_floating_return_is_the_split_tank_when_tied_down():
+    """The opened-ground fault builds the tank element by element; tied to ground through 1 TS it must give the
+    closed form that every other stage uses."""
+    layout = made_up_inputs().layout
+    tank = switch.Tank(Spiral(3.0, 2.1, 60.0, 1), 5.0)
+    omega = 2 * math.pi * switch.FREQUENCIES_HZ
+    circuit = twoport.Circuit()
+    switch.add_tank(circuit, layout, "rx_shunt1", tank, switch.cap_f(5.0), omega, "node", "back")
+    circuit.add("back", None, np.full_like(omega, 1e12, dtype=complex))
+    closed = switch.split_tank(layout, "rx_shunt1", tank.spiral, switch.cap_f(5.0), omega)
+    assert np.allclose(circuit.port_admittance(["node"])[..., 0, 0], closed, rtol=1e-9, atol=0)
