@@ -949,7 +949,8 @@ and the data.
        loop then carries four times those leads, about 95 pH beside coils
        of 115 to 183 pH, where the drawn cell joins coil and cap before
        them. The bench's nodes read 13 % more inductance at RX than the
-       tool's physical placement.
+       tool's physical placement (a probe of the resonance bench at 30 to
+       50 GHz on the extraction built at commit f987898, not kept).
      - major
      - The tool places the leads as the bench does, so it predicts what
        signoff simulates. The insertion is not changed in this step, and
@@ -962,7 +963,8 @@ and the data.
        sit behind 10 kΩ and follow the device: taking the wiring out of
        the extraction moved the node by 45 % of it for the series devices
        and 65 % for the shunts, and the tool's TX and rx_mid nodes held
-       about 8 fF too much.
+       about 8 fF too much (probes of the same bench on the extraction
+       built at commit f987898, not kept).
      - major
      - The device fit exposes body and gate as ports, ``bonpole
        parasitics`` writes the wiring to each, and the network places it
