@@ -96,20 +96,24 @@ def run_resize_check(args):
     start = time.time()
     check = resize.check_extracted(args.netlist, args.lines, args.schematic, args.deck, args.limits, args.runs)
     resize.record_check(args.record, args.netlist, check)
-    point = f"{resize.CHECK_POINT[0]} {resize.CHECK_POINT[1]:g} C"
     names = list(dict.fromkeys(row.figure for row in check.rows))
+    for key, figures in check.points.items():
+        print(f"bonpole: Q = {inductor.QUALITY:g} at {resize.label(key)}: " + ", ".join(f"{name} {figures[name]:.3f}" for name in names))
     for quality, figures in check.figures.items():
-        print(f"bonpole: Q = {quality:g} at {point}: " + ", ".join(f"{name} {figures[name]:.3f}" for name in names))
+        if quality != inductor.QUALITY:
+            print(f"bonpole: Q = {quality:g} at {resize.label(resize.CROSSING_POINT)}: "
+                  + ", ".join(f"{name} {figures[name]:.3f}" for name in names))
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bonpole: {len(check.figures)} runs on {args.netlist} in {time.time() - start:.0f} s, "
+    runs = len(check.points) + len(check.figures) - 1
+    print(f"bonpole: {runs} runs on {args.netlist} in {time.time() - start:.0f} s, "
           f"{sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} core-seconds")
     if check.misses:
         for miss in check.misses:
             print(f"bonpole: {miss}", file=sys.stderr)
-        print(f"bonpole: the settled sizing misses {len(check.misses)} rows on {args.netlist} at {point}, "
+        print(f"bonpole: the settled sizing misses {len(check.misses)} rows and points on {args.netlist}, "
               f"see {args.record}", file=sys.stderr)
         return 1
-    print(f"bonpole: {args.netlist} meets every sparam row at {point}, figures in {args.record}")
+    print(f"bonpole: {args.netlist} meets every sparam row at the {len(check.points)} points, figures in {args.record}")
     return 0
 
 

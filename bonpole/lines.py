@@ -35,6 +35,9 @@ PINS = {
     "isolbox":      ("isosub", "nwell", "bn"),
 }
 
+# Devices whose pins never carry a joined node's return
+CONTACTS = ("cap_cmim",)
+
 # Pins that the extraction may write either way round
 SWAPS = {
     "sg13_lv_nmos": (0, 2),
@@ -227,6 +230,11 @@ class Schematic:
         if not found:
             raise LinesError(f"terminal {terminal}: no device inside {name} sits on its pin {pin}")
         return found
+
+    def inside(self, terminal):
+        """Whether a terminal names the pin of a device inside a cell instance."""
+        head = terminal.rsplit(".", 1)[0] if "." in terminal else None
+        return any(device.path.casefold() == (head or "").casefold() and "." in device.path for device in self.devices)
 
 
 def _instance(words, path, number):
@@ -468,25 +476,54 @@ def match(schematic, index, pin, netlist, terminal):
 # ----------------------------------------------------------------------------
 
 def _places(terminal, schematic, netlist, ports, cell):
-    """(statement, word position, node, description) of each extracted terminal that a terminal stands for."""
+    """(statement, word position, node, description, schematic device index) of each extracted terminal that a
+    terminal stands for; the index is None for a port of the cell."""
     found = schematic.resolve(terminal)
     if isinstance(found, str):
         if found.casefold() not in ports:
             raise LinesError(f"terminal {terminal} is no port of .subckt {cell} in {netlist.source}")
         position = ports[found.casefold()]
-        return [(netlist.head, 2 + position, netlist.ports[position], f"the port {found}")]
+        return [(netlist.head, 2 + position, netlist.ports[position], f"the port {found}", None)]
 
     places = []
     for index, pin in found:
         device = schematic.devices[index]
         pin_name = device.pins[pin] if device.pins else str(pin + 1)
         for finger, node in match(schematic, index, pin, netlist, terminal):
-            places.append((finger.statement, 1 + node, finger.nodes[node], f"{finger.name} pin {pin_name} of {device.path}"))
+            places.append((finger.statement, 1 + node, finger.nodes[node], f"{finger.name} pin {pin_name} of {device.path}",
+                           index))
     return places
 
 
+def _returns(targets, schematic, terminal):
+    """{target: the node that its inductor returns to} for the targets of one terminal.
+
+    A terminal that reaches several devices of a cell joins their pins at
+    one node, as the cell's metal joins them, and that node returns to the
+    one node of the pins that are not a capacitor's. The few ohms of a MIM
+    contact would otherwise sit in series with the coil beside it."""
+    devices = {index for *_, index in targets}
+    if len(devices) < 2:
+        return {target: target[2] for target in targets}
+    through = {target[2].casefold(): target[2] for target in targets
+               if schematic.devices[target[4]].model.casefold() not in CONTACTS}
+    if len(through) != 1:
+        nodes = ", ".join(sorted(through.values())) or "none"
+        raise LinesError(f"terminal {terminal} joins {len(devices)} devices whose pins other than a capacitor's lie on "
+                         f"{len(through)} nodes ({nodes}), so its inductor has no one node to return to")
+    node = next(iter(through.values()))
+    return {target: node for target in targets}
+
+
+def order(lines, schematic):
+    """The lines in the order of insertion: every line on a port, of the cell or of an instance, before any lead
+    inside an instance, each group in the order of the file."""
+    inner = [any(schematic.inside(terminal) for terminal in line.terminals) for line in lines]
+    return [line for line, inside in zip(lines, inner) if not inside] + [line for line, inside in zip(lines, inner) if inside]
+
+
 def insert(netlist_text, lines, schematic, leave_out=(), source="netlist"):
-    """The netlist text with an inductor in series with every terminal of each line."""
+    """The netlist text with an inductor in series with every terminal of each line, placed as drawn."""
     skipped = {name.casefold() for name in leave_out}
     unknown = sorted(skipped - {line.name.casefold() for line in lines.entries})
     if unknown:
@@ -495,31 +532,35 @@ def insert(netlist_text, lines, schematic, leave_out=(), source="netlist"):
     ports = {port.casefold(): position for position, port in enumerate(netlist.ports)}
 
     # A terminal that two lines reach is moved by each in turn, so their
-    # inductors come in series in the order of the file.
+    # inductors come in series, ports first and then in the order of the file.
     changed, created, inductors = {}, set(), []
     count = 0
-    for line in lines.entries:
-        if line.name.casefold() in skipped:
-            continue
+    for line in order([line for line in lines.entries if line.name.casefold() not in skipped], schematic):
         where = f"{lines.path}: line {line.name}"
 
-        # Terminals to move, each as (statement, word position, present node)
-        targets, claimed = [], {}
+        # Terminals to move, each as (statement, word position, present node) with the node it returns to
+        targets, claimed = {}, {}
         for terminal in line.terminals:
             try:
                 places = _places(terminal, schematic, netlist, ports, lines.cell)
             except LinesError as error:
                 raise LinesError(f"{where}: {error}") from None
-            for statement, position, _, what in places:
+            found = []
+            for statement, position, _, what, index in places:
                 if (statement, position) in claimed:
                     raise LinesError(f"{where}: terminals {claimed[statement, position]} and {terminal} both reach {what}")
                 claimed[statement, position] = terminal
                 words = changed.get(statement, netlist.statements[statement].words)
-                targets.append((statement, position, words[position]))
+                found.append((statement, position, words[position], what, index))
+            try:
+                targets.update(_returns(found, schematic, terminal))
+            except LinesError as error:
+                raise LinesError(f"{where}: {error}") from None
 
-        # One new node and inductor for each distinct present node
+        # One new node and inductor for each node returned to; pieces that
+        # meet only in the extracted wiring each take the line times their count
         olds = {}
-        for _, _, node in targets:
+        for node in targets.values():
             olds.setdefault(node.casefold(), node)
         value = len(olds) * line.inductance_ph
         for number, old in enumerate(olds.values(), 1):
@@ -531,7 +572,7 @@ def insert(netlist_text, lines, schematic, leave_out=(), source="netlist"):
             if inductor.casefold() in netlist.names or inductor.casefold() in created:
                 raise LinesError(f"{source}: the element {inductor} for line {line.name} of {lines.path} is in the netlist already")
             created |= {new.casefold(), inductor.casefold()}
-            for statement, position, node in targets:
+            for (statement, position, *_), node in targets.items():
                 if node.casefold() == old.casefold():
                     changed.setdefault(statement, list(netlist.statements[statement].words))[position] = new
             inductors.append(f"{inductor} {new} {old} {value:.7g}p")

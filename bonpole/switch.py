@@ -184,10 +184,6 @@ class Drawn:
             raise SwitchError(f"the parasitics hold no line, lead or ground named {name}")
         return self.line_h[name]
 
-    def tank_h(self, role):
-        """Leads in series with the whole resonator: the P lead, the port leads and the N strap."""
-        return self.h(f"p_lead_{role}") + self.h(f"ports_{role}") + self.h(f"n_strap_{role}")
-
     def branch_h(self, role):
         """Leads in the inductor's branch only: the cap lead pair, and the coil's own where it has one."""
         return self.h(f"cap_{role}") + self.line_h.get(f"coil_{role}", 0.0)
@@ -530,20 +526,35 @@ PORTS = ("ANT_port", "TX_port", "RX_port")
 BENCH_OHM = 50.0
 
 
-def split_tank(layout, role, spiral, capacitance, omega):
-    """Admittance of a shunt's resonator from its node to ground, its leads placed as the lines file's insertion
-    places them. The P lead, the port leads and the N strap each reach two pins, the coil's and the cap's, on
-    nodes of their own, so each pin takes twice the lead and the coil and cap meet only at the node and at
-    ground; the cap lead sits in the coil's branch alone."""
+def tank_leads(layout, role, omega):
+    """(outside, branch, strap) impedances of a shunt's resonator leads as drawn. Coil and cap meet inside the
+    cell, so the P lead, the port leads and the wiring from the coil's pins lie in series with the whole tank,
+    the cap lead and the coil's own lead in the coil's branch of the loop, and the N strap from the joined N
+    side to ground."""
     drawn = layout.drawn
+    outside = drawn.coil_ohm[role] + 1j * omega * (drawn.h(f"p_lead_{role}") + drawn.h(f"ports_{role}"))
+    return outside, 1j * omega * drawn.branch_h(role), 1j * omega * drawn.h(f"n_strap_{role}")
+
+
+def split_tank(layout, role, spiral, capacitance, omega):
+    """Admittance of a shunt's resonator from its node to ground, its leads placed as drawn (tank_leads).
+
+    Inside the outside leads the loop has three nodes besides ground: the
+    joined P side, the coil's end of its branch lead and the joined N side,
+    with the coil's substrate capacitance at the coil's two ends. They are
+    eliminated in closed form, because the tuning calls this in its loops."""
     inductance, resistance, substrate = coil(spiral)
-    top = 2 * (drawn.h(f"p_lead_{role}") + drawn.h(f"ports_{role}"))
-    strap = 2 * drawn.h(f"n_strap_{role}")
-    low = 1j * omega * strap / (1 - omega ** 2 * strap * substrate)
-    high = 1j * omega * substrate + 1 / (resistance + drawn.coil_ohm[role] + 1j * omega * inductance + low)
-    coil_branch = 1 / (1j * omega * (top + drawn.branch_h(role)) + 1 / high)
-    cap_branch = 1j * omega * capacitance / (1 - omega ** 2 * (top + strap) * capacitance)
-    return coil_branch + cap_branch
+    outside, branch, strap = tank_leads(layout, role, omega)
+    sub, cap = 1j * omega * substrate, 1j * omega * capacitance
+    coil_y = 1 / (resistance + 1j * omega * inductance)
+    branch_y = 1 / branch
+    ground_y = sub + 1 / strap
+    joined_p = branch_y + cap
+    coil_end = branch_y + sub + coil_y
+    joined_n = cap + coil_y + ground_y
+    det = coil_end * joined_n - coil_y ** 2
+    inner = joined_p - (branch_y ** 2 * joined_n + 2 * branch_y * cap * coil_y + cap ** 2 * coil_end) / det
+    return 1 / (outside + 1 / inner)
 
 
 def add_tank(circuit, layout, role, tank, capacitance, omega, net, back=None):
@@ -551,19 +562,16 @@ def add_tank(circuit, layout, role, tank, capacitance, omega, net, back=None):
     if back is None:
         circuit.add(net, None, split_tank(layout, role, tank.spiral, capacitance, omega), f"tank:{role}")
         return
-    drawn = layout.drawn
     inductance, resistance, substrate = coil(tank.spiral)
-    top = 2 * (drawn.h(f"p_lead_{role}") + drawn.h(f"ports_{role}"))
-    strap = 2 * drawn.h(f"n_strap_{role}")
-    coil_p, coil_n, cap_p, cap_n = (f"{role}.{name}" for name in ("coil_p", "coil_n", "cap_p", "cap_n"))
-    circuit.add(net, coil_p, 1 / (1j * omega * (top + drawn.branch_h(role))), f"tank:{role}")
-    circuit.add(coil_p, coil_n, 1 / (resistance + drawn.coil_ohm[role] + 1j * omega * inductance), f"tank:{role}")
+    outside, branch, strap = tank_leads(layout, role, omega)
+    joined_p, coil_p, joined_n = (f"{role}.{name}" for name in ("joined_p", "coil_p", "joined_n"))
+    circuit.add(net, joined_p, 1 / outside, f"tank:{role}")
+    circuit.add(joined_p, coil_p, 1 / branch, f"tank:{role}")
+    circuit.add(coil_p, joined_n, 1 / (resistance + 1j * omega * inductance), f"tank:{role}")
     circuit.add(coil_p, None, 1j * omega * substrate, f"tank:{role}")
-    circuit.add(coil_n, None, 1j * omega * substrate, f"tank:{role}")
-    circuit.add(coil_n, back, 1 / (1j * omega * strap), f"tank:{role}")
-    circuit.add(net, cap_p, 1 / (1j * omega * top), f"tank:{role}")
-    circuit.add(cap_p, cap_n, 1j * omega * capacitance, f"tank:{role}")
-    circuit.add(cap_n, back, 1 / (1j * omega * strap), f"tank:{role}")
+    circuit.add(joined_n, None, 1j * omega * substrate, f"tank:{role}")
+    circuit.add(joined_p, joined_n, 1j * omega * capacitance, f"tank:{role}")
+    circuit.add(joined_n, back, 1 / strap, f"tank:{role}")
 
 
 def add_device(circuit, ring_point, drawn, role, width_um, on, frequencies, nets=None, gate_ohm=RESISTOR_MOST):

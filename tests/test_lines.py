@@ -210,44 +210,51 @@ def test_port_terminal():
     assert "Rext_1 ANT ANT.$1.TopMetal2 0.05" in text
 
 
-def test_resonator_pin_reaches_two_devices():
+def test_resonator_pins_join_and_return_to_the_coil_pin():
+    """The coil and the cap of one resonator meet before its P lead, so the lead is one inductor of its own value
+    that both pins share, returned to the coil pin's node and not through the cap's MIM contact."""
     text = inserted(entry("tank", 21.0, "XQ.P"))
     added = inductors(text)
-    assert sorted(added) == ["TX", "TX.P3.MIM"]
-    assert all(value == pytest.approx(42e-12, rel=1e-6, abs=0) for _, value in added.values())
-    assert nodes(text, "X$11")[:2] == [added["TX"][0], "VSS"]
-    assert nodes(text, "X$12")[:2] == [added["TX.P3.MIM"][0], "VSS.P3.Metal5"]
+    assert sorted(added) == ["TX"]
+    new, henry = added["TX"]
+    assert henry == pytest.approx(21e-12, rel=1e-6, abs=0)
+    assert nodes(text, "X$11")[0] == nodes(text, "X$12")[0] == new
     assert "Rext_9 TX TX.P3.MIM 2.4" in text
 
 
-LEAD_MISS = ("listed miss: a resonator's P lead, port leads and N strap reach the coil's and the cap's pins on nodes "
-             "of their own, so each pin takes twice the lead and the tank's own loop carries four times it (about "
-             "95 pH beside coils of 115 to 183 pH in the sizing settled on the drawn network), where the drawn cell "
-             "joins coil and cap before those leads; the tool places them as this insertion does (design review, "
-             "row 46)")
+def test_resonator_leads_in_the_layout_order():
+    """P lead, N strap, cap lead and port leads, as the layout writes them: the tank's loop holds the cap lead
+    alone, and the other three lie outside it as one inductor each."""
+    text = inserted(entry("p_lead", 3.0, "XQ.P"), entry("n_strap", 19.0, "XQ.N"), entry("cap", 2.0, "XQ.XL1.la"),
+                    entry("ports", 1.0, "XQ.P"))
+    coil, cap = nodes(text, "X$11"), nodes(text, "X$12")
+    assert series_to(text, coil[0], cap[0]) == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert series_to(text, cap[0], "TX") == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert coil[1] == cap[1]
+    assert series_to(text, cap[1], "VSS") == pytest.approx(19e-12, rel=1e-6, abs=0)
+    assert len(inductors(text)) == 4
 
 
-@pytest.mark.xfail(reason=LEAD_MISS, strict=False)
-def test_resonator_lead_stays_outside_the_tank_loop():
-    """The coil and the cap of one resonator meet before its P lead, so the lead is one inductor of its own value
-    that both pins share."""
-    text = inserted(entry("tank", 21.0, "XQ.P"))
-    added = inductors(text)
-    assert len(added) == 1, f"the lead is {len(added)} inductors: {sorted(added)}"
-    new, henry = next(iter(added.values()))
-    assert henry == pytest.approx(21e-12, rel=1e-6, abs=0)
-    assert nodes(text, "X$11")[0] == nodes(text, "X$12")[0] == new
+def test_joined_pins_without_one_return_fail(tmp_path):
+    """A cell port on two devices whose pins, neither a capacitor's, lie on two extracted nodes."""
+    path = tmp_path / "schematic.spice"
+    path.write_text((CASES / "schematic.spice").read_text().replace(
+        "XC1 P N cap_cmim w=1.875e-06 l=1.875e-06 m=1", "XC1 P N VSS rhigh w=5e-07 l=3.275e-06 m=1 b=0"))
+    netlist_text = EXTRACTED.replace("X$12 TX.P3.MIM VSS.P3.Metal5 cap_cmim w=1.875e-06 l=1.875e-06 m=1",
+                                     "X$12 TX.P3.MIM VSS.P3.Metal5 VSS rhigh w=5e-07 l=3.275e-06 ps=0 b=0 m=1")
+    with pytest.raises(LinesError, match=r"line tank: terminal XQ.P joins 2 devices whose pins other than a "
+                                         r"capacitor's lie on 2 nodes \(TX, TX.P3.MIM\)"):
+        lines.insert(netlist_text, lines_of(entry("tank", 21.0, "XQ.P")), lines.flatten(path), (), "extracted.spice")
 
 
 def test_good_file_inserted():
     text = lines.insert(EXTRACTED, lines.read(CASES / "good.toml"), schematic(), (), "extracted.spice")
     names = [row.split()[0] for row in text.splitlines() if row.startswith("Lline_")]
-    assert names == ["Lline_ant_1", "Lline_branch_tx_1", "Lline_branch_tx_2", "Lline_branch_tx_3",
-                     "Lline_tank_tx_1", "Lline_tank_tx_2",
-                     "Lline_ground_tx_shunt_1", "Lline_ground_tx_shunt_2", "Lline_ground_tx_shunt_3"]
+    assert names == ["Lline_ant_1", "Lline_branch_tx_1", "Lline_branch_tx_2", "Lline_branch_tx_3", "Lline_tank_tx_1",
+                     "Lline_ground_tx_shunt_1", "Lline_ground_tx_shunt_2"]
     ground = {old: value for old, (_, value) in inductors(text).items() if old.startswith("VSS")}
-    strap = pytest.approx(3 * 7.35e-12, rel=1e-6, abs=0)
-    assert ground == {"VSS.P1.nSD": strap, "VSS": strap, "VSS.P3.Metal5": strap}
+    strap = pytest.approx(2 * 7.35e-12, rel=1e-6, abs=0)
+    assert ground == {"VSS.P1.nSD": strap, "VSS": strap}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -300,8 +307,8 @@ def series_to(text, node, end):
 def test_two_lines_on_one_terminal_in_series(reverse):
     pair = [entry("pin", 21.0, "XQ.P"), entry("coil", 10.0, "XQ.XL1.la")]
     text = inserted(*(pair[::-1] if reverse else pair))
-    assert series_to(text, nodes(text, "X$11")[0], "TX") == pytest.approx(52e-12, rel=1e-6, abs=0)
-    assert series_to(text, nodes(text, "X$12")[0], "TX.P3.MIM") == pytest.approx(42e-12, rel=1e-6, abs=0)
+    assert series_to(text, nodes(text, "X$11")[0], "TX") == pytest.approx(31e-12, rel=1e-6, abs=0)
+    assert series_to(text, nodes(text, "X$12")[0], "TX") == pytest.approx(21e-12, rel=1e-6, abs=0)
 
 
 def test_device_that_two_schematic_devices_fit():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bonpole import cli, inductor, resize, switch, tomlfile
+from bonpole import cli, inductor, ngspice, resize, switch, tomlfile
 
 ROOT   = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/tr_switch/sizing.toml"
@@ -220,12 +220,17 @@ def test_a_missing_or_broken_figure_fails(value):
         resize.closest(ROWS, figures)
 
 
-def check_of(own, **crossing):
-    figures = {quality: dict(inside()) for quality in resize.QUALITIES}
-    figures[inductor.QUALITY].update(own)
+CORNERS, TEMPERATURES = ngspice.read_limits(LIMITS)
+POINTS = [(corner.name, float(temp)) for corner in CORNERS for temp in TEMPERATURES]
+
+
+def check_of(own, at=resize.CROSSING_POINT, **crossing):
+    points = {key: dict(inside()) for key in POINTS}
+    points[at].update(own)
+    figures = {inductor.QUALITY: points[resize.CROSSING_POINT]}
     for quality, values in zip(resize.QUALITIES[1:], (crossing.get("q10", {}), crossing.get("q20", {}))):
-        figures[quality].update(values)
-    return resize.Check(figures, ROWS, resize.judge(ROWS, figures[inductor.QUALITY]))
+        figures[quality] = dict(inside()) | values
+    return resize.Check(points, figures, ROWS, resize.misses_at(ROWS, points))
 
 
 def checked(tmp_path, monkeypatch, check, stopped):
@@ -240,15 +245,34 @@ def checked(tmp_path, monkeypatch, check, stopped):
 def test_a_miss_at_the_model_q_fails_and_is_recorded(tmp_path, monkeypatch, stopped):
     status, entry = checked(tmp_path, monkeypatch, check_of({"il_rx_db": 3.5 + STEP_DB}), stopped)
     assert status == 1
-    assert entry["extracted_il_rx_db"] == pytest.approx(3.501)
-    assert entry["extracted_misses"] == ["insertion_loss_rx: il_rx_db = 3.501 dB is above its max of 3.5 dB"]
-    assert entry["extracted_point"] == "ss 125 C" and entry["extracted_netlist"] == "full.spice"
+    assert entry["extracted_il_rx_db"] == pytest.approx(3.501) and entry["extracted_il_rx_db_at"] == "ss 125 C"
+    assert entry["extracted_misses"] == ["ss 125 C: insertion_loss_rx: il_rx_db = 3.501 dB is above its max of 3.5 dB"]
+    assert entry["extracted_points"] == 9 and entry["extracted_netlist"] == "full.spice"
+
+
+def test_a_miss_at_another_point_fails_and_names_it(tmp_path, monkeypatch, stopped):
+    status, entry = checked(tmp_path, monkeypatch, check_of({"rl_rx_db": 10.0 - STEP_DB}, at=("ff", -40.0)), stopped)
+    assert status == 1
+    assert entry["extracted_misses"] == ["ff -40 C: return_loss_rx: rl_rx_db = 9.999 dB is below its min of 10 dB"]
+    assert (entry["extracted_rl_rx_db"], entry["extracted_rl_rx_db_at"]) == (pytest.approx(9.999), "ff -40 C")
+    assert (entry["extracted_closest"], entry["extracted_closest_at"]) == ("return_loss_rx", "ff -40 C")
+
+
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_each_row_takes_its_worst_point_either_way(order):
+    points = {key: dict(inside()) for key in POINTS}
+    near, far = (("ss", 125.0), ("ff", -40.0)) if order == "slow first" else (("ff", -40.0), ("ss", 125.0))
+    points[near] |= {"il_tx_db": 2.9, "iso_tx_rx_db": 25.2}
+    points[far] |= {"il_tx_db": 2.8, "iso_tx_rx_db": 25.4}
+    found = resize.worst(ROWS, points)
+    assert found["insertion_loss_tx"] == (2.9, near) and found["isolation_tx"] == (25.2, near)
 
 
 def test_a_miss_in_the_q_crossing_is_recorded_not_refused(tmp_path, monkeypatch, stopped):
     check = check_of({"il_rx_db": 3.3}, q10={"il_rx_db": 3.7}, q20={"il_rx_db": 3.2})
     status, entry = checked(tmp_path, monkeypatch, check, stopped)
     assert status == 0 and entry["extracted_misses"] == [] and entry["q20_misses"] == []
+    assert entry["crossing_point"] == "ss 125 C"
     assert entry["q10_misses"] == ["insertion_loss_rx: il_rx_db = 3.700 dB is above its max of 3.5 dB"]
     assert (entry["extracted_il_rx_db"], entry["q10_il_rx_db"], entry["q20_il_rx_db"]) == (3.3, 3.7, 3.2)
     assert {f"q10_{row.figure}" for row in ROWS} <= set(entry) and {f"q20_{row.figure}" for row in ROWS} <= set(entry)

@@ -154,11 +154,13 @@ def test_ring_to_ground_takes_every_link_in_parallel():
 
 
 def test_tank_leads_and_a_missing_lead():
-    drawn = made_up_inputs().layout.drawn
-    assert drawn.tank_h("rx_shunt1") == pytest.approx(3e-12, rel=1e-9, abs=0)
-    assert drawn.branch_h("rx_shunt1") == pytest.approx(1e-12, rel=1e-9, abs=0)
+    layout, omega = made_up_inputs().layout, 2 * math.pi * 39e9
+    outside, branch, strap = switch.tank_leads(layout, "rx_shunt1", omega)
+    assert outside == pytest.approx(1.4 + 1j * omega * 2e-12, rel=1e-9, abs=0)
+    assert branch == pytest.approx(1j * omega * 1e-12, rel=1e-9, abs=0)
+    assert strap == pytest.approx(1j * omega * 1e-12, rel=1e-9, abs=0)
     with pytest.raises(switch.SwitchError, match="no line, lead or ground named ground_nowhere"):
-        drawn.h("ground_nowhere")
+        layout.drawn.h("ground_nowhere")
 
 
 def test_ring_wiring_carries_signal_between_devices():
