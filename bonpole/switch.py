@@ -52,6 +52,7 @@ SETTLE_TUNE    = 0.002          # a resonance within this of its target keeps it
 # grid starts 0.1 GHz over it, so a cap kept within SETTLE_TUNE stays above.
 TANK_LEAST_HZ  = 38.2e9
 TANK_TARGETS_HZ = tuple(TANK_LEAST_HZ + 0.1e9 + 1e9 * step for step in range(7))
+NODE_LEAST_HZ  = 35.1e9         # the whole node, lines included, at most 10 % under 39 GHz
 NODE_POINTS    = (("tt", 27.0), ("ss", 125.0))   # where each node's resonance is held to the extraction
 CAP_MOST_UM    = 30.0
 LINK_W_UM      = 3.0
@@ -945,18 +946,29 @@ class Search:
         key = (fingers, role, target) if self.drawn() else (fingers, None, None)
         if key not in self.tanks:
             if self.drawn():
-                # A target that would tune the lines' capacitance past 39 GHz as well is held to the one below it
+                # A target that would tune the lines' capacitance past 39 GHz as well is held to the one below it,
+                # and one that leaves the whole node under NODE_LEAST_HZ is raised to the one above
                 ring_point, width = self.inputs.rings[TUNE_POINT], fingers * FINGER_UM
                 gate = gate_ohm(self.inputs, width)
-                found = (self.kept_tank(fingers, role, target)
-                         or choose_drawn_tank(ring_point, width, self.inputs.layout, self.candidates, role,
-                                              TANK_TARGETS_HZ[target], gate))
-                if target > 0 and whole_node_hz(ring_point, width, found, self.inputs.layout, role, gate) > TUNE_HZ:
+                found = self.tuned_tank(fingers, role, target)
+                node = whole_node_hz(ring_point, width, found, self.inputs.layout, role, gate)
+                if target > 0 and node > TUNE_HZ:
                     found = self.tank(fingers, role, target - 1)
+                elif node < NODE_LEAST_HZ and target + 1 < len(TANK_TARGETS_HZ):
+                    above = self.tuned_tank(fingers, role, target + 1)
+                    if whole_node_hz(ring_point, width, above, self.inputs.layout, role, gate) <= TUNE_HZ:
+                        found = self.tank(fingers, role, target + 1)
                 self.tanks[key] = found
             else:
                 self.tanks[key] = choose_tank(self.point, fingers * FINGER_UM, self.inputs.layout, self.candidates)
         return self.tanks[key]
+
+    def tuned_tank(self, fingers, role, target):
+        """The tank at a target of the grid, kept from the start where it can be, before the node's bounds."""
+        width = fingers * FINGER_UM
+        return (self.kept_tank(fingers, role, target)
+                or choose_drawn_tank(self.inputs.rings[TUNE_POINT], width, self.inputs.layout, self.candidates, role,
+                                     TANK_TARGETS_HZ[target], gate_ohm(self.inputs, width)))
 
     def kept_tank(self, fingers, role, target):
         """On the drawn terms, a shunt that keeps its fingers and target keeps its coil, and its cap while it
@@ -1228,7 +1240,8 @@ def record(design, rows, search, inputs, generator):
         else:
             tank_hz = tank_resonance_hz(design, inputs, role)
             entry["bound"] = (f"the largest coil with {TUNE_LEAST_F * 1e15:g} fF or more of Ctune at the search's "
-                              f"target for the device with its tank and own wiring, at least {TANK_LEAST_HZ / 1e9:g} GHz")
+                              f"target for the device with its tank and own wiring, at least {TANK_LEAST_HZ / 1e9:g} GHz, "
+                              f"and the whole node kept from {NODE_LEAST_HZ / 1e9:g} to {TUNE_HZ / 1e9:g} GHz where the grid allows")
             entry["target_ghz"] = TANK_TARGETS_HZ[target_index(tank_hz)] / 1e9
             entry["tuned_ghz"] = tank_hz / 1e9
             for key in NODE_POINTS:

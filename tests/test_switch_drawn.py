@@ -295,6 +295,36 @@ def test_kept_tank_stays_over_the_bound():
     assert np.allclose(np.diff(switch.TANK_TARGETS_HZ), 1e9, rtol=1e-12, atol=0)
 
 
+def grid_search(monkeypatch, nodes):
+    """A search whose tank at a target is the target itself, with the whole node at nodes[target]."""
+    monkeypatch.setattr(switch.Search, "tuned_tank", lambda self, fingers, role, target: target)
+    monkeypatch.setattr(switch, "whole_node_hz", lambda ring_point, width, tank, layout, role, gate: nodes[tank])
+    return switch.Search(made_up_inputs())
+
+
+@pytest.mark.parametrize("node_hz, kept", [(switch.NODE_LEAST_HZ, 0), (switch.NODE_LEAST_HZ - 1e6, 1)])
+def test_a_node_under_its_floor_raises_the_target(monkeypatch, node_hz, kept):
+    search = grid_search(monkeypatch, {0: node_hz, 1: node_hz + 0.9e9})
+    assert search.tank(20, "rx_shunt2", 0) == kept
+
+
+def test_a_node_under_its_floor_stays_where_the_target_above_passes_39_ghz(monkeypatch):
+    search = grid_search(monkeypatch, {0: 35.0e9, 1: switch.TUNE_HZ + 1e6})
+    assert search.tank(20, "rx_shunt2", 0) == 0
+
+
+@pytest.mark.parametrize("node_hz, kept", [(switch.TUNE_HZ, 2), (switch.TUNE_HZ + 1e6, 1)])
+def test_a_node_past_39_ghz_holds_the_target_below(monkeypatch, node_hz, kept):
+    search = grid_search(monkeypatch, {1: 38.1e9, 2: node_hz})
+    assert search.tank(20, "rx_shunt2", 2) == kept
+
+
+def test_the_top_target_stays_under_the_floor(monkeypatch):
+    top = len(switch.TANK_TARGETS_HZ) - 1
+    search = grid_search(monkeypatch, {top: 34.0e9})
+    assert search.tank(20, "rx_shunt2", top) == top
+
+
 def test_sized_gate_resistor_scales_the_gate_branch():
     """At 150 um the made-up gate fit sizes 6660 ohm (1 ns over 150 fF, rounded down to 10 ohm), so the gate branch
     of 100 uS through the fit's 10 kohm gains 100 uS (10000 / 6660 - 1) = 50.15 uS; at 40 um it keeps 10 kohm."""
