@@ -548,13 +548,19 @@ def split_tank(layout, role, spiral, capacitance, omega):
     outside, branch, strap = tank_leads(layout, role, omega)
     sub, cap = 1j * omega * substrate, 1j * omega * capacitance
     coil_y = 1 / (resistance + 1j * omega * inductance)
-    branch_y = 1 / branch
-    ground_y = sub + 1 / strap
-    joined_p = branch_y + cap
-    coil_end = branch_y + sub + coil_y
-    joined_n = cap + coil_y + ground_y
-    det = coil_end * joined_n - coil_y ** 2
-    inner = joined_p - (branch_y ** 2 * joined_n + 2 * branch_y * cap * coil_y + cap ** 2 * coil_end) / det
+
+    # A lead of no inductance joins its two nodes, and the network is then series-parallel
+    if not np.any(strap):
+        inner = cap + 1 / (branch + 1 / (sub + coil_y))
+    elif not np.any(branch):
+        inner = sub + 1 / (1 / (cap + coil_y) + 1 / (sub + 1 / strap))
+    else:
+        branch_y, ground_y = 1 / branch, sub + 1 / strap
+        joined_p = branch_y + cap
+        coil_end = branch_y + sub + coil_y
+        joined_n = cap + coil_y + ground_y
+        det = coil_end * joined_n - coil_y ** 2
+        inner = joined_p - (branch_y ** 2 * joined_n + 2 * branch_y * cap * coil_y + cap ** 2 * coil_end) / det
     return 1 / (outside + 1 / inner)
 
 

@@ -955,8 +955,8 @@ and the data.
      - The tool places the leads as the bench does, so it predicts what
        signoff simulates. The insertion is not changed in this step, and
        the physical placement is a listed miss.
-     - ``tests/test_lines.py`` (each resonator lead inserted once, a
-       listed miss with its figures).
+     - ``tests/test_lines.py`` (each resonator lead inserted once, which
+       holds since row 59).
    * - 47
      - The RF nets' wiring to each device's body and gate (4.3 to 9.5 fF
        per device and net) counted as capacitance to ground. Those nodes
@@ -1060,5 +1060,26 @@ and the data.
      - minor
      - None in this step; row 46 stays a listed miss, and the comparison is
        stated as a check of the network around the tank.
-     - ``tests/test_lines.py`` (listed miss).
+     - ``tests/test_lines.py``, which holds since row 59.
 
+
+14. Review of the lead placement
+================================
+
+The row below covers the placement of the resonator leads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59
+     - Each resonator's P lead, port leads and N strap sat in its tank
+       loop. As drawn, il_rx was 4.047 dB and rl_rx 9.168 dB.
+     - critical
+     - Leads placed as drawn, switch resized, nodes held within 10 %.
+     - ``tests/test_tank_loops.py``, ``tests/test_cut_tank.py``

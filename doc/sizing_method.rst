@@ -289,10 +289,11 @@ the extraction:
   to one resistance per pair (``[[ring]]`` and ``[[ring_link]]`` of
   ``parasitics.toml``; each ring is 3.75 to 4.66 Ω from the pin with the
   others left open);
-- each resonator's P lead, port leads and N strap are placed on the coil's
-  and on the cap's pin at twice their inductance, as the lines file's
-  insertion places them (the document Design review, row 46), with the cap
-  lead in the coil's branch and the coil's wiring resistance.
+- each resonator's coil and cap meet inside its cell, as drawn, so its P
+  lead, its port leads and the coil's wiring resistance lie in series with
+  the whole tank, its cap lead in the coil's branch of the tank's loop, and
+  its N strap between the joined N side and ground, as the lines file's
+  insertion places them (the document Switch layout, section 5).
 
 Each device carries its own drawn side resistances and coupling, scaled as
 1/width and as width when it is sized to another width, its body and gate

@@ -200,11 +200,15 @@ def test_pin_on_no_lead_layer_fails(tmp_path):
 
 
 def test_drawn_coils_sit_on_wires():
-    """Every inductor of the extracted switch has both terminals on wire nodes of TopMetal2."""
+    """Every inductor of the extracted switch has both terminals on wire nodes of its pin metal: TopMetal2, or
+    TopMetal1 where the PCell draws the pins of a coil of two turns."""
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing, run make first")
     coils = [line.split() for line in EXTRACTED.read_text().splitlines() if line.startswith("X") and " inductor2 " in line]
     assert len(coils) == 4
     for words in coils:
+        turns = next(word for word in words if word.startswith("nr_r=")).split("=")[1]
+        metals = ("TopMetal1", "TopMetal2") if turns != "1" else ("TopMetal2",)
         for node in words[1:3]:
-            assert node.endswith(".TopMetal2"), f"{words[0]} keeps {node}"
+            wire, _, metal = node.rpartition(".")
+            assert "." in wire and metal in metals, f"{words[0]} keeps {node}"

@@ -19,11 +19,12 @@ SCHEMATIC  = ROOT / "build/netlist/tr_switch.spice"
 EXTRACTED  = ROOT / "build/extract/tr_switch_full.spice"
 LINES      = ROOT / "build/extract/tr_switch.lines.toml"
 
-RESONANCE_MISS = ("listed miss: two shunt nodes of the extracted switch resonate further than 2 % below 39 GHz "
-                  "(XQR1 and XQR2 at 35.357 and 35.414 GHz at tt 27 C, -9.34 and -9.20 %, and at 34.926 and "
-                  "34.817 GHz at ss 125 C; XQT at 38.329 and 38.038 GHz, -1.72 and -2.47 %), by bonpole resonance "
-                  "on the extraction of the sizing settled by make resize on the drawn network; the tank rule of "
-                  "38.2 GHz on each device with its tank and own wiring holds instead")
+RESONANCE_MISS = ("listed miss: shunt nodes of the extracted switch resonate further than 2 % below 39 GHz "
+                  "(XQR1 and XQR2 at 35.262 and 35.605 GHz at tt 27 C, -9.59 and -8.70 %, and at 35.106 and "
+                  "35.059 GHz at ss 125 C; XQT at 38.343 and 38.064 GHz, -1.69 and -2.40 %), by bonpole resonance "
+                  "on the extraction of the sizing settled by make resize with the resonator leads as drawn; the "
+                  "tank rule of 38.2 GHz on each device with its tank and own wiring holds instead, and the search "
+                  "keeps each whole node at 35.1 GHz or above")
 
 
 def built(path):

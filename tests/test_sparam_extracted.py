@@ -70,10 +70,10 @@ def test_copy_holds_every_line(tmp_path):
         assert parallel == pytest.approx(entry.inductance_ph * 1e-12, rel=1e-3, abs=0), f"{entry.name} is not simulated as listed"
 
 
-GROUNDS_MISS = ("listed miss: leaving the receive grounds out of the copy lowers isolation at tt and 27 C (by 0.437 dB "
-                "on the sizing settled by make resize on the drawn network), where the tool on its planned terms "
-                "raises it (0.337 dB); the drawn network lowers it by 0.398 dB, so the case's premise that the "
-                "grounds raise isolation does not hold for the drawn switch")
+GROUNDS_MISS = ("listed miss: leaving the receive grounds out of the copy lowers isolation at tt and 27 C (by 0.227 dB "
+                "on the sizing settled by make resize with the resonator leads as drawn), where the tool on its "
+                "planned terms raises it (0.960 dB); the drawn network lowers it by 0.201 dB, so the case's premise "
+                "that the grounds raise isolation does not hold for the drawn switch")
 
 
 @pytest.mark.xfail(reason=GROUNDS_MISS, strict=False)

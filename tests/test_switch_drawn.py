@@ -163,6 +163,20 @@ def test_tank_leads_and_a_missing_lead():
         layout.drawn.h("ground_nowhere")
 
 
+@pytest.mark.parametrize("lead", ["n_strap_rx_shunt1", "cap_rx_shunt1"])
+def test_tank_with_a_lead_left_out_is_the_limit_of_a_short_one(lead):
+    """A lead of no inductance merges its two nodes; the closed form must give the limit of a very short lead."""
+    layout = made_up_inputs().layout
+    tank = switch.Tank(Spiral(3.0, 2.1, 60.0, 1), 5.0)
+    omega = 2 * math.pi * switch.FREQUENCIES_HZ
+
+    def with_lead(henry):
+        drawn = switch.replace(layout.drawn, line_h={**layout.drawn.line_h, lead: henry})
+        return switch.split_tank(switch.replace(layout, drawn=drawn), "rx_shunt1", tank.spiral, switch.cap_f(5.0), omega)
+    assert np.allclose(with_lead(0.0), with_lead(1e-18), rtol=1e-5, atol=0)
+    assert not np.allclose(with_lead(0.0), with_lead(1e-12), rtol=1e-3, atol=0)
+
+
 def test_ring_wiring_carries_signal_between_devices():
     """With 20 fF junctions and 20 fF of deep well, the isolation moves once the rings sit on 20 ohm of VDD wiring,
     and comes back as that wiring goes to zero."""

@@ -84,12 +84,13 @@ wrdata transmit.ac mag(v(tx)) mag(v(rx))
 alter ven dc = 0
 
 * Both edges, from the receive-mode op that tran takes again. Trapezoidal
-* steps of 3.2 ps read the transmit arm's on-state envelope 1.1 % below the
-* ac figure and steps of 1.6 ps 0.2 % below, so the step is held to 2.8 ps
-* (9.2 points a cycle). A tstep of 1.6 ps stopped the extracted switch at
-* its first femtoseconds with too small a time step, so tstep stays 3.2 ps.
+* steps of 2.8 ps left the receive arm's envelope before the first edge
+* 1.07 % from the ac figure at ff and -40 C, past the 1 % that the bench
+* allows, and steps of 1.4 ps 0.31 %, so the step is held to 1.4 ps (18.3
+* points a cycle). A tstep of 1.6 ps stopped the extracted switch at its
+* first femtoseconds with too small a time step, so tstep stays 3.2 ps.
 if $receive_off + $transmit_off = 0
-  tran 3.2p $&stop 0 2.8p
+  tran 3.2p $&stop 0 1.4p
   let off_count = 0
   foreach node xswitch.xts.body xswitch.xth.body xswitch.xrs.body xswitch.xrh1.body xswitch.xrh2.body
     if abs(v($node)[0]) gt 0.05
