@@ -297,9 +297,9 @@ has no closed substrate ring outside its isolbox".
 7. Reduction of the whole switch
 ===============================
 
-The full netlist of the switch holds 37 148 capacitors and 14 026 resistors
-on 8 573 nodes (the build of commit 84010f0), and a transient costs about
-17 core-seconds for each ns of it. The extraction therefore ends with kpex's
+The full netlist of the switch holds 30 221 capacitors and 11 736 resistors
+on 7 143 nodes (the build of commit c406bbb), and on the build of commit
+84010f0 a transient cost about 17 core-seconds for each ns of it. The extraction therefore ends with kpex's
 own ``netlist reduce``, which applies TICER (Sheehan, ICCAD 1999) to the
 quick nodes and eliminates the capacitor-only nodes exactly. A quick node
 has a time constant, its capacitance over its conductance, of at most τ,
@@ -331,7 +331,7 @@ checks on the written netlists that the ports and every device line with
 its nodes come through unchanged, and fails otherwise. The reduced netlist
 carries a second header line that names the reduction and its settings.
 
-The counts of the build of commit 84010f0 are given in the table below.
+The counts of the build of commit c406bbb are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -342,21 +342,21 @@ The counts of the build of commit 84010f0 are given in the table below.
      - Resistors
      - Nodes
    * - Full
-     - 37 148
-     - 14 026
-     - 8 573
+     - 30 221
+     - 11 736
+     - 7 143
    * - Reduced
-     - 21 644
-     - 4 918
-     - 629
+     - 14 562
+     - 3 394
+     - 457
 
-The reduction took 11 core-seconds. TICER drops the loss of the AC current
+The reduction took 11 core-seconds on the build of commit 84010f0. TICER drops the loss of the AC current
 in each resistor that it eliminates, so the reduced netlist errs towards
 less loss. ``tests/test_reduction.py`` therefore runs the sparam bench on
 both netlists at ss and 125 °C, where both insertion losses are worst, and
 fails when an insertion loss moves by more than 0.01 dB, another figure by
 more than 0.1 dB, or a full insertion loss passes its row. Its figures in
-the build of commit 84010f0 are given in the table below
+the build of commit c406bbb are given in the table below
 (``benches/sparam/reduction.py``, which the test calls, run from the
 command line on that build).
 
@@ -369,25 +369,25 @@ command line on that build).
      - Reduced, dB
      - Moved, dB
    * - ``il_tx_db``
-     - 2.9822
-     - 2.9788
-     - −0.0035
+     - 2.7803
+     - 2.7776
+     - −0.0028
    * - ``il_rx_db``
-     - 3.3832
-     - 3.3795
-     - −0.0037
+     - 3.2970
+     - 3.2944
+     - −0.0026
    * - ``iso_tx_rx_db``
-     - 50.9451
-     - 50.8805
-     - −0.0646
+     - 37.9920
+     - 37.9679
+     - −0.0241
    * - ``rl_tx_db``
-     - 11.2605
-     - 11.2621
-     - 0.0016
+     - 13.4633
+     - 13.4660
+     - 0.0027
    * - ``rl_rx_db``
-     - 11.4306
-     - 11.4219
-     - −0.0087
+     - 10.9217
+     - 10.9134
+     - −0.0083
 
 ``bonpole parasitics``, its 5 % staleness test, ``make resize``, ``bonpole
 resonance`` and the inductor terminal test read wire nodes of the RF nets

@@ -265,8 +265,9 @@ every layout term of the network with its drawn value:
   of the extracted capacitors between its two nets (2.9 and 3.2 fF in the
   first measurement);
 - the resistance in series with each resonator's coil, from the coil's lead
-  piece to the rest of its nets (1.4 Ω, mostly the two TopVia2 cuts on each
-  side);
+  piece to the rest of its nets (1.4 Ω for a coil of one turn, mostly the
+  two TopVia2 cuts on each side, and 0.22 Ω for the two-turn coil, whose
+  pins lie on TopMetal1);
 - the wiring capacitance of each RF net to every net but the RF nets, and
   the part of it that reaches each device's body and gate;
 - the VDD wiring from each isolbox ring to the VDD pin and between rings,
@@ -310,10 +311,11 @@ left out, resonates at the target, and of the coils whose Ctune is then
 drawable with 5 fF or more the largest is taken. The grid starts 0.1 GHz
 over the bound of 38.2 GHz, so a cap kept within 0.2 % of its target never
 falls under it. A target that would also tune the node's whole wiring,
-lines included, past 39 GHz is held to the one below. The first ``make
-resize`` of this change ran with the grid from 38.2 GHz and kept the
-receive shunt at RX at 38.193 GHz, which the tank test failed, so the grid
-was moved.
+lines included, past 39 GHz is held to the one below, and a target that
+leaves the whole node under 35.1 GHz (10 % under 39 GHz) is raised to the
+one above. Without that floor the search put the RX tank at the lowest
+target and its node at 34.65 GHz, further from the band than the earlier
+case of every node within 2 % of 39 GHz stood (section 5).
 
 ``make resize`` repeats build, extraction, parasitics and sizing. A pass
 starts from the committed sizing, moves a finger count, a tank target or the
@@ -321,12 +323,13 @@ link coil only for more than 0.05 dB of objective, keeps a shunt's coil
 while its fingers and target stay, and keeps its cap side while its tank
 resonates within 0.2 % of the target. A pass whose search used up its 200
 evaluations is refused. Once settled, ``bonpole resize-check`` runs the
-sparam bench on the full extraction at ss and 125 °C and refuses a sizing
-that misses a row there, and runs the same bench with the inductor model at
-Q = 10 and Q = 20. The committed ``resize.toml`` holds both runs of this
-change: run 4 settled in three passes (the transmit shunt went from 36 to
-28 fingers and its coil and cap, and the RX coil and cap, moved), and run 5,
-with the grid moved, retuned three caps and settled in two. The settled
+sparam bench on the full extraction at all nine points and refuses a sizing
+that misses a row at any of them, and runs the same bench at ss and 125 °C
+with the inductor model at Q = 10 and Q = 20. The committed sizing is run 7
+of ``resize.toml``, which started from run 6 and settled in two passes: the
+first receive shunt went from 15 to 8 fingers on a larger two-turn coil,
+and the RX tank moved one target up. Run 6, made before the node floor, settled on the sizing
+whose RX node sat at 34.65 GHz and is not the committed one. The settled
 pair is committed, and two tests in ``make test`` hold it: ``bonpole size``
 on the committed fits and parasitics gives the committed ``sizing.toml``
 exactly, and the parasitics of CI's own extraction lie within 5 % of the
@@ -334,10 +337,9 @@ committed file in every term.
 
 The table below compares the tool on the committed drawn terms with the
 sparam bench on the reduced extraction with its lines, as
-``tests/test_tool_extracted.py`` runs them, for the settled sizing of run 5
-(its bench and tool functions run once by hand on that build, after the
-gate resistor and wiring terms of the document Design review, rows 52 and
-53). Every worst point is ss and 125 °C on both sides.
+``tests/test_tool_extracted.py`` runs them, for the settled sizing of run 7
+(its bench and tool functions run once by hand on the build of commit
+c406bbb). Every worst point is ss and 125 °C on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -350,61 +352,61 @@ gate resistor and wiring terms of the document Design review, rows 52 and
      - Bar, dB
      - Over the nine points
    * - insertion_loss_tx
-     - 2.765
-     - 2.852
-     - −0.087
+     - 2.662
+     - 2.778
+     - −0.116
      - 0.5
-     - −0.064 to −0.111
+     - −0.087 to −0.136
    * - insertion_loss_rx
-     - 3.275
-     - 3.415
-     - −0.140
+     - 3.152
+     - 3.294
+     - −0.143
      - 0.5
-     - −0.116 to −0.161
+     - −0.116 to −0.165
    * - isolation_tx
-     - 50.801
-     - 50.701
-     - +0.100
+     - 38.011
+     - 37.968
+     - +0.043
      - 1.0
-     - −0.100 to +0.100
+     - −0.045 to +0.043
    * - return_loss_tx
-     - 11.991
-     - 12.135
-     - −0.144
+     - 13.278
+     - 13.466
+     - −0.188
      - 0.5
-     - −0.139 to −0.198
+     - −0.188 to −0.240
    * - return_loss_rx
-     - 10.995
-     - 11.286
-     - −0.292
+     - 10.660
+     - 10.913
+     - −0.254
      - 0.5
-     - −0.446 to +0.298
+     - −0.202 to −0.399
    * - off_tx (derived)
-     - 24.004
-     - 23.672
-     - +0.332
+     - 24.011
+     - 23.731
+     - +0.280
      - 1.0
-     - +0.311 to +0.332
+     - +0.268 to +0.281
    * - off_rx (derived)
-     - 43.504
-     - 43.287
-     - +0.217
+     - 32.075
+     - 31.838
+     - +0.237
      - 1.0
-     - +0.133 to +0.217
+     - +0.190 to +0.237
 
 Every figure lies within its bar at every point. The tool still reads both
-insertion losses 0.06 to 0.17 dB low, about the loss that the extraction's
+insertion losses 0.09 to 0.17 dB low, about the loss that the extraction's
 wiring puts in the resonators and lines beyond the terms of the network.
 ``make resize`` therefore ends on the full extraction, where the settled
-sizing gave 2.856 and 3.419 dB at ss and 125 °C, against limits of 3.0 and
+sizing gave 2.780 and 3.297 dB at ss and 125 °C, against limits of 3.0 and
 3.5 dB. The receive return loss is the figure closest to its bar
-(−0.446 dB at ff and 125 °C). The tool reads off_tx, the row that bounds
-both transmit devices, 0.31 to 0.33 dB high, so its 1.0 dB margin there is
-0.67 dB on the extraction.
+(−0.399 dB at ff and 125 °C). The tool reads off_tx, the row that bounds
+both transmit devices, 0.27 to 0.28 dB high, so its 1.0 dB margin there is
+0.73 dB on the extraction.
 
 The tool's change in the losses for a change of tank was compared once with
 the extraction's (``benches/sparam/tank_change.py``, run by hand on the
-build of run 5 at ss and 125 °C). The coil and cap of the extraction were
+build of commit c406bbb at ss and 125 °C). The coil and cap of the extraction were
 set to the new tank in a copy of the reduced netlist, the rest of the
 wiring left as drawn.
 
@@ -417,33 +419,33 @@ wiring left as drawn.
      - Tool, dB
      - ngspice, dB
      - Difference, dB
-   * - RX tank one step up (coil 44.59 to 42.59 µm)
+   * - RX tank one step up (coil 58.59 to 56.59 µm)
      - insertion_loss_rx
-     - +0.0633
-     - +0.0656
-     - −0.0023
+     - +0.0581
+     - +0.0589
+     - −0.0008
    * - same
      - return_loss_rx
-     - −0.4455
-     - −0.4478
-     - +0.0023
-   * - TX tank one step down (coil 64.59 to 67.59 µm)
+     - −0.3743
+     - −0.3752
+     - +0.0009
+   * - TX tank one step down (coil 68.59 to 70.59 µm)
      - insertion_loss_tx
-     - +0.0126
      - +0.0124
-     - +0.0002
+     - +0.0115
+     - +0.0008
    * - same
      - return_loss_tx
-     - −0.3233
-     - −0.3247
-     - +0.0014
+     - −0.4054
+     - −0.4073
+     - +0.0019
 
-Both agree within 0.003 dB, against the 0.03 dB that a ranking of tanks
+Both agree within 0.002 dB, against the 0.03 dB that a ranking of tanks
 needs. Both sides share the coil and cap models, so the comparison checks
 the network around the tank (device, wiring, leads and lines), not the
 inductor model.
 
-The tanks' losses rest on the inductor model's Q of 15. The check of run 5
+The tanks' losses rest on the inductor model's Q of 15. The check of run 7
 gave, on the full extraction at ss and 125 °C:
 
 .. list-table::
@@ -456,20 +458,20 @@ gave, on the full extraction at ss and 125 °C:
      - isolation_tx, dB
      - return_loss_rx, dB
    * - 10
-     - 2.968
-     - 3.746
-     - 50.990
-     - 11.530
+     - 2.913
+     - 3.608
+     - 38.308
+     - 11.165
    * - 15
-     - 2.856
-     - 3.419
-     - 50.766
-     - 11.295
+     - 2.780
+     - 3.297
+     - 37.992
+     - 10.922
    * - 20
-     - 2.799
-     - 3.250
-     - 50.650
-     - 11.173
+     - 2.713
+     - 3.136
+     - 37.831
+     - 10.797
 
 At Q = 10 the receive loss misses its row of 3.5 dB, which stands in the
 crossings row of ``signoff/pending``.
@@ -490,7 +492,7 @@ the same way in its drawn network (``switch.node_resonance_hz``), with the
 lines, the resonator leads, the couplings and the drive in place.
 
 The table below gives the nodes of the committed sizing, from the build of
-run 5 of ``make resize``.
+commit c406bbb (run 7 of ``make resize``).
 
 .. list-table::
    :header-rows: 1
@@ -506,66 +508,67 @@ run 5 of ``make resize``.
    * - XQT
      - TX
      - tt, 27 °C
-     - 38.383
-     - 38.329
+     - 38.398
+     - 38.343
      - +0.14 %
-     - 42.31
+     - 42.27
    * - XQR1
      - rx_mid
      - tt, 27 °C
-     - 35.350
-     - 35.357
-     - −0.02 %
-     - 39.31
+     - 35.359
+     - 35.262
+     - +0.28 %
+     - 42.34
    * - XQR2
      - RX
      - tt, 27 °C
-     - 35.398
-     - 35.414
-     - −0.04 %
-     - 38.31
+     - 35.616
+     - 35.605
+     - +0.03 %
+     - 39.30
    * - XQT
      - TX
      - ss, 125 °C
-     - 38.093
-     - 38.038
+     - 38.120
+     - 38.064
      - +0.15 %
      -
    * - XQR1
      - rx_mid
      - ss, 125 °C
-     - 34.922
-     - 34.926
-     - −0.01 %
+     - 35.213
+     - 35.106
+     - +0.30 %
      -
    * - XQR2
      - RX
      - ss, 125 °C
-     - 34.804
-     - 34.817
-     - −0.04 %
+     - 35.074
+     - 35.059
+     - +0.04 %
      -
 
 The last column is the device with its tank and own wiring, the RF lines
 left out, at tt and 27 °C, which the tank rule holds at 38.2 GHz or above.
 The rule is held at that point, where every tank is tuned. Over the nine
-points, with the cap corner of each, the three tanks spread from 37.57 GHz
-(the receive shunt at RX at ss and 125 °C) to 42.79 GHz (the transmit shunt
-at ff and −40 °C), by ``switch.stage_admittance`` on the committed terms.
+points, with the cap corner of each, the three tanks spread from 38.58 GHz
+(the receive shunt at RX at ss and 125 °C) to 42.76 GHz (the first receive
+shunt at ff and −40 °C), by ``switch.stage_admittance`` on the committed
+terms.
 ``tests/test_tool_extracted.py`` holds every node within 2 % of the
 extraction at both points and every tank at 38.2 GHz or above.
 
 The node need not resonate at 39 GHz, and the two receive nodes do not: the
-link path with its coil and about 153 pH of drawn line takes the lines'
+link path with its coil and about 152 pH of drawn line takes the lines'
 capacitance into a pi section, and the search found more loss in receive
-coils small enough to tune that capacitance as well. The earlier case that
-held every whole node within 2 % of 39 GHz stays in
+coils small enough to tune that capacitance as well. It keeps each whole
+node at 35.1 GHz or above at the tuning point (section 4). The earlier case
+that held every whole node within 2 % of 39 GHz stays in
 ``tests/test_resonance_top.py`` as a listed miss with these figures.
 
-Three closed-form causes of the earlier gap between the tool and these
-nodes were found by fitting the susceptance of a node at 30 to 50 GHz as an
+Two closed-form causes of an earlier gap between the tool and these nodes
+were found by fitting the susceptance of a node at 30 to 50 GHz as an
 inductance and a capacitance on both sides (the document Design review,
-rows 46 to 48). The bench's split of the resonator leads added about 13 %
-of inductance at RX, the wiring to the bodies and gates counted as
-capacitance to ground added about 8 fF at TX and rx_mid, and the tool's
-reading without the drive loaded those nodes with their coupling to ANT.
+rows 47 and 48). The wiring to the bodies and gates counted as capacitance
+to ground added about 8 fF at TX and rx_mid, and the tool's reading
+without the drive loaded those nodes with their coupling to ANT.

@@ -64,8 +64,8 @@ gain is the mean of cycles 5 to 12 of the ramp, and ``ip1db_dbm`` is the
 available power, interpolated between cycles, where the gain first lies
 1 dB below it. No figure is printed when the ramp ends first.
 
-The table below gives the figures of ``signoff run`` at commit 84010f0, the
-first on the reduced extraction.
+The table below gives the figures of ``signoff run`` on the build of commit
+c406bbb.
 
 .. list-table::
    :header-rows: 1
@@ -77,35 +77,35 @@ first on the reduced extraction.
      - 125 °C, dBm
      - Small-signal gain, dB
    * - tt
-     - 12.40
-     - 11.88
-     - 11.16
-     - −2.19 to −2.69
+     - 12.49
+     - 11.98
+     - 11.27
+     - −2.06 to −2.52
    * - ss
-     - 12.03
-     - 11.32
-     - 10.40
-     - −2.60 to −3.13
+     - 12.11
+     - 11.42
+     - 10.52
+     - −2.43 to −2.92
    * - ff
-     - 12.05
-     - 11.55
-     - 10.89
-     - −2.02 to −2.53
+     - 12.15
+     - 11.67
+     - 11.05
+     - −1.91 to −2.38
 
-The row's 8 dBm is met at every point, with 2.40 dB left at ss and 125 °C.
-On the full extraction the same point gave 10.39 dBm in the change before.
+The row's 8 dBm is met at every point, with 2.52 dB left at ss and 125 °C.
+On the full extraction the same point gave 10.53 dBm (section 4).
 
 Two other estimates were made at tt and 27 °C, outside ``make test``:
 
 - ``benches/p1db/fixed.py`` runs 4 ns carriers of fixed level
   (``benches/p1db/fixed.spice``) at 0, 9, 10, 11, 12 and 13 dBm and reads
   the fundamental over the last ns, which must hold within 0.02 dB of the
-  ns before. Its run on the full extraction (21.8 core-minutes, commit
-  8683374) gave a gain of −2.299 dB at 0 dBm that fell by 0.78 dB at
-  11 dBm and by 1.06 dB at 12 dBm, so P1dB lies at 11.78 dBm, 0.10 dB below
-  the ramp's 11.89 dBm. The ramp is therefore slow enough for the gates and
-  bodies, which a probe ramp showed pumping down to about −0.3 V near the
-  1 dB point.
+  ns before. Its run on the full extraction of the build of commit c406bbb
+  (16.2 core-minutes) gave a gain of −2.151 dB at 0 dBm that fell by
+  0.77 dB at 11 dBm and by 1.03 dB at 12 dBm, so P1dB lies at 11.87 dBm,
+  0.11 dB below the ramp's 11.98 dBm. The ramp is therefore slow enough for
+  the gates and bodies, which a probe ramp on an earlier build showed
+  pumping down to about −0.3 V near the 1 dB point.
 - By hand, the gate of the off transmit shunt follows half of its drain
   swing, so the device conducts once half the swing at TX reaches its
   threshold. ``benches/p1db/threshold.py`` reads that threshold from the
@@ -115,7 +115,8 @@ Two other estimates were made at tt and 27 °C, outside ``make test``:
   matched 50 Ω node.
 
 The thresholds and onsets read from the fit decks of the build of commit
-84010f0 are given in the table below.
+84010f0 are given in the table below, beside the ramp's figures of the build
+of commit c406bbb. The fit has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -128,23 +129,24 @@ The thresholds and onsets read from the fit decks of the build of commit
    * - tt, 27 °C
      - 0.4515
      - 9.11
-     - 11.88
+     - 11.98
    * - ss, 125 °C
      - 0.4589
      - 9.26
-     - 10.40
+     - 10.52
 
-The onset lies 2.8 dB below the ramp's 1 dB point at tt and 27 °C and
-1.1 dB below it at ss and 125 °C. It leaves out the pumping of the body and
+The onset lies 2.9 dB below the ramp's 1 dB point at tt and 27 °C and
+1.3 dB below it at ss and 125 °C. It leaves out the pumping of the body and
 gate, and the threshold rises slightly at ss and 125 °C where the ramp's
 figure falls, so the hand figure bounds the onset of compression and does
 not predict its change between corners.
 
-A run of the ramp on the reduced extraction costs 64 to 87 core-seconds
-(64 at ss and 125 °C on a core of its own, and 70, 79 and 87 at ss 125 °C,
-tt 27 °C and ff −40 °C with three runs side by side), against a share of
-60 core-seconds. The share is missed by up to 45 %, which is a listed
-miss. On the full extraction one run cost 223 core-seconds.
+A run of the ramp on the reduced extraction of the build of commit c406bbb
+cost 49 core-seconds at ss and 125 °C with four runs side by side, within
+the share of 60 core-seconds, and on the full extraction 164. The other
+points were not timed on this build. On an earlier build runs cost 64 to
+87 core-seconds, up to 45 % over the share, which stays a listed miss until
+every point is timed within it.
 
 
 2. Static control current
@@ -153,9 +155,9 @@ miss. On the full extraction one run cost 223 core-seconds.
 One switch sits in transmit mode and one in receive mode, each with its own
 VDD and TXEN sources. ``i_static_ua`` is the larger of the two states' sums
 of the current that VDD and TXEN deliver, each taken either way round. The
-stretch row of 1 µA is met at every point (``signoff run`` at commit
-84010f0). The largest current is 0.143 µA at ff and 125 °C in transmit
-mode, and the least 0.0008 µA at ss and −40 °C. ``tests/test_control.py``
+stretch row of 1 µA is met at every point (``signoff run`` on the build of
+commit c406bbb). The largest current is 0.106 µA at ff and 125 °C in
+transmit mode, and the least 0.0005 µA at ss and −40 °C. ``tests/test_control.py``
 holds the printed figures to the raw branch currents at two points, within
 the six digits that ngspice echoes, and checks that the leakage at 125 °C is
 more than three times that at −40 °C.
@@ -203,14 +205,16 @@ envelope against the ns before, which a turn-on with a 90 % time of 10.1 ns
 still meets while it reads 8.8 ns. That case is a listed miss in
 ``tests/test_rf_benches.py``, and the ac form reads it as 10.1 ns.
 
-The maximum step is 2.8 ps, 9.2 points a cycle. With 3.2 ps the transient
-envelope of the transmit arm when on lay 1.07 % below the ac figure at tt and
-27 °C, and with 1.6 ps 0.23 % below it. At ss and 125 °C it still lies
-1.10 % below, which makes a turn-on read slightly late.
+The maximum step is 1.4 ps, 18.3 points a cycle. Trapezoidal steps read a
+carrier near a resonance slightly off, and with a step of 2.8 ps the receive
+arm's envelope before the first edge lay 1.07 % from the ac figure at ff and
+−40 °C and 1.02 % at ff and 27 °C on the resized switch, past the 1 % rule,
+so those points printed no time. With 2.0 ps it lay 0.60 % off at ff and
+−40 °C, and with 1.4 ps 0.31 %. ``signoff run`` on the build of commit
+c406bbb gave 0.14 to 0.31 % over the nine points.
 
-The times of ``signoff run`` in the clean-clone CI run of commit cf762b0 are
-given in the table below. The run of commit 84010f0 gave the same times at
-the eight points where it did not hang.
+The times of ``signoff run`` on the build of commit c406bbb are given in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -222,34 +226,35 @@ the eight points where it did not hang.
      - 125 °C, ns
      - Worst edge
    * - tt
-     - 1.56
-     - 1.58
-     - 1.70
+     - 1.34
+     - 1.33
+     - 1.38
      - receive on
    * - ss
-     - 2.56
-     - 2.46
-     - 2.39
+     - 2.15
+     - 2.02
+     - 1.91
      - transmit on
    * - ff
-     - 1.37
-     - 1.40
-     - 1.52
+     - 1.19
+     - 1.17
+     - 1.22
      - receive on
 
-The worst is 2.56 ns at ss and −40 °C, far inside the row's 10 ns. By hand,
+The worst is 2.15 ns at ss and −40 °C, far inside the row's 10 ns. By hand,
 the gate of the receive series device charges through its 10 kΩ ``rhigh``
-into the fitted gate capacitance with the time constant of 0.722 ns that
+into the fitted gate capacitance with the time constant of 0.587 ns that
 ``sizing.toml`` records at ff and −40 °C, and a first-order edge reaches
-90 % after 2.3 time constants, 1.66 ns, against 1.37 ns from the bench at
+90 % after 2.3 time constants, 1.35 ns, against 1.19 ns from the bench at
 that point for the same edge.
 
-A run costs 132 to 166 core-seconds on the reduced extraction (four runs
-side by side on six cores), against a share of 120. Each of its 8 600 or more
-time points takes a KLU factorization of about 3.7 ms and a device load of
-about 2.6 ms for each of its three Newton iterations. The share is missed
-by up to 38 %, which is a listed miss. The load and factor times are from
-ngspice's ``rusage`` on a 3 ns cut of the deck at ss and 125 °C.
+A run costs 154 to 187 core-seconds on the reduced extraction (154 at ff
+and −40 °C with three runs side by side and 187 at ss and 125 °C with four,
+on the build of commit c406bbb), against a share of 120. The step of 1.4 ps
+takes twice the time points of the 2.8 ps step, with which a run cost 132
+to 166 core-seconds on an earlier build, and each time point takes a KLU
+factorization and a device load for each of its Newton iterations. The
+share is missed by up to 56 %, which is a listed miss.
 
 
 4. Reduced against full extraction
@@ -257,9 +262,9 @@ ngspice's ``rusage`` on a 3 ns cut of the deck at ss and 125 °C.
 
 The P1dB and switching figures of the full and the reduced netlist, and the
 one-switch bench against the two-switch bench that it replaced, were run once
-outside ``make test``, because a full-netlist run costs 4 to 8 core-minutes.
+outside ``make test``, because a full-netlist run costs 3 to 10 core-minutes.
 They must be repeated when the extraction, τ or a bench changes. Each run
-of the first table is ``bonpole bench`` on the build of commit 84010f0, for
+of the first table is ``bonpole bench`` on the build of commit c406bbb, for
 example::
 
     build/venv/bin/python -m bonpole bench --netlist build/extract/tr_switch_full.spice \
@@ -281,41 +286,42 @@ figures are given in the table below.
      - Reduced
      - Core-seconds, full and reduced
    * - ``ip1db_dbm``
-     - 10.3898
-     - 10.4018
-     - 223 and 64
+     - 10.5271
+     - 10.5178
+     - 164 and 49
    * - small-signal gain, dB
-     - −3.1352
-     - −3.1331
+     - −2.9194
+     - −2.9167
      -
    * - transmit on, ns
-     - 2.3900
-     - 2.3895
-     - 481 and 168
+     - 1.9078
+     - 1.9077
+     - 578 and 187
    * - transmit off, ns
-     - 1.5177
-     - 1.5179
+     - 1.3930
+     - 1.3933
      -
    * - receive off, ns
-     - 1.5689
-     - 1.5693
+     - 1.3541
+     - 1.3545
      -
    * - receive on, ns
-     - 2.0818
-     - 2.0818
+     - 1.6742
+     - 1.6742
      -
 
-The reduction moves P1dB by 0.012 dB and the switching times by at most
-0.5 ps. At tt and 27 °C the transient form gave 1.4130, 1.0250, 0.9357 and
-1.5867 ns (transmit on, transmit off, receive off, receive on) for
-236 core-seconds, and its settled envelopes lay at most 0.77 % of the
-on-state envelope from the ac figures, against 1.4485, 1.0234, 0.9365 and
-1.5814 ns from the ac form.
+The reduction moves P1dB by 0.009 dB and the switching times by at most
+0.4 ps. At tt and 27 °C the transient form gave 1.2181, 0.9960, 0.7731 and
+1.3300 ns (transmit on, transmit off, receive off, receive on) for
+181 core-seconds, and its settled envelopes lay at most 0.24 % of the
+on-state envelope from the ac figures, against 1.2202, 0.9959, 0.7736 and
+1.3275 ns from the ac form in ``signoff run``.
 
 The two-switch deck of commit 3aaa5c9 drove TX on one switch and ANT on the
-other. It was run once on the reduced netlist at tt and 27 °C with a script
-outside the repository that applied the timing rule of section 3, with the
-ac envelopes of the one-switch run by reciprocity, and the script was not
-kept, since its deck is gone. It gave 1.4593, 1.0280, 0.9376 and 1.5788 ns
+other. It was run once on the reduced netlist of that build at tt and
+27 °C with a script outside the repository that applied the timing rule of
+section 3, with the ac envelopes of the one-switch run by reciprocity, and
+the script was not kept, since its deck is gone, so this comparison was not
+repeated on the resized switch. It gave 1.4593, 1.0280, 0.9376 and 1.5788 ns
 for 278 core-seconds, against 1.4485, 1.0234, 0.9365 and 1.5814 ns from the
 one-switch bench. The worst times differ by 2.6 ps.

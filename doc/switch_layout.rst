@@ -21,13 +21,14 @@ says otherwise.
 1. Floorplan
 ============
 
-The block is 535.5 µm by 204.5 µm (0.1095 mm²) as resized. A ground ring of Metal1 to
-TopMetal1, 10 µm wide, runs around it. The three resonators and the link coil
-stand in one row, ports down: the transmit resonator at the left, then the
-antenna gap, the first receive resonator, the link coil and the second
-receive resonator. Below them a band holds the five devices, the node pads
-and the RF lines on TopMetal2, and below the band a channel of three Metal2
-tracks (VDD, ``txen_b``, ``txen_t``) runs above the ring.
+The block is 536.0 µm by 206.5 µm (0.1107 mm²) in the build of commit
+c406bbb. A ground ring of Metal1 to TopMetal1, 10 µm wide, runs around it.
+The three resonators and the link coil stand in one row, ports down: the
+transmit resonator at the left, then the antenna gap, the first receive
+resonator, the link coil and the second receive resonator. Below them a band
+holds the five devices, the node pads and the RF lines on TopMetal2, and
+below the band a channel of three Metal2 tracks (VDD, ``txen_b``,
+``txen_t``) runs above the ring.
 
 Each isolbox ring is the return of its deep well's capacitance at 39 GHz,
 so VDD reaches it wide. The first drawing fed each ring through one Via1,
@@ -42,7 +43,8 @@ the same track doubled on Metal4 (6.8 to 8.5 Ω), then a 5 µm track on
 Metal2, Metal4 and Metal5 with the strap as tall as the column and the drop
 3 µm wide (3.8 to 4.7 Ω). The transmit loss at ss and 125 °C went from
 3.144 to 3.069 and 2.982 dB and the receive loss from 3.635 to 3.541 and
-3.383 dB, the last meeting both rows (section 5).
+3.383 dB, on an earlier sizing whose benches still placed the resonator
+leads inside the tank loops.
 
 The ports are listed in the table below.
 
@@ -108,10 +110,13 @@ drawn RF line, lead and ground strap with its layer, length, width and
 Grover inductance, by the same expressions as the sizing, and the device
 terminals whose current it carries. A lead pair of the resonator cell takes
 the loop inductance of the pair. A one-turn coil starts at its pins, so the
-PCell's own lead has no length and is left out. The device landings (stacks
+PCell's own lead has no length and is left out. A two-turn coil's own lead
+runs from its pins to the spiral and is listed (``coil_rx_shunt1``), on the
+coil's pin in the coil's branch of the tank. The device landings (stacks
 under 5 µm long) are not listed.
 
-The entries of the lines file are given in the table below.
+The entries of the lines file of the build of commit c406bbb are given in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +130,9 @@ The entries of the lines file are given in the table below.
      - Terminals
    * - ant
      - TopMetal2
-     - 163.5
+     - 165.5
      - 10.0
-     - 122.4
+     - 124.3
      - ANT
    * - p_lead_tx_shunt
      - TopMetal1
@@ -165,17 +170,23 @@ The entries of the lines file are given in the table below.
      - 9.5
      - 19.4
      - XQR1.N
+   * - coil_rx_shunt1
+     - TopMetal1
+     - 30.0
+     - 3.0
+     - 16.7
+     - XQR1.XL1.la
    * - cap_rx_shunt1
      - TopMetal1
-     - 5.7
+     - 5.5
      - 3.0
-     - 2.3
+     - 2.2
      - XQR1.XL1.la
    * - ports_rx_shunt1
      - TopMetal1
-     - 3.3
      - 3.0
-     - 1.0
+     - 3.0
+     - 0.9
      - XQR1.P
    * - p_lead_rx_shunt2
      - TopMetal1
@@ -203,57 +214,57 @@ The entries of the lines file are given in the table below.
      - XQR2.P
    * - link_la
      - TopMetal2
-     - 120.6
+     - 113.5
      - 10.0
-     - 83.1
+     - 76.8
      - XL1.la
    * - link_lb
      - TopMetal2
-     - 105.5
+     - 112.0
      - 10.0
-     - 69.9
+     - 75.6
      - XL1.lb
    * - tx
      - TopMetal2
-     - 54.6
+     - 55.1
      - 10.0
-     - 29.3
+     - 29.6
      - XTS.S
    * - rx
      - TopMetal2
-     - 48.0
+     - 42.9
      - 10.0
-     - 24.6
+     - 21.1
      - XRS.S
    * - ground_tx_shunt
      - TopMetal1
      - 25.0
-     - 19.7
-     - 7.7
+     - 17.6
+     - 8.1
      - XTH.S
    * - ground_rx_shunt1
      - TopMetal1
      - 25.0
-     - 21.2
-     - 7.4
+     - 5.4
+     - 12.4
      - XRH1.S
    * - ground_rx_shunt2
      - TopMetal1
      - 25.0
-     - 37.5
-     - 5.4
+     - 29.4
+     - 6.2
      - XRH2.S
    * - tx_port
      - TopMetal2
-     - 85.8
+     - 86.8
      - 10.0
-     - 53.4
+     - 54.2
      - TX
    * - rx_port
      - TopMetal2
-     - 80.4
+     - 86.7
      - 10.0
-     - 49.1
+     - 54.2
      - RX
 
 The sparam bench inserts them into a copy of the extraction
@@ -276,33 +287,43 @@ ring tied to VDD on the drawn layers, through the vias from its Metal1 up to
 the VDD label on TopMetal2. ``extract/substrate_rings.py`` finds the five
 devices in five substrate rings on VSS.
 
-The own extraction is kpex in RC mode on the same layout. It took 190, 239
-and 232 core-seconds in three runs of this change, against a share of 3
-core-minutes (180 core-seconds), so it overruns its share by up to a third,
-which is a listed miss. With the VDD tracks on Metal4 and Metal5 the
-extraction holds 37148 capacitors and 14021 resistors and took 243 to 274
-core-seconds in the runs of that change, up to 52 % over the share. kpex spends most of that in the capacitance distribution over
-the resistor network of VSS, which holds every shunt source. At its default
-log level kpex formats every element for the console, and it summarizes its
-results three times, so ``extract/pex.py`` asks for the ``info`` level and
-keeps the first summary. Each NWell ring of an isolbox comes out as a net of
-capacitors alone, on which ngspice finds no operating point, so
-``extract/pex.py`` gives each such node 1e15 Ω to ground, as signoff does
-with Magic's netlists.
+The own extraction is kpex in RC mode on the same layout. In the build of
+commit c406bbb it holds 30224 capacitors and 11731 resistors and took 218.4
+core-seconds, against a share of 3 core-minutes (180 core-seconds), so it
+overruns its share by 21 %, which is a listed miss. kpex spends most of that
+time in the capacitance distribution over the resistor network of VSS, which
+holds every shunt source. At its default log level kpex formats every
+element for the console, and it summarizes its results three times, so
+``extract/pex.py`` asks for the ``info`` level and keeps the first summary.
+Each NWell ring of an isolbox comes out as a net of capacitors alone, on
+which ngspice finds no operating point, so ``extract/pex.py`` gives each
+such node 1e15 Ω to ground, as signoff does with Magic's netlists.
 
 
 5. Simulation after extraction
 ==============================
 
 The sparam bench is a ``command`` bench. ``benches/sparam/extracted.py``
-copies ``$SIGNOFF_NETLIST``, moves each listed terminal to a new node with
-the listed inductance back to the old one (k pieces of one terminal take k
-inductors of k·L), and runs the xschem testbench on the copy with every body
-held and checked. ngspice runs with KLU, which takes the operating point in
-24 s instead of 134 s. One point of both modes takes 44 to 48 core-seconds
-in the runs of this change, about 2.5 times the share of 0.3 core-minutes
-that the plan gives one sparam run (section 11); the overrun is a listed
-miss.
+copies ``$SIGNOFF_NETLIST``, inserts the lines of the lines file as drawn,
+and runs the xschem testbench on the copy with every body held and checked.
+Each line moves the terminals that it lists to a new node and returns its
+inductance from there to the old node. A line that reaches a port of a cell
+joins the pins that it reaches inside the cell at one new node and is one
+inductor of its own value, returned to the extracted node of the coil's pin
+rather than through the cap's MIM contact. The lines on a cell's ports go in
+before any lead inside the cell, whatever the order of the file, and a
+terminal that two lines reach takes their inductors in series. A device
+terminal that the extraction splits into k pieces, which meet only in the
+extracted bus, takes k inductors of k·L, one on each piece. Each resonator's
+P lead, port leads and N strap therefore lie outside its tank loop, and only
+its cap lead and a two-turn coil's own lead lie inside. The join leaves each
+cap's plate and MIM contact resistance off the tank's path. A probe on the
+extraction built at commit c406bbb put the extracted resistance between
+each cap's plates and the coil's pins (2.2 to 2.8 Ω on the P side and 0.4 to
+0.9 Ω on the N side) back in series with the cap, and it moved every row by
+at most 0.006 dB at the nine points. ngspice runs with KLU. One point of
+both modes took 4.8 core-seconds at ss and 125 °C on that build, within the
+share of 0.3 core-minutes that the plan gives one sparam run.
 
 The models give the body of a switch device a second, false operating point
 some volts below ground. On the extraction a direct solve from the nodeset
@@ -320,70 +341,63 @@ operating point.
 signoff judged the five sparam rows on the extraction with its lines at all
 nine points, and every point gave its figures with all ten bodies held. The
 table gives each row's worst figure and point on the switch as resized
-against its own drawn parasitics, with the stiff VDD feed above (the
-``signoff run --only spec`` after the last ``make resize``, 77 s wall on
-eight cores, 4.0 core-minutes, 27 core-seconds a point), beside the worst
-figure of the first drawing with the planned sizing (the run after the
-inductor terminal change below, section 6). The tool's figures for the
+against its own drawn parasitics, with the resonator leads as drawn (the
+``signoff run`` of the build of commit c406bbb). The tool's figures for the
 resized switch and their differences are in the document Sizing method,
 section 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 20 18 32
+   :widths: 20 16 26 38
 
    * - Row
      - Limit
-     - Resized, worst
-     - First drawing, worst
+     - Worst
      - Result
    * - insertion_loss_tx
      - at most 3 dB
-     - 2.982 dB, ss 125 C
-     - 3.386 dB
-     - met, by 0.018 dB
+     - 2.778 dB, ss 125 C
+     - met, by 0.222 dB
    * - insertion_loss_rx
      - at most 3.5 dB
-     - 3.383 dB, ss 125 C
-     - 4.135 dB
-     - met
+     - 3.294 dB, ss 125 C
+     - met, by 0.206 dB
    * - isolation_tx
      - at least 25 dB
-     - 50.945 dB, ss 125 C
-     - 47.147 dB
+     - 37.968 dB, ss 125 C
      - met, and the 35 dB stretch row too
    * - return_loss_tx
      - at least 10 dB
-     - 11.261 dB, ss 125 C
-     - 11.788 dB
+     - 13.466 dB, ss 125 C
      - met
    * - return_loss_rx
      - at least 10 dB
-     - 11.431 dB, ss 125 C
-     - 10.622 dB
+     - 10.913 dB, ss 125 C
      - met
    * - off_tx (derived)
      - at least 23 dB
-     - 25.061 dB, ss 125 C
-     - 24.937 dB
+     - 23.731 dB, ss 125 C
      - met; printed by the bench, which signoff does not judge
    * - off_rx (derived)
      - at least 23 dB
-     - 43.404 dB, ss 125 C
-     - 41.524 dB
+     - 31.838 dB, ss 125 C
      - met; printed by the bench, which signoff does not judge
 
-Every row is met, the transmit loss by 0.018 dB at ss and 125 °C, where the
-sizing promised 0.26 dB of margin on the drawn terms; the tool is 0.24 dB
-short of ngspice there. Before the stiff VDD feed, probes on the copy of
+Every row is met, the receive loss by 0.206 dB at ss and 125 °C, where the
+sizing promised 0.348 dB of margin on the drawn terms; the tool is 0.143 dB
+short of ngspice there.
+
+Before the stiff VDD feed, probes on the copy of
 that point (not committed) set the VDD resistors to 0.1 mΩ and gave 0.35 dB
 back in transmit and 0.63 dB in receive: the device was fitted with its ring
 on an ideal VDD, so the tool's network holds no loss in the deep well's
 return, and the feed has to keep that loss small. A decoupling cap at each
 ring is not built.
 
-Before the closure the first drawing missed by more. The tool on its planned
-terms gave 2.088 and 2.514 dB there; the drawn lines, the link leads of
+Before the closure the first drawing, with the planned sizing, missed both
+loss rows (3.386 and 4.135 dB at ss and 125 °C, with the resonator leads
+then inside the tank loops). The tool on its planned terms gave 2.088 and
+2.514 dB there; the drawn lines, the link leads of
 93.4 and 80.4 pH against a planned 12.8 pH, the port stubs of about 52 pH,
 the wiring capacitance of the RF nets (35 to 58 fF) and the VDD wiring of 57
 to 98 Ω made up the difference. The closure put the drawn terms into the

@@ -123,7 +123,7 @@ susceptance at 39 GHz at tt and 27 °C with every planned term of section 2,
 and is rounded to a square ``cap_cmim`` on the 5 nm grid. A wider shunt
 therefore gets a smaller coil.
 
-The committed sizing is searched from the committed one on the drawn terms,
+The committed sizing is searched on the drawn terms from an earlier sizing,
 so ``tests/test_switch.py`` also runs the search once from the planned
 terms of section 2 with no start. It holds the first link coil within 10 %
 of 4 × 7 Ω / (2π · 39 GHz), which is 114.3 pH, the two planned leads to
@@ -470,9 +470,9 @@ of its record and the writing of ``sizing.toml``.
 ===============================
 
 The committed sizing is the one that ``make resize`` settled on the drawn
-network of the document Sizing method, section 4 (run 5 of
-``designs/tr_switch/resize.toml``). Its search from the earlier committed
-sizing stopped after 77 evaluations. The sizes are given in the table below,
+network of the document Sizing method, section 4 (run 7 of
+``designs/tr_switch/resize.toml``). Its last pass sized the switch in 81
+evaluations of the whole table. The sizes are given in the table below,
 with the row whose margin falls most when the size moves one finger the
 worse way.
 
@@ -487,42 +487,47 @@ worse way.
      - R_B (Ω)
      - Bound by
    * - tx_series
-     - 38
-     - 19
+     - 40
+     - 20
      - 10000
      - 10000
      - off_tx, ss 125 °C 41 GHz (0.35 dB a finger)
    * - tx_shunt
-     - 56
-     - 28
+     - 64
+     - 32
+     - 9140
      - 10000
-     - 10000
-     - off_tx, ss 125 °C 41 GHz (0.21 dB)
+     - off_tx, ss 125 °C 41 GHz (0.19 dB)
    * - rx_series
-     - 42
-     - 21
+     - 34
+     - 17
      - 10000
      - 10000
-     - isolation_tx, ss 125 °C 39.5 GHz (0.49 dB)
+     - isolation_tx, ss 125 °C 41 GHz (0.55 dB)
    * - rx_shunt1
-     - 78
-     - 39
-     - 7510
+     - 16
+     - 8
      - 10000
-     - isolation_tx, ss 125 °C 39.5 GHz (0.26 dB)
+     - 10000
+     - isolation_tx, ss 125 °C 41 GHz (0.72 dB)
    * - rx_shunt2
-     - 150
-     - 75
-     - 3920
+     - 118
+     - 59
+     - 4980
      - 10000
-     - isolation_tx, ss 125 °C 39 GHz (0.13 dB)
+     - isolation_tx, ss 125 °C 41 GHz (0.11 dB)
 
-The tanks are chosen on the grid of resonance targets. The transmit tank
-sits four steps up, where the TX node as a whole comes to 38.4 GHz, and the
-receive tanks sit one step and no step up, where their nodes stay near
-35.4 GHz. The table below gives each tank with the resonance of its device,
-tank and own wiring (the tank rule holds it at 38.2 GHz or above) and of its
-whole node, both at tt and 27 °C.
+The tanks are chosen on the grid of resonance targets of the document Sizing
+method, section 4. A target is raised to the one above when it would leave
+the whole node, RF lines included, under 35.1 GHz (10 % under 39 GHz) at the
+tuning point, unless the target above would tune the node past 39 GHz. This
+keeps each node about as near the band as it stood in the listed case that
+holds every whole node within 2 % of 39 GHz. The transmit tank and the first
+receive tank, on a two-turn coil, sit four steps up, and the second receive
+tank one step up. The TX node as a whole comes to 38.4 GHz, and the two
+receive nodes to 35.4 and 35.6 GHz. The table below gives each tank with the
+resonance of its device, tank and own wiring (the tank rule holds it at 38.2
+GHz or above) and of its whole node, both at tt and 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -534,74 +539,77 @@ whole node, both at tt and 27 °C.
      - Tank, GHz
      - Node, GHz
    * - resonator_tx_shunt
-     - d 64.59 µm, 1 turn, 179.2 pH, cap 1.935 µm (5.93 fF)
+     - d 68.59 µm, 1 turn, 192.6 pH, cap 1.79 µm (5.09 fF)
      - 42.3
-     - 42.31
-     - 38.38
+     - 42.27
+     - 38.40
    * - resonator_rx_shunt1
-     - d 65.59 µm, 1 turn, 182.5 pH, cap 2.26 µm (8.02 fF)
-     - 39.3
-     - 39.31
-     - 35.35
+     - d 41.1 µm, 2 turns, 349.0 pH, cap 1.82 µm (5.26 fF)
+     - 42.3
+     - 42.34
+     - 35.36
    * - resonator_rx_shunt2
-     - d 44.59 µm, 1 turn, 115.0 pH, cap 1.98 µm (6.20 fF)
-     - 38.3
-     - 38.31
-     - 35.40
+     - d 58.59 µm, 1 turn, 159.5 pH, cap 2.055 µm (6.66 fF)
+     - 39.3
+     - 39.29
+     - 35.62
 
-The link coil stays at d 19.59 µm (43.3 pH). The worst point of every row
-in the tool, and on the full extraction at ss and 125 °C (``bonpole
-resize-check`` at the end of run 5), is given below.
+The link coil is d 19.59 µm with one turn (43.3 pH). The worst point of
+every row in the tool, and on the full extraction at all nine points
+(``bonpole resize-check`` at the end of run 7), is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 16 14 28
+   :widths: 22 14 12 18 14 20
 
    * - Row
      - Limit (dB)
      - Tool (dB)
-     - Extracted (dB)
      - Tool's point
+     - Extracted (dB)
+     - Extracted point
    * - insertion_loss_tx
      - at most 3.0
-     - 2.765
-     - 2.856
+     - 2.662
      - ss 125 °C 41 GHz
+     - 2.780
+     - ss 125 °C
    * - insertion_loss_rx
      - at most 3.5
-     - 3.275
-     - 3.419
+     - 3.152
      - ss 125 °C 37 GHz
+     - 3.297
+     - ss 125 °C
    * - isolation_tx
      - at least 25
-     - 50.801
-     - 50.766
-     - ss 125 °C 39 GHz
+     - 38.011
+     - ss 125 °C 41 GHz
+     - 37.992
+     - ss 125 °C
    * - return_loss_tx
      - at least 10
-     - 11.991
-     - 12.133
+     - 13.278
      - ss 125 °C 41 GHz
+     - 13.463
+     - ss 125 °C
    * - return_loss_rx
      - at least 10
-     - 10.995
-     - 11.295
+     - 10.660
      - ss 125 °C 41 GHz
+     - 10.922
+     - ss 125 °C
    * - off_tx (derived)
      - at least 23
-     - 24.004
-     - 23.682
+     - 24.011
      - ss 125 °C 41 GHz
+     - 23.739
+     - ss 125 °C
    * - off_rx (derived)
      - at least 23
-     - 43.504
-     - 43.316
-     - ss 125 °C 37 GHz
+     - 32.075
+     - ss 125 °C 41 GHz
+     - 31.850
+     - ss 125 °C
 
-The least margin after extraction is 0.081 dB on insertion_loss_rx, where
-the earlier sizing had 0.117 dB, and insertion_loss_tx gained from 0.018 to
-0.144 dB (the earlier figures from ``bonpole resize-check`` run by hand on
-the build of commit f987898). On the drawn network the search raised the
-least margin in the tool from 0.11 dB, the earlier sizing's (commit
-fc60b71), to 0.23 dB, and the receive loss that it gave up is the figure
-that the tool reads 0.15 dB low.
+The least margin after extraction is 0.203 dB, on insertion_loss_rx at ss
+and 125 °C. In the tool the least margin is 0.338 dB, on insertion_loss_tx.
