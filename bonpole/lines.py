@@ -233,8 +233,8 @@ class Schematic:
 
     def inside(self, terminal):
         """Whether a terminal names the pin of a device inside a cell instance."""
-        head = terminal.rsplit(".", 1)[0] if "." in terminal else None
-        return any(device.path.casefold() == (head or "").casefold() and "." in device.path for device in self.devices)
+        head = terminal.rsplit(".", 1)[0].casefold()
+        return "." in head and any(device.path.casefold() == head for device in self.devices)
 
 
 def _instance(words, path, number):

@@ -1079,7 +1079,7 @@ The row below covers the placement of the resonator leads.
      - Covered by
    * - 59
      - Each resonator's P lead, port leads and N strap sat in its tank
-       loop. As drawn, il_rx was 4.047 dB and rl_rx 9.168 dB.
+       loop. As drawn, signoff gave c9e5b34 il_rx 4.047 and rl_rx 9.168 dB.
      - critical
-     - Leads placed as drawn, switch resized, nodes held within 10 %.
+     - Leads placed as drawn, switch resized, nodes within 10 %.
      - ``tests/test_tank_loops.py``, ``tests/test_cut_tank.py``

@@ -314,7 +314,7 @@ falls under it. A target that would also tune the node's whole wiring,
 lines included, past 39 GHz is held to the one below, and a target that
 leaves the whole node under 35.1 GHz (10 % under 39 GHz) is raised to the
 one above. Without that floor the search put the RX tank at the lowest
-target and its node at 34.65 GHz, further from the band than the earlier
+target and its node at 34.65 GHz (run 6 of ``resize.toml``), further from the band than the earlier
 case of every node within 2 % of 39 GHz stood (section 5).
 
 ``make resize`` repeats build, extraction, parasitics and sizing. A pass

@@ -209,8 +209,9 @@ The maximum step is 1.4 ps, 18.3 points a cycle. Trapezoidal steps read a
 carrier near a resonance slightly off, and with a step of 2.8 ps the receive
 arm's envelope before the first edge lay 1.07 % from the ac figure at ff and
 −40 °C and 1.02 % at ff and 27 °C on the resized switch, past the 1 % rule,
-so those points printed no time. With 2.0 ps it lay 0.60 % off at ff and
-−40 °C, and with 1.4 ps 0.31 %. ``signoff run`` on the build of commit
+so those points printed no time (``signoff run --only spec`` on the build of
+commit c406bbb with the deck of its parent). With 2.0 ps it lay 0.60 % off at
+ff and −40 °C, and with 1.4 ps 0.31 % (probes on the same build, not kept). ``signoff run`` on the build of commit
 c406bbb gave 0.14 to 0.31 % over the nine points.
 
 The times of ``signoff run`` on the build of commit c406bbb are given in the

@@ -321,7 +321,10 @@ cap's plate and MIM contact resistance off the tank's path. A probe on the
 extraction built at commit c406bbb put the extracted resistance between
 each cap's plates and the coil's pins (2.2 to 2.8 Ω on the P side and 0.4 to
 0.9 Ω on the N side) back in series with the cap, and it moved every row by
-at most 0.006 dB at the nine points. ngspice runs with KLU. One point of
+at most 0.006 dB at the nine points. A second probe moved the extracted
+capacitance of each plate's node onto the joined node, and it moved every
+row by at most 0.031 dB (rl_tx at ff and −40 °C), the losses by at most
+0.002 dB. ngspice runs with KLU. One point of
 both modes took 4.8 core-seconds at ss and 125 °C on that build, within the
 share of 0.3 core-minutes that the plan gives one sparam run.
 
