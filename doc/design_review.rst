@@ -1083,3 +1083,25 @@ The row below covers the placement of the resonator leads.
      - critical
      - Leads placed as drawn, switch resized, nodes within 10 %.
      - ``tests/test_tank_loops.py``, ``tests/test_cut_tank.py``
+
+
+15. Review of the stated conditions
+===================================
+
+The row below covers the conditions that the switch figures rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - No document said that the figures hold VDD to VSS at 39 GHz at the
+       pin and take metal at nominal resistance at 125 °C.
+     - major
+     - Both conditions stated; neither simulated.
+     - Switch layout, section 1; Extraction, section 1; Resonator, section 1

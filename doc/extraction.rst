@@ -75,6 +75,12 @@ wiring resistance are listed in the table below.
    * - TopVia1
      - 2.2 Ω a cut
 
+kpex writes each wiring resistor as a bare value with no temperature
+coefficient, and the inductor model's series resistance is fixed as well
+(the document Resonator, section 1). The figures at 125 °C and at −40 °C
+therefore take the extracted wiring and the coils at their nominal
+resistance.
+
 
 2. Ports
 ========

@@ -48,7 +48,9 @@ nr_r and holds three parts.
    diameter is d, and the outer is d + 2·nr_r·w + 2·(nr_r − 1)·s.
 2. A series resistance that sets a quality factor of 15 at 39 GHz. It does
    not change with frequency, so Q rises in proportion to frequency away
-   from 39 GHz.
+   from 39 GHz. It carries no temperature coefficient, and neither does the
+   extracted wiring (the document Extraction, section 1), so the figures at
+   125 °C take the metal at its nominal resistance.
 3. Half of the turns' capacitance to substrate at each terminal, from the
    TopMetal2 area and edge capacitance of the kit's Magic extraction rules
    (typical style, 3.233 aF/µm² and 31.175 aF/µm) over the centre-line

@@ -71,6 +71,11 @@ The ports are listed in the table below.
      - TopMetal1
      - left edge, on the ring
 
+VDD is the 39 GHz return of the deep n-wells, and the block holds no
+decoupling (section 5). The figures of the block therefore hold with VDD
+tied to VSS at the pin by a source of negligible impedance at 39 GHz, as in
+the benches. The benches run no case of VDD fed through an on-chip route.
+
 The deck numbers an inductor's terminals from the left, so the link coil
 lies between the two receive resonators with its LA facing ``rx_mid``. Each
 body net is labelled in the top cell as ``XTS_body`` and so on, and
