@@ -303,7 +303,7 @@ has no closed substrate ring outside its isolbox".
 7. Reduction of the whole switch
 ===============================
 
-The full netlist of the switch holds 30 221 capacitors and 11 736 resistors
+The full netlist of the switch holds 30 224 capacitors and 11 736 resistors
 on 7 143 nodes (the build of commit c406bbb), and on the build of commit
 84010f0 a transient cost about 17 core-seconds for each ns of it. The extraction therefore ends with kpex's
 own ``netlist reduce``, which applies TICER (Sheehan, ICCAD 1999) to the
@@ -337,7 +337,9 @@ checks on the written netlists that the ports and every device line with
 its nodes come through unchanged, and fails otherwise. The reduced netlist
 carries a second header line that names the reduction and its settings.
 
-The counts of the build of commit c406bbb are given in the table below.
+The counts of the build of commit c406bbb, as the reduction reports them,
+are given in the table below. The reduction takes the three pairs of
+parallel capacitors in the full netlist as one each.
 
 .. list-table::
    :header-rows: 1

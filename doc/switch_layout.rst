@@ -292,10 +292,10 @@ ring tied to VDD on the drawn layers, through the vias from its Metal1 up to
 the VDD label on TopMetal2. ``extract/substrate_rings.py`` finds the five
 devices in five substrate rings on VSS.
 
-The own extraction is kpex in RC mode on the same layout. In the build of
-commit c406bbb it holds 30224 capacitors and 11731 resistors and took 218.4
-core-seconds, against a share of 3 core-minutes (180 core-seconds), so it
-overruns its share by 21 %, which is a listed miss. kpex spends most of that
+The own extraction is kpex in RC mode on the same layout, with the counts
+given in the document Extraction, section 7. In the build of commit c406bbb
+it took 218.4 core-seconds, against a share of 3 core-minutes (180
+core-seconds), so it overruns its share by 21 %, which is a listed miss. kpex spends most of that
 time in the capacitance distribution over the resistor network of VSS, which
 holds every shunt source. At its default log level kpex formats every
 element for the console, and it summarizes its results three times, so

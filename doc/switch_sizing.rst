@@ -517,12 +517,8 @@ worse way.
      - 10000
      - isolation_tx, ss 125 °C 41 GHz (0.11 dB)
 
-The tanks are chosen on the grid of resonance targets of the document Sizing
-method, section 4. A target is raised to the one above when it would leave
-the whole node, RF lines included, under 35.1 GHz (10 % under 39 GHz) at the
-tuning point, unless the target above would tune the node past 39 GHz. This
-keeps each node about as near the band as it stood in the listed case that
-holds every whole node within 2 % of 39 GHz. The transmit tank and the first
+The tanks are chosen on the grid of resonance targets, with the node floor
+of the document Sizing method, section 4. The transmit tank and the first
 receive tank, on a two-turn coil, sit four steps up, and the second receive
 tank one step up. The TX node as a whole comes to 38.4 GHz, and the two
 receive nodes to 35.4 and 35.6 GHz. The table below gives each tank with the

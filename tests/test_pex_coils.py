@@ -208,7 +208,7 @@ def test_drawn_coils_sit_on_wires():
     assert len(coils) == 4
     for words in coils:
         turns = next(word for word in words if word.startswith("nr_r=")).split("=")[1]
-        metals = ("TopMetal1", "TopMetal2") if turns != "1" else ("TopMetal2",)
+        metals = ("TopMetal1", "TopMetal2") if int(turns) > 1 else ("TopMetal2",)
         for node in words[1:3]:
             wire, _, metal = node.rpartition(".")
             assert "." in wire and metal in metals, f"{words[0]} keeps {node}"
